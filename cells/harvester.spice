@@ -1,0 +1,22 @@
+* UHF harvester top level
+* The substrate is gnd. The limiter's start-up hold is power-good's pg_n.
+
+.subckt harvester rf store pg vref ibias gnd
+
+* RF path
+Xmatch rf rfin gnd lmatch
+Xrect rfin store gnd rectifier
+Xstore store gnd storage
+
+* thresholds
+Xdiv store tap_pg tap_lim gnd divider
+Xbias store ibias nb_ota nb_pg gnd bias
+
+* limiter
+Xota store tap_lim vref gate nb_ota pg_n gnd ota
+Xshunt store gate gnd shunt
+
+* power-good
+Xpg store tap_pg vref nb_pg pg pg_n gnd pgood
+
+.ends harvester
