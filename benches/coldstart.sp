@@ -1,0 +1,24 @@
+coldstart: -10 dBm available from an empty store into 1 Mohm, until power-good
+
+.include benches/sources.spice
+.include cells/harvester.spice
+
+Xdut rf store pg vref ibias 0 harvester
+Xsrc rf 0 rfsource vpk=0.2 freq=953e6 ramp=20n
+Rload store 0 1meg
+Xref store ibias refbias i0={ibias}
+Vref vrefsrc 0 {vref}
+Rvref vrefsrc vref 10k
+
+* power-good rise as measure/coldstart.py counts it, so the run stops there
+Brise rise 0 V = (v(store) > 0.2) * (v(pg) - 0.5 * v(store))
+
+.option interp
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(rise) > 0
+tran 10n 110u 0 20p uic
+wrdata coldstart.txt v(store) v(pg)
+.endc
+.end
