@@ -1,4 +1,60 @@
-* placeholder until the block is designed
+* Limiter amplifier with a fast overvoltage path
+
 .subckt ota store inp inn out nb hold gnd
-Rout out gnd 1meg
+
+* bias diode and tail, 100 nA from the bias mirror at nb
+XMref nb nb store store sg13_lv_pmos w=2u l=2u
+XMtail cs nb store store sg13_lv_pmos w=2u l=2u
+
+* input pair
+* The inn side is split in two equal halves: one drives out, the other senses the overdrive.
+XM1 d1 inp cs store sg13_lv_pmos w=2u l=1u
+XM2a out inn cs store sg13_lv_pmos w=1u l=1u
+XM2b d2 inn cs store sg13_lv_pmos w=1u l=1u
+
+* mirror load, M4 at half of M3 to match the M2a half
+XM3 d1 d1 gnd gnd sg13_lv_nmos w=1u l=1u ng=2
+XM4 out d1 gnd gnd sg13_lv_nmos w=0.5u l=1u
+
+* overdrive sense
+* M7 sinks four times the M2b current from e and Me sources 2.5 times the M1 current into it,
+* so e falls only once the inn side carries 1.25 times the inp side (8 mV at tap_lim, tt).
+* The comparison is a ratio, so a large tail cannot trip it while tap_lim is below vref.
+* Every ratio is made of 0.5 um unit fingers: with mixed widths the narrow-width shift
+* alone was enough to hold the path on below the onset.
+XM6 d2 d2 gnd gnd sg13_lv_nmos w=0.5u l=1u
+XM7 e d2 gnd gnd sg13_lv_nmos w=2u l=1u ng=4
+XM5 p5 d1 gnd gnd sg13_lv_nmos w=0.5u l=1u
+XMp5 p5 p5 store store sg13_lv_pmos w=0.5u l=0.5u
+XMe e p5 store store sg13_lv_pmos w=2.5u l=0.5u ng=5
+
+* slope kick
+* 96 fF from store into the sense diode adds 0.14 uA at 1.5 V/us, so a fast rise trips the
+* path near the onset instead of after the 100 ns that the 100 nA tail needs.
+XCk d2 store cap_cmim w=8u l=8u
+
+* fast pull-up
+* Mbd carries the excess at e and Mpu lifts the gate with 20 times that, a few uA at most.
+* The gate then leads ncc by Rz times that current without waiting for Cc to charge.
+XMbd e e store store sg13_lv_pmos w=0.3u l=0.5u
+XMpu out e store store sg13_lv_pmos w=6u l=0.5u
+
+* Miller compensation, 5 pF and 200 kohm
+XRz out ncc gnd rhigh w=0.5u l=68u
+XCc ncc store cap_cmim w=58u l=58u
+
+* start-up hold
+* Long and narrow so that it sinks the Cc current of a -10 dBm start while the fast
+* pull-up still overrides it at the onset.
+XMhold out hold gnd gnd sg13_lv_nmos w=0.5u l=10u
+
+* estimated wire loads, to be removed once the block is drawn
+XCW1 cs gnd cparasitic c=5f
+XCW2 d1 gnd cparasitic c=5f
+XCW3 d2 gnd cparasitic c=5f
+XCW4 e gnd cparasitic c=5f
+XCW5 p5 gnd cparasitic c=5f
+XCW6 out gnd cparasitic c=5f
+XCW7 ncc gnd cparasitic c=5f
+
 .ends ota

@@ -1,5 +1,46 @@
-* placeholder until the block is designed
+* Power-good comparator with a cross-coupled load
+
 .subckt pgood store inp inn nb pg pg_n gnd
-Rpg pg gnd 1meg
-Rpgn pg_n store 1meg
+
+* input pair, tail from the bias mirror at nb
+* NMOS inputs, since at the 0.9 V fall a PMOS pair has no headroom above the 0.6 V inputs.
+* 8u/2u keeps each side in weak inversion at 50 nA, so the hysteresis is set by the load ratio alone.
+XM1 a inp nb gnd sg13_lv_nmos w=8u l=2u
+XM2 b inn nb gnd sg13_lv_nmos w=8u l=2u
+
+* diode loads
+XM3 a a store store sg13_lv_pmos w=1u l=4u
+XM4 b b store store sg13_lv_pmos w=1u l=4u
+
+* cross-coupled loads
+* 9.5 times the diode: the latch flips at a pair current ratio of 9.5, about +-60 mV at the input
+* (rise 1.10 V, fall 0.90 V).
+XM3X a b store store sg13_lv_pmos w=9.5u l=4u
+XM4X b a store store sg13_lv_pmos w=9.5u l=4u
+
+* pg_n pull-down, half of the a side
+XM5 c a store store sg13_lv_pmos w=0.5u l=4u
+XM7 c c gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XM8 pg_n c gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+
+* pg_n pull-up, twice the b side
+* Below about 0.5 V of store the pair pulls both a and b near gnd while the loads are still off,
+* so M5 and M6 both conduct. M6 is then four times M5, and short M7 and M8 have the higher
+* threshold, so pg_n follows store and pg stays low from a storage node of zero.
+XM6 pg_n b store store sg13_lv_pmos w=2u l=4u
+
+* output inverter
+* Skewed low: a long NMOS with the lower threshold against a narrow short PMOS holds pg low
+* even while pg_n has risen only part of the way with store.
+XM9 pg pg_n store store sg13_lv_pmos w=0.15u l=0.13u
+XM10 pg pg_n gnd gnd sg13_lv_nmos w=0.5u l=2u
+
+* estimated wire loads, to be removed once the block is drawn
+XCW1 a gnd cparasitic c=5f
+XCW2 b gnd cparasitic c=5f
+XCW3 nb gnd cparasitic c=5f
+XCW4 c gnd cparasitic c=5f
+XCW5 pg_n gnd cparasitic c=5f
+XCW6 pg gnd cparasitic c=5f
+
 .ends pgood

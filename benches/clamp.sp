@@ -1,0 +1,44 @@
+Storage and rectifier peaks at 0 dBm available into 1 Mohm
+
+.include benches/sources.spice
+.include cells/harvester.spice
+
+* storage start of the first run, about 5% below the clamp level
+.param vstart=1.21
+
+* antenna, 0 dBm available (vpk^2 / 400 ohm = 1 mW)
+Xsource rf 0 rfsource vpk=0.6325 freq=953e6 ramp=20n
+
+* reference and bias
+Vref vrefs 0 {vref}
+Rref vrefs vref 10k
+Xref store ibias refbias i0={ibias}
+
+Rload store 0 1meg
+Xdut rf store pg vref ibias 0 harvester
+
+* The first run starts with the limiter at rest and power-good released. The latch is set
+* by nodeset because its operating point can be metastable.
+.ic v(store)={vstart}
+.nodeset v(pg)=1.21 v(xdut.pg_n)=0
+
+* rectifier terminals: the ports here, every inner net as v(xdut.xrect.NODE)
+.save v(store) v(xdut.rfin) v(pg)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option noinit
+
+* run one, from 5% below the clamp level
+tran 20p 3u 0 20p
+wrdata clamp_start.txt v(store) v(xdut.rfin) v(pg)
+
+* run two, cold start from an empty storage node with power-good low
+alterparam vstart=0
+reset
+tran 20p 4u 0 20p uic
+wrdata clamp_cold.txt v(store) v(xdut.rfin) v(pg)
+.endc
+
+.end

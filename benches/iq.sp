@@ -1,0 +1,37 @@
+Housekeeping current from the storage node
+
+.include benches/sources.spice
+.include sg13g2_stdcell.spice
+
+* storage supply
+* {vdd} until 300 us for the quiescent current, then 1.2, 1.1 and 1.0 V for the shunt current.
+* The averaging windows are in measure/iq.py.
+Vsupply supply 0 pwl(0 0 20u {vdd} 300u {vdd} 310u 1.2 400u 1.2 410u 1.1 500u 1.1 510u 1.0 600u 1.0)
+Rsupply supply store 10
+
+* reference and bias
+Vref vref 0 {vref}
+Xref store ibias refbias i0={ibias}
+
+* housekeeping, wired as in the top level
+Xstore store 0 storage
+Xdiv store tap_pg tap_lim 0 divider
+Xbias store ibias nb_ota nb_pg 0 bias
+Xota store tap_lim vref gate nb_ota pg_n 0 ota
+Vshunt store shunt_drain 0
+Xshunt shunt_drain gate 0 shunt
+Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
+
+* pg load
+Xload pg_load pg store 0 sg13g2_inv_1
+
+.save i(vsupply) i(vshunt)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 600u 0 1u
+wrdata iq.txt i(vsupply) i(vshunt)
+.endc
+
+.end

@@ -1,0 +1,32 @@
+Power-good thresholds on a storage ramp
+
+.include benches/sources.spice
+.include cells/harvester.spice
+.include sg13g2_stdcell.spice
+
+* storage ramp, 0 to 1.25 V and back, behind 1 kohm
+Vramp ramp 0 pwl(0 0 500u 1.25 1m 0)
+Rramp ramp store 1k
+
+* RF port terminated, no carrier
+Rport rf 0 50
+
+* reference and bias
+Vref vref 0 {vref}
+Xref store ibias refbias i0={ibias}
+
+Xdut rf store pg vref ibias 0 harvester
+
+* pg load
+Xload pg_load pg store 0 sg13g2_inv_1
+
+.save v(store) v(pg)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 1m 0 1u
+wrdata pgood.txt v(store) v(pg)
+.endc
+
+.end
