@@ -8,7 +8,7 @@
 XM1 a inp nb gnd sg13_lv_nmos w=8u l=2u
 XM2 b inn nb gnd sg13_lv_nmos w=8u l=2u
 
-* diode loads
+* diode loads, 4 um long for matching
 XM3 a a store store sg13_lv_pmos w=1u l=4u
 XM4 b b store store sg13_lv_pmos w=1u l=4u
 
@@ -19,15 +19,18 @@ XM3X a b store store sg13_lv_pmos w=9.5u l=4u
 XM4X b a store store sg13_lv_pmos w=9.5u l=4u
 
 * pg_n pull-down, half of the a side
+* M7 and M8 are short for the highest threshold: at ff_hot a 1u/2u device leaks 4.6 nA at
+* Vgs = 0, more than M6 passes at store = 0.15 V. They are 1 um wide so that the mirror stays
+* within 1.5 times at one sigma.
 XM5 c a store store sg13_lv_pmos w=0.5u l=4u
-XM7 c c gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-XM8 pg_n c gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XM7 c c gnd gnd sg13_lv_nmos w=1u l=0.13u
+XM8 pg_n c gnd gnd sg13_lv_nmos w=1u l=0.13u
 
-* pg_n pull-up, twice the b side
+* pg_n pull-up, eight times the b side
 * Below about 0.5 V of store the pair pulls both a and b near gnd while the loads are still off,
-* so M5 and M6 both conduct. M6 is then four times M5, and short M7 and M8 have the higher
-* threshold, so pg_n follows store and pg stays low from a storage node of zero.
-XM6 pg_n b store store sg13_lv_pmos w=2u l=4u
+* so M5 and M6 both conduct. M6 is then sixteen times M5, so pg_n follows store and pg stays low
+* from a storage node of zero. It draws nothing once pg_n is at store.
+XM6 pg_n b store store sg13_lv_pmos w=8u l=4u
 
 * output inverter
 * Skewed low: a long NMOS with the lower threshold against a narrow short PMOS holds pg low

@@ -1,0 +1,32 @@
+# Well junction in the rectifier transient
+
+## What failed
+
+With the kit's `ddnwpsub` on every rectifier n-well, every RF transient stopped within the first
+tens of nanoseconds with "Timestep too small", always at the node `a1`, at the moment the well
+of M2 reached 0.255 V of forward bias to the substrate. Tighter and looser tolerances, a smaller
+step, trap and gear integration and a stiffer source only moved the failure by a few cycles.
+
+## Cause
+
+ngspice-45 computes the sidewall depletion charge of a diode above Fcs times its sidewall
+potential with the F1 term of the area junction. In `ddnwpsub` the corner diode has no area
+capacitance, so it uses the defaults (Vj = 1 V, M = 0.5), and the charge steps by about 1.7 fC
+where the forward bias crosses 0.255 V. A node driven through a coupling capacitor cannot pass
+that step, so the time step collapses. The wells of M2, M4 and M6 are pumped below gnd by a
+diode drop on every cycle in normal operation.
+
+A second limit turned up when signoff read the schematic: it does not take `ddnwpsub` as a kit
+device, so a cell that instantiates it cannot be simulated under `signoff sim` or `signoff run`.
+
+## Fix
+
+Each well carries its zero-bias junction capacitance (area, perimeter and corner terms of the
+kit's model for the drawn well) as a kit `cparasitic`. The junction current that this leaves out
+is small. At 0.5 V of forward bias, a well of this size conducts 75 nA at tt and 1.3 uA at
+ff_hot, against a load current of about 20 uA. Reverse biased at 85 C it adds 0.014 nA to the
+40.27 nA of the leakage bench at ff_hot (a direct ngspice run of that bench with `ddnwpsub` on
+the five wells, which the operating point alone can take).
+
+Once the rectifier is drawn and extracted, the well capacitance comes from extraction and this
+stand-in goes, but the junction current is still missing, so the question returns then.
