@@ -46,7 +46,7 @@ but at 0.3u/0.13u the mirror mismatch is a factor of two at one sigma. M7 and M8
 With 1 us steps, 3 of 30 mismatch runs at tt stopped with "timestep too small" at a latch flip,
 and about one in ten at ss_cold. No option that we tried removed it (abstol, gmin, rshunt,
 itl4, trapezoidal integration), and an ideal divider or storage capacitor did not either.
-Steps of at most 0.1 us did: no failure in 90 block runs at each corner. The bench keeps that
+Steps of at most 0.1 us did: no failure in 90 mismatch runs at each corner. The bench keeps that
 limit, and a run of the whole harvester takes about 8 s of CPU.
 
 ## Hysteresis
