@@ -36,17 +36,31 @@ XCk d2 store cap_cmim w=8u l=8u
 * fast pull-up
 * Mbd carries the excess at e and Mpu lifts the gate with 20 times that, a few uA at most.
 * The gate then leads ncc by Rz times that current without waiting for Cc to charge.
+* Msw cuts Mpu off while x is high, since below 0.7 V of store the pair is dead and the slope
+* kick alone would trip e.
 XMbd e e store store sg13_lv_pmos w=0.3u l=0.5u
-XMpu out e store store sg13_lv_pmos w=6u l=0.5u
+XMpu out e pu store sg13_lv_pmos w=6u l=0.5u
+XMsw pu x store store sg13_lv_pmos w=8u l=0.13u
 
 * Miller compensation, 5 pF and 200 kohm
 XRz out ncc gnd rhigh w=0.5u l=68u
 XCc ncc store cap_cmim w=58u l=58u
 
 * start-up hold
-* Long and narrow so that it sinks the Cc current of a -10 dBm start while the fast
-* pull-up still overrides it at the onset.
-XMhold out hold gnd gnd sg13_lv_nmos w=0.5u l=10u
+* Mlim mirrors 12 times the inp side current, so the hold sinks about 1 uA below the onset,
+* enough for the Cc current of a -10 dBm start, and lets go by itself as tap_lim passes vref.
+* Mlim is no wider because its gate area slows d1 and with it the turn-on.
+XMhold out hold h gnd sg13_lv_nmos w=2u l=1u
+XMlim h d1 gnd gnd sg13_lv_nmos w=12u l=1u ng=24
+
+* low-store hold
+* Below about 0.5 V of store pg_n lags store and the pair has no headroom, so Cc would lift the
+* gate with store. Cx carries x up with store and Mxh holds the gate instead. Mxn empties x once
+* the bias diode leaves nb above an NMOS threshold (store near 0.7 V), so it draws nothing at rest.
+* Cx at 0.5 pF stays well above the Mxh and Msw gates that it drives.
+XCx x store cap_cmim w=18u l=18u
+XMxn x nb gnd gnd sg13_lv_nmos w=1u l=1u
+XMxh out x gnd gnd sg13_lv_nmos w=2u l=1u
 
 * estimated wire loads, to be removed once the block is drawn
 XCW1 cs gnd cparasitic c=5f
@@ -56,5 +70,7 @@ XCW4 e gnd cparasitic c=5f
 XCW5 p5 gnd cparasitic c=5f
 XCW6 out gnd cparasitic c=5f
 XCW7 ncc gnd cparasitic c=5f
+XCW8 x gnd cparasitic c=5f
+XCW9 h gnd cparasitic c=5f
 
 .ends ota
