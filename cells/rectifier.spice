@@ -16,7 +16,7 @@ XM6 store store a3 a3 sg13_lv_pmos w=28u l=0.25u ng=4
 * n-well to substrate, zero-bias capacitance of one 7.6 um x 5.0 um well a device
 * These stand in for the kit's ddnwpsub, which signoff does not take as a kit device and which
 * stops ngspice-45 once a well is forward biased past 0.255 V, as M2, M4 and M6 are each cycle.
-* M1's well is gnd. The omitted junction current is checked once outside CI.
+* M1's well is gnd. tests/test_well_junction.py checks the reverse current with the kit's diode.
 XW2 a1 gnd cparasitic c=20f
 XW3 b1 gnd cparasitic c=20f
 XW4 a2 gnd cparasitic c=20f
