@@ -23,10 +23,12 @@ device, so a cell that instantiates it cannot be simulated under `signoff sim` o
 
 Each well carries its zero-bias junction capacitance (area, perimeter and corner terms of the
 kit's model for the drawn well) as a kit `cparasitic`. The junction current that this leaves out
-is small. At 0.5 V of forward bias, a well of this size conducts 75 nA at tt and 1.3 uA at
-ff_hot, against a load current of about 20 uA. Reverse biased at 85 C it adds 0.014 nA to the
-40.27 nA of the leakage bench at ff_hot (a direct ngspice run of that bench with `ddnwpsub` on
-the five wells, which the operating point alone can take).
+is small. At 0.5 V of forward bias, a DC sweep of ddnwpsub for the earlier 8.6 um x 7.7 um
+well gave 75 nA at tt and 1.3 uA at ff_hot, against a load current of about 20 uA, and the
+present wells are 40% smaller. Reverse biased at 85 C it adds 0.012 nA
+to the 40.32 nA of the leakage configuration at ff_hot. tests/test_well_junction.py runs that
+operating point with and without the kit's diode on the five wells (7.6 um x 5.0 um each), which
+the operating point alone can take, and fails if the difference reaches 1 nA.
 
 Once the rectifier is drawn and extracted, the well capacitance comes from extraction and this
 stand-in goes, but the junction current is still missing, so the question returns then.
