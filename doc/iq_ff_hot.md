@@ -15,5 +15,6 @@ and the tt run of the same bench beside them.
 
 At ff_hot the shunt draws 22 nA at 1.0 V, almost all of it the off current of the 12 um
 minimum-length device with its gate at gnd. That is under 3% of the 1 Mohm cold-start load at
-the same level, but it is above the 20 nA that we aimed for at 30 mV below the onset (40 nA
-at 1.2 V), so the shunt's width is still open.
+the same level. At 30 mV below this corner's 1.22 V onset the current lies between the 26 and
+40 nA measured at 1.1 and 1.2 V, above the 20 nA that we aimed for, so the shunt's width is
+still open.
