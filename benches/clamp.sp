@@ -18,8 +18,8 @@ Rload store 0 1meg
 Xdut rf store pg vref ibias 0 harvester
 
 * The cold start runs first, from zero on every node, and its final level sets the start of
-* the second run 3% below it, with the limiter at rest. pg is held there too, released above
-* 1 V and low below, because the latch can otherwise settle metastable.
+* the second run. pg is held there too, released above 1 V and low below, because the latch
+* can otherwise settle metastable.
 .ic v(store)={vstart} v(pg)={pgstart} v(xdut.pg_n)=0
 
 * rectifier terminals: the ports here, every inner net as v(xdut.xrect.NODE)
@@ -32,10 +32,18 @@ option noinit
 
 * cold start from an empty storage node with power-good low
 tran 20p 4u 0 20p uic
-meas tran vfinal avg v(store) from=3.5u to=4u
+meas tran early avg v(store) from=2.4u to=2.5u
+meas tran middle avg v(store) from=3.15u to=3.25u
+meas tran late avg v(store) from=3.9u to=4u
 wrdata clamp_cold.txt v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2) v(xdut.xrect.a3) v(pg)
 
-* restart 3% below that level, limiter at rest
+* The store is still rising here, so its final level is the exponential through three
+* equally spaced levels. The restart goes 3% below that, with the limiter at rest.
+let ratio = (late - middle) / (middle - early + 1e-12)
+let vfinal = late
+if ratio gt 0 and ratio lt 0.9
+  let vfinal = late + (late - middle) * ratio / (1 - ratio)
+end
 let vnext = 0.97 * vfinal
 let pgnext = (vnext gt 1.0) * vnext
 alterparam vstart = $&vnext

@@ -57,7 +57,9 @@ def settled_level(table):
 def run(folder, name, devices):
     names = {"v(store)"} | {probe(net) for terminals in devices.values() for net in terminals if probe(net)}
     table = waves.read(folder / f"clamp_{name}.txt", sorted(names))
-    level = settled_level(table)
+    # The cold start may still be rising at its end, since the restart near the final level
+    # decides the peak from there on.
+    level = settled_level(table) if name == "start" else float(table["v(store)"][-1])
     start = table["v(store)"][0]
     if name == "start" and not (1 - START_BELOW) * level <= start < level:
         raise waves.MeasureError(f"run one starts at {start:.3f} V, not within 5% below its {level:.3f} V")
