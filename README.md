@@ -15,6 +15,56 @@ of long diode-connected PMOS, whose lower threshold comes from the process's hal
 
 RESULTS
 
+## How it works
+
+The series inductor of the off-core match resonates with the rectifier's input capacitance and
+lifts the antenna's 50 ohm to the rectifier's input resistance of 2 to 3 kohm. The rectifier is
+a three-stage Dickson pump of six diode-connected lv PMOS, each in its own n-well tied to its
+source, with coupling capacitors that shrink toward the output and an output loop capacitor
+across the last stage. It charges the 200 pF store, which supplies everything else on the chip.
+
+One rhigh divider of 25 units taps 0.60 and 0.48 of the store. The limiter's OTA compares the
+lower tap with the 0.6 V reference and drives a shunt NMOS, so the store is held near 1.25 V.
+It is Miller compensated, has a fast pull-up for a sudden rise of the store, and is held off
+during a cold start until power-good rises. Power-good compares the upper tap with the same
+reference through a latch with cross-coupled loads, so it rises at 1.1 V and falls at 0.9 V,
+and its output stage keeps pg low from an empty store. A mirror copies the 100 nA reference
+into the OTA and the comparator.
+
+### The halo effect
+
+SG13G2's halo implants raise the threshold of short devices, so a PMOS longer than minimum
+turns on at a lower gate voltage. The rectifier's diodes are 0.25 um long (28 um wide in four
+fingers), where most of that drop is already there at half the gate area of a 0.5 um device.
+The halo bench (`signoff sim signoff/harvester.toml halo --corner CORNER`, schematic) gives:
+
+| Corner | abs(Vth) at L = 0.13 um | abs(Vth) at L = 0.25 um |
+|---|---|---|
+| tt, 27 C | 448 mV | 411 mV |
+| ss, -20 C | 552 mV | 486 mV |
+
+For the same forward current the longer diode needs a smaller W/L, and so it leaks less when
+reversed. At the same input capacitance (282 fF against 288 fF) and the same 95 nH match, a
+rectifier of 40/0.13 um diodes gave a pce953 of 10.73% at ss_cold against 10.13% for the
+28/0.25 um design, but it leaks 150 nA at ff_hot and 85 C against 40 nA, three times the 50 nA
+limit. Both figures come from schematic runs of pce953 at ss_cold, the minimum-length one on a
+copy of the tree with only the diode sizes changed, and the leakage of that copy from an
+operating point of the six diodes at 85 C. The forward drop at 20 uA is 0.491 V for the design
+and 0.500 V for the short diode at ss_cold (a DC sweep of one device). The length is therefore
+what holds the leakage row, at a cost of 0.6 points of efficiency at ss_cold.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf | input | 50 ohm antenna port, through the off-core series L |
+| store | supply | storage node, 0 to 1.3 V, the chip's only supply |
+| pg | output | power-good, high from 1.1 V of store until it falls to 0.9 V |
+| vref | input | 0.6 V reference |
+| ibias | input | 100 nA reference current, drawn from store |
+| gnd | supply | ground and substrate |
+
+
 ## Running it
 
 On a fresh machine with the tools below, set up and run the main job (a cold start at tt):
