@@ -23,12 +23,14 @@ a three-stage Dickson pump of six diode-connected lv PMOS, each in its own n-wel
 source, with coupling capacitors that shrink toward the output and an output loop capacitor
 across the last stage. It charges the 200 pF store, which supplies everything else on the chip.
 
-One rhigh divider of 25 units taps 0.60 and 0.48 of the store. The limiter's OTA compares the
+One rhigh divider of 25 units taps 0.64 and 0.48 of the store. The limiter's OTA compares the
 lower tap with the 0.6 V reference and drives a shunt NMOS, so the store is held near 1.25 V.
 It is Miller compensated, has a fast pull-up for a sudden rise of the store, and is held off
 during a cold start until power-good rises. Power-good compares the upper tap with the same
-reference through a latch with cross-coupled loads, so it rises at 1.1 V and falls at 0.9 V,
-and its output stage keeps pg low from an empty store. A mirror copies the 100 nA reference
+reference through a latch with cross-coupled loads, so it rises near 1.04 V and falls near
+0.84 V, and its output stage keeps pg low from an empty store. The rise sits below the plan's
+1.1 V because the store levels off near 1.06 V in a -10 dBm cold start at tt
+(doc/notes/pg-threshold.md). A mirror copies the 100 nA reference
 into the OTA and the comparator.
 
 ### The halo effect
@@ -59,7 +61,7 @@ what holds the leakage row, at a cost of 0.6 points of efficiency at ss_cold.
 |---|---|---|
 | rf | input | 50 ohm antenna port, through the off-core series L |
 | store | supply | storage node, 0 to 1.3 V, the chip's only supply |
-| pg | output | power-good, high from 1.1 V of store until it falls to 0.9 V |
+| pg | output | power-good, high from about 1.04 V of store until it falls to about 0.84 V |
 | vref | input | 0.6 V reference |
 | ibias | input | 100 nA reference current, drawn from store |
 | gnd | supply | ground and substrate |
