@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by hand calculation, and a second reading added
-three cases (S1 to S3). Nothing in the review itself was simulated. The last column names the
-bench or test that now covers each finding.
+three cases (S1 to S3). Nothing in the review itself was simulated. Each case held for the plan
+as written. The last column names the bench or test that now covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,9 @@ bench or test that now covers each finding.
      - blocking
      - A fast path in the ota cell lifts the shunt gate once tap_lim passes vref and draws
        nothing at rest. The clamp bench starts store 5% low with the limiter at rest.
-     - clamp bench, every corner (clamp_store, clamp_device)
+     - clamp bench, every corner (clamp_store, clamp_device). With the present rectifier the store
+       levels off at 0.86 V at 0 dBm and never reaches the limiter (doc/notes/strong-signal.md),
+       so the turn-on is shown in the limiter's block bench (doc/notes/limiter.md)
    * - R4
      - An NMOS-input OTA stops at its tail node, about 0.3 V, so the shunt conducts at ff_hot
        below the onset.
@@ -73,14 +75,15 @@ bench or test that now covers each finding.
      - serious
      - The fast overvoltage path overrides hold whatever pg does. The clamp bench adds a 0 dBm
        run from store = 0 V and reports the larger peaks.
-     - clamp bench, second run
+     - clamp bench, whose cold start runs first; the limiter's block bench peaks at 1.27 to 1.29 V
+       over the corners (doc/notes/limiter.md)
    * - S2
      - A pg that leaks high from 0 V gives no upward crossing after 0.2 V, and a pg that
        rises again on the down ramp moves the fall to its last crossing, so both pass.
      - serious
      - pg already high at store = 0.2 V counts as a rise there. The fall is the first
        downward crossing, and a second rise on the down ramp fails the run.
-     - measure/pgood.py and its tests
+     - measure/pgood.py and tests/test_pgood.py
    * - S3
      - A false early pg rise in the cold start prints a short time that passes harvest at the
        slow and fast corners.
