@@ -24,7 +24,10 @@ Xshunt drain gate 0 shunt
 
 * power-good, started in its released state so that hold is off
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
-.nodeset v(pg)=1.25 v(pg_n)=0
+
+* The store is guided to the clamp level as well. Without it the operating point at 1 mA and
+* ss_cold lands on a second solution, store at 1.109 V with the shunt on (doc/notes/limiter.md).
+.nodeset v(pg)=1.25 v(pg_n)=0 v(store)=1.25
 
 .control
 set wr_singlescale

@@ -3,7 +3,8 @@
 A UHF RF energy harvester for IHP SG13G2. It takes a 953 MHz tone from a 50 ohm antenna port,
 stores its energy on a 200 pF on-chip node that is the chip's only supply, holds that node below
 1.3 V, and signals power-good when it may be used. The rectifier is a three-stage Dickson pump
-of long diode-connected PMOS, whose lower threshold comes from the process's halo implants.
+of diode-connected PMOS longer than minimum, whose lower threshold comes from the process's halo
+implants.
 
 ```
  rf ──[lmatch]── rfin ──[rectifier]── store ──┬─────────┬──────────┬──────────────┐

@@ -97,3 +97,13 @@ current from a tail copy kept the attempt 3 figures (1.307 V at tt) but did not 
 0 dBm (1.378 V). The kept design misses the 1.3 V row by up
 to 8 mV in the block bench at 1.5 V/us, which is the upper end of the rectifier current that we
 expect at 0 dBm.
+
+## A second operating point at 1 mA, ss_cold
+
+After power-good's tap moved to 0.64 of store, the loop bench's operating point at 1 mA and
+ss_cold (a whole `signoff run`) landed on store = 1.109 V with the shunt carrying the 1 mA, and
+a loop gain of -5.8 at 1 Hz, so no phase margin could be read. At that level tap_lim is below
+vref, so the solution is not the clamp. The bench now sets store to 1.25 V as a nodeset as well
+as pg, and finds the clamp at 1.257 V with 88 degrees. Whether the second solution can be
+reached in a transient has not been run yet, so it stands as the open item
+`limiter_second_state` in signoff/pending.
