@@ -1,8 +1,10 @@
 """Types out the README's table of results from a signoff run's spec/values.csv."""
 
 import csv
+import re
 import sys
 import tomllib
+from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -17,32 +19,52 @@ def limit(row):
     return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
 
 
+def shown(row, values):
+    """The worst value, or the spread over mismatch samples where a row has both bounds."""
+    if len(values) > 1 and "min" in row and "max" in row:
+        return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
+    worst = max(values) if "max" in row and "min" not in row else min(values)
+    text = f"{worst:.4g}"
+    return text + (f" (worst of {len(values)} samples)" if len(values) > 1 else "")
+
+
+def printed(spec_folder, row, corner):
+    """A figure that a bench printed in a run whose row failed elsewhere, so values.csv has none."""
+    bench, name = row["figure"].split(".")
+    for log in ("post.log", "run.log"):
+        path = spec_folder / bench / corner / log
+        if path.is_file():
+            found = re.search(rf"^{name} = (\S+)$", path.read_text(), re.M)
+            if found:
+                return [float(found[1])]
+    return []
+
+
 def main(values_path, limits_path="signoff/harvester.limits.toml"):
     rows = tomllib.loads(Path(limits_path).read_text())["spec"]
-    found = {}
+    found = defaultdict(list)
+    sources = defaultdict(set)
     for entry in csv.DictReader(Path(values_path).open()):
-        corner = entry["where"].split("/")[0]
-        key = (entry["row"], corner)
-        value = float(entry["value"])
-        worst = found.get(key)
-        rule = next((row for row in rows if row["name"] == entry["row"]), {})
-        if worst is None or ("max" in rule and value > worst[0]) or ("min" in rule and "max" not in rule and value < worst[0]):
-            found[key] = (value, entry["netlist"])
+        corner = entry["where"].split()[0]
+        found[(entry["row"], corner)].append(float(entry["value"]))
+        sources[entry["row"]].add(entry["netlist"])
     print("| Row | Limit | " + " | ".join(CORNERS) + " | From |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows:
+        if not any((row["name"], corner) in found for corner in CORNERS):
+            for corner in row.get("corners", CORNERS):
+                if values := printed(Path(values_path).parent, row, corner):
+                    found[(row["name"], corner)] = values
+                    sources[row["name"]].add("schematic")
         cells = []
-        sources = set()
         for corner in CORNERS:
             if (row["name"], corner) in found:
-                value, netlist = found[(row["name"], corner)]
-                cells.append(f"{value:.4g}")
-                sources.add(netlist)
+                cells.append(shown(row, found[(row["name"], corner)]))
             elif row.get("corners") and corner not in row["corners"]:
                 cells.append("")
             else:
-                cells.append("not run")
-        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(sorted(sources)) or 'none'} |")
+                cells.append("no figure")
+        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(sorted(sources[row['name']])) or 'not built'} |")
 
 
 if __name__ == "__main__":

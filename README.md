@@ -14,7 +14,57 @@ implants.
  vref (0.6 V) ── ota, pgood            ibias (100 nA) ──[bias]── ota, pgood
 ```
 
-RESULTS
+## Results
+
+Every row of the specification, from the CI run of `make check` on a clean clone of this
+commit (8 cores). All figures come from the schematic: no block is drawn yet, so no row is on
+an extracted layout. The table is typed out by `tools/results_table.py` from that run's
+`build/signoff/harvester/spec/values.csv`, and from the printed figures of runs whose row
+failed at another corner. The last line of that run is `SIGNOFF OPEN`, so the design is not
+signed off: every miss below is listed with its reason in `signoff/pending`.
+
+TABLE
+
+The misses, in short. The band rows are far from 12%, because the chain converts only about
+12% of the delivered power at tt and the narrow match loses more off its centre
+(doc/notes/rf-efficiency.md). At ff_hot a cold start levels off at 1.017 V, just below
+power-good's 1.037 V rise there, so harvest prints no time. The pce row is met on the
+schematic but is judged on the extracted rectifier once it is drawn. The clamp rows are met
+only because the store settles at 0.86 to 0.88 V at 0 dBm and never reaches the limiter
+(doc/notes/strong-signal.md). The model and its bench are not built yet.
+
+Run time of each bench at tt in the same run, one ngspice thread a run:
+
+| Bench | Seconds |
+|---|---|
+RUNTIMES
+
+The cold start at ff_hot runs to its 110 us end and takes about 22 minutes, which sets the
+length of the whole run (about 23 minutes).
+
+## Running it
+
+On a fresh machine with the tools below, set up and run the main job (a cold start at tt):
+
+```
+make setup
+make coldstart
+```
+
+The tests, which CI runs as `bash .ci/run`:
+
+```
+make check
+```
+
+`make check` runs the Python tests and then `signoff run signoff/harvester.toml`, the project's
+sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending`, which CI prints first. One bench at one corner runs
+with `make sim BENCH=pce953 CORNER=ss_cold`.
+
+Tools needed: `signoff` (the project's sign-off, installed on the machine), ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy and pytest (installed into `build/venv` by
+`make setup`), GNU make and patch.
 
 ## How it works
 
@@ -56,6 +106,16 @@ operating point of the six diodes at 85 C. The forward drop at 20 uA is 0.491 V 
 and 0.500 V for the short diode at ss_cold (a DC sweep of one device). The length is therefore
 what holds the leakage row, at a cost of 0.6 points of efficiency at ss_cold.
 
+### What the schematics leave out
+
+The rectifier's n-wells carry their junction capacitance to the substrate as the kit's
+`cparasitic`, not as the kit's `ddnwpsub` diode. signoff does not take `ddnwpsub` as a kit
+device, and ngspice 45 stops on its corner diode once a well is forward biased past 0.255 V,
+which the wells of M2, M4 and M6 are on every cycle. The reverse current that this leaves out is
+checked by `tests/test_well_junction.py` (0.012 nA at ff_hot and 85 C, against 40 nA of
+leakage), and the row stands in `signoff/pending` with a `tool:` reason. Every block also
+carries estimated wire loads of 5 fF a node, to be replaced by extraction once it is drawn.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -66,28 +126,3 @@ what holds the leakage row, at a cost of 0.6 points of efficiency at ss_cold.
 | vref | input | 0.6 V reference |
 | ibias | input | 100 nA reference current, drawn from store |
 | gnd | supply | ground and substrate |
-
-
-## Running it
-
-On a fresh machine with the tools below, set up and run the main job (a cold start at tt):
-
-```
-make setup
-make coldstart
-```
-
-The tests, which CI runs as `bash .ci/run`:
-
-```
-make check
-```
-
-`make check` runs the Python tests and then `signoff run signoff/harvester.toml`, the project's
-sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending`, which CI prints first. One bench at one corner runs
-with `make sim BENCH=pce953 CORNER=ss_cold`.
-
-Tools needed: `signoff`, ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy and pytest (installed into `build/venv` by
-`make setup`), GNU make and patch.
