@@ -3,12 +3,12 @@
 The iq row is judged at tt alone, but the shunt's off current at the fast, hot corner decides
 whether the limiter steals the cold start's charge. We run the iq bench once at ff_hot outside
 CI with `make iq-ffhot` (`signoff sim signoff/harvester.toml iq --corner ff_hot`). The figures
-below come from that run on the schematic, with the cells as committed together with this page,
-and the tt run of the same bench beside them.
+below come from that run on the schematic, with the cells as committed together with this page
+(iq at tt from the CI run of the README).
 
 | Figure | tt | ff_hot |
 |---|---|---|
-| iq_ua, store at 1.2 V | 1.027 | 1.299 |
+| iq_ua, store at 1.2 V | 1.031 | 1.304 |
 | shunt current at store = 1.2 V (nA) | 0.81 | 39.6 |
 | shunt current at store = 1.1 V (nA) | 0.41 | 26.3 |
 | shunt current at store = 1.0 V (nA) | 0.34 | 22.4 |
