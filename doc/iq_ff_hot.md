@@ -4,7 +4,7 @@ The iq row is judged at tt alone, but the shunt's off current at the fast, hot c
 whether the limiter steals the cold start's charge. We run the iq bench once at ff_hot outside
 CI with `make iq-ffhot` (`signoff sim signoff/harvester.toml iq --corner ff_hot`). The figures
 below come from that run on the schematic, with the cells as committed together with this page
-(iq at tt from the CI run of the README).
+and from the same bench run at tt beside them.
 
 | Figure | tt | ff_hot |
 |---|---|---|
