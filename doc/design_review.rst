@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by hand calculation, and a second reading added
-three cases (S1 to S3). Nothing in the review itself was simulated. Each case held for the plan
+The findings below come from hand calculations on the plan, made before any design work, and a
+second reading of the plan added three cases (S1 to S3). Nothing in the review itself was simulated. Each case held for the plan
 as written. The last column names the bench or test that now covers each finding.
 
 .. list-table::
