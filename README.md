@@ -16,9 +16,9 @@ implants.
 
 ## Results
 
-Every row of the specification, from the CI run of `make check` on a clean clone of this
-commit (8 cores). All figures come from the schematic: no block is drawn yet, so no row is on
-an extracted layout. The table is typed out by `tools/results_table.py` from that run's
+Every row of the specification, from the CI run of `make check` on a clean clone of the
+commit that added this table (8 cores). All figures come from the schematic. No block is drawn
+yet, so no row is on an extracted layout. The table is typed out by `tools/results_table.py` from that run's
 `build/signoff/harvester/spec/values.csv`, and from the printed figures of runs whose row
 failed at another corner. The last line of that run is `SIGNOFF OPEN`, so the design is not
 signed off: every miss below is listed with its reason in `signoff/pending`.
