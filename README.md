@@ -18,29 +18,54 @@ implants.
 
 Every row of the specification, from the CI run of `make check` on a clean clone of the
 commit that added this table (8 cores). All figures come from the schematic. No block is drawn
-yet, so no row is on an extracted layout. The table is typed out by `tools/results_table.py` from that run's
-`build/signoff/harvester/spec/values.csv`, and from the printed figures of runs whose row
+yet, so no row is on an extracted layout. The table is typed out by `tools/results_table.py`
+from that run's `build/signoff/harvester/spec/values.csv`, and from the printed figures of runs whose row
 failed at another corner. The last line of that run is `SIGNOFF OPEN`, so the design is not
 signed off: every miss below is listed with its reason in `signoff/pending`.
 
-TABLE
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| pce | ≥ 10 % | 12.22 | 10.13 | 14.11 | schematic |
+| pce_stretch | ≥ 25 % | 12.22 |  |  | schematic |
+| band_880 | ≥ 12 % | 4.893 |  |  | schematic |
+| band_960 | ≥ 12 % | 8.54 |  |  | schematic |
+| vout_200k | ≥ 0.8 V | 1.012 | 1.023 | 0.9619 | schematic |
+| clamp_store | ≤ 1.3 V | 0.8633 | 0.8764 | 0.8251 | schematic |
+| clamp_device | ≤ 1.5 V | 0.8915 | 0.9551 | 0.8036 | schematic |
+| leakage | ≤ 50 nA | 10.72 | 2.828 | 40.32 | schematic |
+| pg_rise | ≥ 1 and ≤ 1.2 V | 1.032 to 1.041 (30 samples) | 1.022 to 1.032 (30 samples) | 1.032 to 1.042 (30 samples) | schematic |
+| pg_hysteresis | ≥ 0.1 V | 0.1927 (worst of 30 samples) | 0.1734 (worst of 30 samples) | 0.196 (worst of 30 samples) | schematic |
+| iq | ≤ 1.5 uA | 1.031 |  |  | schematic |
+| harvest | ≤ 100 us | 18.84 | 19.27 | no figure | schematic |
+| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.05 |  |  | schematic |
+| limiter_pm | ≥ 45 deg | 77.97 | 78.32 | 53.94 | schematic |
+| model_agreement | ≤ 1 | no figure |  |  | not built |
 
 The misses, in short. The band rows are far from 12%, because the chain converts only about
 12% of the delivered power at tt and the narrow match loses more off its centre
-(doc/notes/rf-efficiency.md). At ff_hot a cold start levels off at 1.017 V, just below
-power-good's 1.037 V rise there, so harvest prints no time. The pce row is met on the
+(doc/notes/rf-efficiency.md). At ff_hot a cold start ends at 1.017 V after 110 us, just
+below power-good's 1.037 V rise there, so harvest prints no time. The pce row is met on the
 schematic but is judged on the extracted rectifier once it is drawn. The clamp rows are met
-only because the store settles at 0.86 to 0.88 V at 0 dBm and never reaches the limiter
+only because the store settles at 0.83 to 0.88 V at 0 dBm and never reaches the limiter
 (doc/notes/strong-signal.md). The model and its bench are not built yet.
 
 Run time of each bench at tt in the same run, one ngspice thread a run:
 
 | Bench | Seconds |
 |---|---|
-RUNTIMES
+| pce953 | 43 |
+| band880 | 26 |
+| band960 | 27 |
+| load200k | 290 |
+| clamp | 333 |
+| leakage | 1 |
+| pgood | 5 a sample, 90 samples |
+| iq | 1 |
+| coldstart | 174 |
+| loop | 5 |
 
-The cold start at ff_hot runs to its 110 us end and takes about 22 minutes, which sets the
-length of the whole run (about 23 minutes).
+The cold start at ff_hot runs to its 110 us end and takes about 18 minutes, which sets the
+length of the whole run (24 minutes on 8 cores, pytest included).
 
 ## Running it
 

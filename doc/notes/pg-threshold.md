@@ -19,6 +19,8 @@ load, the divider and the housekeeping current then balance the rectifier there.
 The tap moved one unit up, to 16 of 25 units (0.64 of store). The comparator's own thresholds
 are unchanged, so power-good now rises near 1.036 V and falls near 0.84 V at tt, inside the
 specification's window of 1.0 to 1.2 V with at least 100 mV of hysteresis. The margin to the
-lower edge is small (about 25 mV at ss_cold over the mismatch samples), and the margin to the
-store's light-load level at tt is about 25 mV as well. A stronger rectifier at light load would
+lower edge is small. Over 30 mismatch samples a corner the rise lies between 1.022 and 1.042 V
+(the CI run of the README, schematic), 22 mV above the row at ss_cold. The store's light-load
+level at tt is only about 25 mV above the rise, and at ff_hot the cold start ends at 1.017 V,
+below it, which leaves harvest unmet there. A stronger rectifier at light load would
 let the tap return to the plan's 0.60.
