@@ -3,8 +3,8 @@
 import numpy as np
 
 from measure import waves
+from measure.pgood import FLOOR_V
 
-FLOOR_V = 0.2
 RELEASE_MIN_V = 1.0
 
 
