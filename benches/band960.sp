@@ -7,7 +7,8 @@ band960: -10 dBm available at 960 MHz into 20 kohm, same match
 
 Xsource rf 0 rfsource vpk={vpk} freq=960e6 ramp=20n
 Xmatch rf match 0 lmatch
-Xrect match store 0 rectifier
+Xrect match store w1 w2 w3 w4 w5 w6 0 rectifier
+Xwells w1 w2 w3 w4 w5 w6 0 wells
 Xstore store 0 storage
 Rload store 0 20k
 

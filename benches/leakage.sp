@@ -4,7 +4,8 @@ leakage: rectifier reverse current from a 1.2 V store with the RF source at rest
 
 Xsource rf 0 rfsource vpk=0
 Xmatch rf rfin 0 lmatch
-Xrect rfin store 0 rectifier
+Xrect rfin store w1 w2 w3 w4 w5 w6 0 rectifier
+Xwells w1 w2 w3 w4 w5 w6 0 wells
 Vstore store 0 {vdd}
 
 .control

@@ -7,7 +7,8 @@ pce953: -10 dBm delivered at 953 MHz into 20 kohm
 Xsource rf 0 rfsource vpk={vpk} freq=953e6 ramp=20n
 Xmatch rf match 0 lmatch
 Vin match rfin 0
-Xrect rfin store 0 rectifier
+Xrect rfin store w1 w2 w3 w4 w5 w6 0 rectifier
+Xwells w1 w2 w3 w4 w5 w6 0 wells
 Xstore store 0 storage
 Rload store 0 20k
 

@@ -1,12 +1,10 @@
 * Storage divider for the limiter and power-good taps
 * 25 equal rhigh units of 160 kohm (w 0.5u, l 54u) give 4 Mohm, 300 nA at 1.2 V.
-* tap_pg sits 16 units up (0.64 of store), tap_lim 12 units up (0.48 of store).
-* Power-good rises near 1.04 V, because the rectifier's light-load output at -10 dBm levels
-* off near 1.06 V at tt (doc/notes/pg-threshold.md).
+* tap_pg sits 15 units up (0.60 of store), tap_lim 12 units up (0.48 of store).
 
 .subckt divider top tap_pg tap_lim gnd
 
-* top nine units, store to tap_pg
+* top ten units, store to tap_pg
 XR1 top npg1 gnd rhigh w=0.5u l=54u
 XR2 npg1 npg2 gnd rhigh w=0.5u l=54u
 XR3 npg2 npg3 gnd rhigh w=0.5u l=54u
@@ -15,13 +13,13 @@ XR5 npg4 npg5 gnd rhigh w=0.5u l=54u
 XR6 npg5 npg6 gnd rhigh w=0.5u l=54u
 XR7 npg6 npg7 gnd rhigh w=0.5u l=54u
 XR8 npg7 npg8 gnd rhigh w=0.5u l=54u
-XR9 npg8 tap_pg gnd rhigh w=0.5u l=54u
-XR10 tap_pg nlim1 gnd rhigh w=0.5u l=54u
+XR9 npg8 npg9 gnd rhigh w=0.5u l=54u
+XR10 npg9 tap_pg gnd rhigh w=0.5u l=54u
 
-* four units, tap_pg to tap_lim
-XR11 nlim1 nlim2 gnd rhigh w=0.5u l=54u
-XR12 nlim2 nlim3 gnd rhigh w=0.5u l=54u
-XR13 nlim3 tap_lim gnd rhigh w=0.5u l=54u
+* three units, tap_pg to tap_lim
+XR11 tap_pg nlim1 gnd rhigh w=0.5u l=54u
+XR12 nlim1 nlim2 gnd rhigh w=0.5u l=54u
+XR13 nlim2 tap_lim gnd rhigh w=0.5u l=54u
 
 * bottom twelve units, tap_lim to gnd
 XR14 tap_lim nbot1 gnd rhigh w=0.5u l=54u

@@ -5,7 +5,8 @@
 
 * RF path
 Xmatch rf rfin gnd lmatch
-Xrect rfin store gnd rectifier
+Xrect rfin store w1 w2 w3 w4 w5 w6 gnd rectifier
+Xwells w1 w2 w3 w4 w5 w6 gnd wells
 Xstore store gnd storage
 
 * thresholds

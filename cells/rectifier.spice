@@ -1,27 +1,33 @@
-* Three-stage Dickson rectifier of diode-connected lv PMOS
+* Three-stage Dickson rectifier of diode-connected lv PMOS with switched wells
 
-.subckt rectifier rfin store gnd
+.subckt rectifier rfin store w1 w2 w3 w4 w5 w6 gnd
 
-* diodes, anode (source) tied to its own well
+* diodes, source on the anode, each in its own well
 * L = 0.25 um keeps most of the halo drop in |Vth| for half the gate area per W/L of L = 0.5 um.
-* W = 28 um in four fingers of 7 um holds the leakage at ff_hot near 40 nA, which grows with W
-* roughly as 1.4 nA/um at this length. Cin at ss_cold is 0.28 pF against 0.61 pF for 48/0.5.
-XM1 a1 a1 gnd gnd sg13_lv_pmos w=28u l=0.25u ng=4
-XM2 b1 b1 a1 a1 sg13_lv_pmos w=28u l=0.25u ng=4
-XM3 a2 a2 b1 b1 sg13_lv_pmos w=28u l=0.25u ng=4
-XM4 b2 b2 a2 a2 sg13_lv_pmos w=28u l=0.25u ng=4
-XM5 a3 a3 b2 b2 sg13_lv_pmos w=28u l=0.25u ng=4
-XM6 store store a3 a3 sg13_lv_pmos w=28u l=0.25u ng=4
+* W = 28 um in four fingers of 7 um.
+XM1 a1 a1 gnd w1 sg13_lv_pmos w=28u l=0.25u ng=4
+XM2 b1 b1 a1 w2 sg13_lv_pmos w=28u l=0.25u ng=4
+XM3 a2 a2 b1 w3 sg13_lv_pmos w=28u l=0.25u ng=4
+XM4 b2 b2 a2 w4 sg13_lv_pmos w=28u l=0.25u ng=4
+XM5 a3 a3 b2 w5 sg13_lv_pmos w=28u l=0.25u ng=4
+XM6 store store a3 w6 sg13_lv_pmos w=28u l=0.25u ng=4
 
-* n-well to substrate, zero-bias capacitance of one 7.6 um x 5.0 um well a device
-* These stand in for the kit's ddnwpsub, which signoff does not take as a kit device and which
-* stops ngspice-45 once a well is forward biased past 0.255 V, as M2, M4 and M6 are each cycle.
-* M1's well is gnd. tests/test_well_junction.py checks the reverse current with the kit's diode.
-XW2 a1 gnd cparasitic c=20f
-XW3 b1 gnd cparasitic c=20f
-XW4 a2 gnd cparasitic c=20f
-XW5 b2 gnd cparasitic c=20f
-XW6 a3 gnd cparasitic c=20f
+* well switches
+* Each well follows the higher of its diode's two terminals: the A switch ties it to the anode
+* while the diode conducts, the C switch to the cathode while it blocks. Minimum size, since
+* they only carry the well's own charge.
+XSA1 w1 a1 gnd w1 sg13_lv_pmos w=0.5u l=0.13u
+XSC1 w1 gnd a1 w1 sg13_lv_pmos w=0.5u l=0.13u
+XSA2 w2 b1 a1 w2 sg13_lv_pmos w=0.5u l=0.13u
+XSC2 w2 a1 b1 w2 sg13_lv_pmos w=0.5u l=0.13u
+XSA3 w3 a2 b1 w3 sg13_lv_pmos w=0.5u l=0.13u
+XSC3 w3 b1 a2 w3 sg13_lv_pmos w=0.5u l=0.13u
+XSA4 w4 b2 a2 w4 sg13_lv_pmos w=0.5u l=0.13u
+XSC4 w4 a2 b2 w4 sg13_lv_pmos w=0.5u l=0.13u
+XSA5 w5 a3 b2 w5 sg13_lv_pmos w=0.5u l=0.13u
+XSC5 w5 b2 a3 w5 sg13_lv_pmos w=0.5u l=0.13u
+XSA6 w6 store a3 w6 sg13_lv_pmos w=0.5u l=0.13u
+XSC6 w6 a3 store w6 sg13_lv_pmos w=0.5u l=0.13u
 
 * coupling, descending toward the output, over 20 times the node they drive
 XCC1 a1 rfin cap_cmim w=64u l=64u

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lmatch", "rectifier", "storage", "divider", "ota", "shunt", "pgood", "bias"]
+CELLS = ["lmatch", "rectifier", "wells", "storage", "divider", "ota", "shunt", "pgood", "bias"]
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
 LIBRARIES = [("cornerMOSlv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"), ("cornerDIO", "dio_tt")]
 
