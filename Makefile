@@ -1,6 +1,7 @@
 # Harvester benches, tests and sign-off
 
 CONFIG := signoff/harvester.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 BENCH ?= coldstart
 CORNER ?= tt
@@ -27,9 +28,12 @@ sim: setup
 test: setup
 	python3 -m pytest -q tests
 
-# the whole check that CI runs
+# the whole check that CI runs: every configuration, each to its verdict
 check: test
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # shunt current at ff_hot, recorded in doc/iq_ff_hot.md
 iq-ffhot: setup

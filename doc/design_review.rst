@@ -2,8 +2,15 @@ Design review
 =============
 
 The findings below come from hand calculations on the plan, made before any design work, and a
-second reading of the plan added three cases (S1 to S3). Nothing in the review itself was simulated. Each case held for the plan
-as written. The last column names the bench or test that now covers each finding.
+second reading of the plan added three cases (S1 to S3). Nothing in that review was simulated.
+Each case held for the plan as written. The last column names the bench or test that now covers
+each finding.
+
+A second round (R9 to R19) read the first cut's netlists and the waveforms of its CI run, and
+then the revised plan: wells switched to the device's source, an L-section match, power-good
+back at 1.1 V. Its reviewer had no part in the revision and worked by hand calculation, with the
+first cut's waveforms and a schematic trial of the switched-well cell. These findings were
+written here before the revision was built.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +97,87 @@ as written. The last column names the bench or test that now covers each finding
      - serious
      - t_pg_us is printed only when store is at least 1.0 V at the first pg rise.
      - measure/coldstart.py and tests/test_coldstart.py
+   * - R9
+     - Each diode's well sits on its anode, so its p+ drain is forward biased to the well by the
+       whole reverse voltage. Past about 0.7 V that junction returns the pumped charge: a
+       -10 dBm cold start levels off at 1.050 V at tt and 1.017 V at ff_hot, and at 0 dBm the
+       store settles at 0.86 V.
+     - blocking
+     - Each well is switched to whichever of its diode's terminals is higher, by two small PMOS
+       in the same well.
+     - coldstart at every corner (harvest); clamp (shunt_end_ua)
+   * - R10
+     - A series L alone leaves the port near 110 ohm at the centre, so 23% of the available
+       power is reflected at 953 MHz and the band rows read 4.9% and 8.5%.
+     - serious
+     - An L-section, with an off-core shunt capacitor at rfin where the rectifier's own falls
+       short.
+     - band880 and band960 at tt, printing s11_db
+   * - R11
+     - At 0 dBm the store never reaches the limiter, so both clamp rows are met by a weak
+       rectifier and the limiter's turn-on has never run in the whole circuit.
+     - serious
+     - Own rows: the shunt carries at least 10 uA at the end of the clamp run, and a 0 dBm cold
+       start reaches power-good within 100 us.
+     - clamp (shunt_end_ua) and coldstart0 (t_pg_us), every corner
+   * - R12
+     - The limiter's turn-on figures come from a deck that is not in the project, and the loop
+       bench finds a second DC solution at 1 mA and ss_cold (store 1.109 V, shunt on) that no
+       transient has examined.
+     - moderate
+     - Commit the block bench or drop its figures, and run a transient from that state at
+       ss_cold.
+     - the limiter's block bench and the transient named in doc/notes/limiter.md
+   * - R13
+     - pce953 gives 10.13% at ss_cold on the schematic, 0.13 points above the row that is judged
+       on the extracted rectifier.
+     - serious
+     - A point of reserve on the schematic, from longer diodes paid for by the lower leakage of
+       the switched wells.
+     - pce953 at ss_cold; the pce row of signoff/rectifier.toml once the core is drawn
+   * - R14
+     - A full L-section to 50 ohm at 919 MHz (about 60 nH and 0.33 pF) loses 15% in its inductor
+       against 6% for a series L, which takes pce953 below 10% at ss_cold with the trial
+       rectifier.
+     - blocking
+     - The shunt capacitor is chosen from a sweep that prints pce953 at ss_cold and both band
+       rows at tt for each value, pce first.
+     - pce953 at every corner, band880 and band960 at tt, and ``make match-sweep``
+   * - R15
+     - At 0 dBm the store rises 170 times faster than in the pgood bench, and pg follows it
+       above half of store from 0.3 to 0.5 V, which would release a load from a 0.3 V store.
+     - serious
+     - pg_n follows a fast rise of store.
+     - coldstart0 at every corner, which counts a time only with store at least 1.0 V at the
+       first rise
+   * - R16
+     - Neither the kit's MOS models nor its extraction rules carry n-well to substrate
+       capacitance, so an extracted rectifier loses about 150 fF, near its whole input
+       capacitance.
+     - serious
+     - The wells are ports of the rectifier, and a ``wells`` cell of cparasitic sized from the
+       drawn wells sits beside it in the top cell and every RF bench.
+     - pce953 with the wells cell in place; the extracted netlist, read for well capacitance once
+       the core is drawn
+   * - R17
+     - With the limiter acting, the clamp bench's exponential fit through three levels of its
+       cold start predicts about 2.2 V, so the restart begins above the clamp and both clamp rows
+       print nothing.
+     - serious
+     - The cold run lasts until store holds within 1% for 500 ns, with a time cap, and the
+       restart begins at 0.95 of that level.
+     - clamp at every corner, printing its restart level
+   * - R18
+     - pg_n is pulled down by tens of nA, so pg was released 2.4 us late at 0 dBm with store at
+       1.26 V, and at -10 dBm the same delay puts the first rise near 1.25 V.
+     - serious
+     - A fast release path, without undoing R15.
+     - coldstart at every corner (v_pg_v: harvest_release_tt at tt, an own row at ss_cold and
+       ff_hot)
+   * - R19
+     - The landed limiter holds the store at 1.26 to 1.27 V at 0 dBm but peaks at 1.300 to
+       1.304 V on turn-on at ss_cold.
+     - serious
+     - A lower or steeper clamp, or a faster turn-on, for 20 mV of reserve on clamp_store, with
+       the shunt still off at 1.2 V.
+     - clamp at every corner (clamp_store); iq at tt
