@@ -1,10 +1,11 @@
 * Bench sources shared by the decks
 
-* Antenna: a carrier behind 50 ohm with a linear envelope ramp.
+* Antenna: a carrier behind 50 ohm with linear envelope ramps at delay and at stop.
 * vpk is the open-circuit peak, so the available power is vpk^2/(8*50).
 * Vport measures the current into the port (i(v.xNAME.vport)).
-.subckt rfsource port gnd vpk=0.2 freq=953e6 ramp=20n delay=0
-Bemf emf gnd V = {vpk} * min(1, max(0, time - {delay}) / {ramp}) * sin(2 * pi * {freq} * (time - {delay}))
+.subckt rfsource port gnd vpk=0.2 freq=953e6 ramp=20n delay=0 stop=1
+Bemf emf gnd V = {vpk} * min(1, min(max(0, time - {delay}), max(0, {stop} - time)) / {ramp})
++ * sin(2 * pi * {freq} * (time - {delay}))
 Rsource emf out 50
 Vport out port 0
 .ends rfsource
