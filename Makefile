@@ -38,3 +38,19 @@ check: test
 # shunt current at ff_hot, recorded in doc/iq_ff_hot.md
 iq-ffhot: setup
 	signoff sim $(CONFIG) iq --corner ff_hot
+
+# crossings of the specification's ranges, once, outside CI (make -j4 crossings)
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := pce953 leakage loop iq pgood rfremove
+
+.PHONY: crossings $(addprefix crossing-,$(CROSSING_BENCHES))
+
+crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
+
+$(addprefix crossing-,$(CROSSING_BENCHES)): crossing-%: setup
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		signoff sim $(CROSSINGS) $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
+		grep -E "^$* $$corner" build/crossings/$*.$$corner.log || echo "$* $$corner: no figure (build/crossings/$*.$$corner.log)"; \
+	done
