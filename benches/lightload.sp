@@ -16,9 +16,9 @@ Rload store 0 1meg
 
 .option interp method=trap reltol=1e-3
 .control
-tran 10n 12u 0 80p
-meas tran early avg v(store) from=9u to=10u
-meas tran late avg v(store) from=11u to=12u
+tran 10n 20u 0 80p
+meas tran early avg v(store) from=17u to=18u
+meas tran late avg v(store) from=19u to=20u
 let drift_pct = 100 * (late - early) / late
 echo "store_light_v = $&late"
 echo "drift_pct = $&drift_pct"
