@@ -17,40 +17,78 @@ Xref store ibias refbias i0={ibias}
 Rload store 0 1meg
 Xdut rf store pg vref ibias 0 harvester
 
-* The cold start runs first, from zero on every node, and its final level sets the start of
-* the second run. pg is held there too, released above 1 V and low below, because the latch
-* can otherwise settle metastable.
-.ic v(store)={vstart} v(pg)={pgstart} v(xdut.pg_n)=0
+* The restart holds the limiter at rest (gate and Miller node low) and power-good as it would
+* be at that level, high above 1 V and low below. The latch can otherwise settle metastable.
+.ic v(store)={vstart} v(pg)={pgstart} v(xdut.pg_n)={vstart - pgstart}
++ v(xdut.gate)=0 v(xdut.xota.ncc)=0
 
-* rectifier terminals: the ports here, every inner net as v(xdut.xrect.NODE)
-.save v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2) v(xdut.xrect.a3) v(pg)
+* rectifier terminals, its wells, and the shunt's channel current read from the device itself
+* so that no source sits between the blocks
+.save v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2)
++ v(xdut.xrect.a3) v(xdut.w1) v(xdut.w2) v(xdut.w3) v(xdut.w4) v(xdut.w5) v(xdut.w6) v(pg)
++ v(xdut.gate) @n.xdut.xshunt.xm1.nsg13_lv_nmos[ids]
+
+* Trapezoidal steps of 40 ps, half those of the cold start bench, for the rectifier's peaks.
+.option method=trap reltol=1e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
+set columns = "v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2) v(xdut.xrect.a3) v(xdut.w1) v(xdut.w2) v(xdut.w3) v(xdut.w4) v(xdut.w5) v(xdut.w6) v(pg) v(xdut.gate) ishunt"
 
-* cold start from an empty storage node with power-good low
-tran 20p 4u 0 20p uic
-meas tran early avg v(store) from=2.4u to=2.5u
-meas tran middle avg v(store) from=3.15u to=3.25u
-meas tran late avg v(store) from=3.9u to=4u
-wrdata clamp_cold.txt v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2) v(xdut.xrect.a3) v(pg)
+* Each run stops every 100 ns from 1 us on to see whether store has held within 1% over the
+* last 500 ns, and ends there or at its cap. measure/clamp.py judges the same window again.
+foreach run 1 2
+  let check = 1u
+  let held = 0
+  if $run = 1
+    set runname = cold
+    let cap = 12u
+    stop when time > $&check
+    tran 40p 12u 0 40p uic
+  else
+    set runname = restart
+    let cap = 6u
+    alterparam vstart = $vnext
+    alterparam pgstart = $pgnext
 
-* The store is still rising here, so its final level is the exponential through three
-* equally spaced levels. The restart goes 3% below that, with the limiter at rest.
-let ratio = (late - middle) / (middle - early + 1e-12)
-let vfinal = late
-if ratio gt 0 and ratio lt 0.9
-  let vfinal = late + (late - middle) * ratio / (1 - ratio)
+    * delete also drops the deck's saves, which reset reads in again
+    delete all
+    reset
+    stop when time > $&check
+    tran 40p 6u 0 40p
+  end
+  while held = 0
+    let window = check - 500n
+    meas tran low min v(store) from=$&window to=$&check
+    meas tran high max v(store) from=$&window to=$&check
+    if high - low <= 0.01 * high
+      let held = 1
+    else
+      let check = check + 100n
+      if check > cap - 1n
+        let held = 2
+      else
+        delete all
+        stop when time > $&check
+        resume
+      end
+    end
+  end
+  let ishunt = @n.xdut.xshunt.xm1.nsg13_lv_nmos[ids]
+  wrdata clamp_{$runname}.txt $columns
+  meas tran level avg v(store) from=$&window to=$&check
+  let next = 0.95 * level
+  let pgready = (next gt 1.0) * next
+  set vnext = "$&next"
+  set pgnext = "$&pgready"
+  echo run $runname ends at $&check s with store at $&level V
+  if held = 2
+    echo run $runname has not settled by its cap
+    break
+  end
 end
-let vnext = 0.97 * vfinal
-let pgnext = (vnext gt 1.0) * vnext
-alterparam vstart = $&vnext
-alterparam pgstart = $&pgnext
-reset
-tran 20p 3u 0 20p
-wrdata clamp_start.txt v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2) v(xdut.xrect.a3) v(pg)
 .endc
 
 .end
