@@ -3,8 +3,8 @@ Storage and rectifier peaks at 0 dBm available into 1 Mohm
 .include benches/sources.spice
 .include cells/harvester.spice
 
-* storage and power-good at the start of a run, from zero for the cold start
-.param vstart=0 pgstart=0
+* store at the start of the restart
+.param vstart=0
 
 * antenna, 0 dBm available (vpk^2 / 400 ohm = 1 mW)
 Xsource rf 0 rfsource vpk=0.6325 freq=953e6 ramp=20n
@@ -17,10 +17,23 @@ Xref store ibias refbias i0={ibias}
 Rload store 0 1meg
 Xdut rf store pg vref ibias 0 harvester
 
-* The restart holds the limiter at rest (gate and Miller node low) and power-good as it would
-* be at that level, high above 1 V and low below. The latch can otherwise settle metastable.
-.ic v(store)={vstart} v(pg)={pgstart} v(xdut.pg_n)={vstart - pgstart}
-+ v(xdut.gate)=0 v(xdut.xota.ncc)=0
+* The cold start begins from zero on every node (uic).
+* The restart begins from the operating point with store pinned at vstart, the pumped nodes at
+* their share of it as in the RF benches, and the shunt gate at gnd (the limiter at rest), each
+* through 1 ohm that lets go over the first nanosecond. Power-good settles high there by itself.
+* An .ic on these nodes instead made that operating point fail at ss_cold, and the transient one
+* that ngspice falls back on started store near 0.6 V. Without the gate pinned the operating point
+* at ss_cold had the gate at 0.93 V, and without the pumped nodes they sat near gnd with RF off,
+* which put 1.77 V across the last diode in the first cycles.
+.param pin=0
+.func release() {pin} * max(0, 1 - time / 1n)
+Bpinstore store 0 I = release() * (v(store) - {vstart})
+Bpingate xdut.gate 0 I = release() * v(xdut.gate)
+Bpina1 xdut.xrect.a1 0 I = release() * (v(xdut.xrect.a1) - {vstart / 6})
+Bpinb1 xdut.xrect.b1 0 I = release() * (v(xdut.xrect.b1) - {vstart / 3})
+Bpina2 xdut.xrect.a2 0 I = release() * (v(xdut.xrect.a2) - {vstart / 2})
+Bpinb2 xdut.xrect.b2 0 I = release() * (v(xdut.xrect.b2) - {2 * vstart / 3})
+Bpina3 xdut.xrect.a3 0 I = release() * (v(xdut.xrect.a3) - {5 * vstart / 6})
 
 * rectifier terminals, its wells, and the shunt's channel current read from the device itself
 * so that no source sits between the blocks
@@ -51,7 +64,7 @@ foreach run 1 2
     set runname = restart
     let cap = 6u
     alterparam vstart = $vnext
-    alterparam pgstart = $pgnext
+    alterparam pin = 1
 
     * delete also drops the deck's saves, which reset reads in again
     delete all
@@ -80,9 +93,7 @@ foreach run 1 2
   wrdata clamp_{$runname}.txt $columns
   meas tran level avg v(store) from=$&window to=$&check
   let next = 0.95 * level
-  let pgready = (next gt 1.0) * next
   set vnext = "$&next"
-  set pgnext = "$&pgready"
   echo run $runname ends at $&check s with store at $&level V
   if held = 2
     echo run $runname has not settled by its cap

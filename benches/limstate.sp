@@ -1,11 +1,10 @@
-Limiter at 1 mA of shunt current: the operating point without guidance, and a transient from it
+Limiter at 1 mA of shunt current: a transient from the second operating point
 
 .include benches/sources.spice
 
-* rectifier stand-in as in the loop bench, sized for about 1 mA of shunt current at the clamp
-* and 50 kohm in parallel
-Ifeed 0 store pwl(0 1.05m 2u 1.05m 2.01u 1.071m 3u 1.071m 3.01u 1.05m)
-Rfeed store 0 50k
+* rectifier stand-in as in the loop bench, about 1 mA of shunt current at the clamp
+Ifeed 0 store dc 1.05m
+Rfeed store 0 41.7k
 Xstore store 0 storage
 
 * limiter, divider, bias and power-good wired as in the top level
@@ -18,34 +17,34 @@ Xota store tap_lim vref gate nb_ota pg_n 0 ota
 Xshunt store gate 0 shunt
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 
-* Power-good is guided to its released state, as in the loop bench, but store is not.
-.nodeset v(pg)=1.2 v(pg_n)=0
+* The run starts from the operating point with store at 1.109 V and the shunt gate high enough
+* for the whole feed, the state that the loop bench once found at ss_cold. Both are pinned
+* through 1 ohm, which lets go over the first 10 ns. Power-good is guided to its released state.
+.param vsecond=1.109 gsecond=0.83
+Bpinstore store 0 I = max(0, 1 - time / 10n) * (v(store) - {vsecond})
+Bpingate gate 0 I = max(0, 1 - time / 10n) * (v(gate) - {gsecond})
+.nodeset v(pg)={vsecond} v(pg_n)=0
 
-.save v(store) v(gate) v(tap_lim) v(pg_n) @n.xshunt.xm1.nsg13_lv_nmos[ids]
+.save v(store) v(gate) v(pg_n) @n.xshunt.xm1.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let op_store = v(store)
-let op_gate = v(gate)
-let op_shunt = @n.xshunt.xm1.nsg13_lv_nmos[ids] * 1e3
-echo op_store_v = $&op_store
-echo op_gate_v = $&op_gate
-echo op_shunt_ma = $&op_shunt
-
-* The transient starts from that operating point. The feed steps up by 2% for 1 us at 2 us,
-* so that a state that cannot hold is shown to leave.
 tran 10n 20u 0 10n
 let ishunt = @n.xshunt.xm1.nsg13_lv_nmos[ids]
-wrdata limstate.txt v(store) v(gate) v(tap_lim) v(pg_n) ishunt
-meas tran hold_store avg v(store) from=1u to=2u
+wrdata limstate.txt v(store) v(gate) v(pg_n) ishunt
+meas tran start_store find v(store) at=0
+meas tran start_shunt find ishunt at=0
+meas tran low_store min v(store)
 meas tran end_store avg v(store) from=19u to=20u
 meas tran end_shunt avg ishunt from=19u to=20u
+let start_shunt_ma = start_shunt * 1e3
 let end_shunt_ma = end_shunt * 1e3
-echo tran_2us_store_v = $&hold_store
-echo tran_end_store_v = $&end_store
-echo tran_end_shunt_ma = $&end_shunt_ma
+echo start_store_v = $&start_store
+echo start_shunt_ma = $&start_shunt_ma
+echo store_min_v = $&low_store
+echo end_store_v = $&end_store
+echo end_shunt_ma = $&end_shunt_ma
 .endc
 
 .end

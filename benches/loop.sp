@@ -2,9 +2,12 @@ Limiter loop gain at 1 uA, 30 uA and 1 mA of shunt current
 
 .include benches/sources.spice
 
-* rectifier stand-in: a DC feed with its 50 kohm output resistance
+* rectifier stand-in: a DC feed with the rectifier's output resistance near the clamp
+* The two ends come from the rout bench at every corner: 41.7 kohm at 0 dBm and ss_cold, and
+* 62 Mohm at -10 dBm and ss_cold, where the rectifier delivers almost nothing at 1.2 to 1.3 V.
+.param rfeed=41.7k
 Ifeed 0 store dc 100u
-Rfeed store 0 50k
+Rfeed store 0 {rfeed}
 Xstore store 0 storage
 
 * loop break at the divider top, injected in series
@@ -25,28 +28,43 @@ Xshunt drain gate 0 shunt
 * power-good, started in its released state so that hold is off
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 
-* The store is guided to the clamp level as well. Without it the operating point at 1 mA and
+* The latch inside power-good is guided too. The store is guided to the clamp level as well. Without it the operating point at 1 mA and
 * ss_cold lands on a second solution, store at 1.109 V with the shunt on (doc/notes/limiter.md).
-.nodeset v(pg)=1.25 v(pg_n)=0 v(store)=1.25
+.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43
 
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
 
-* Each point sets the feed in three steps from the shunt current that the
-* operating point reports, then sweeps the loop.
+* Each point sets the feed in six steps from the shunt current that the operating point
+* reports, then sweeps the loop. Every operating point starts afresh from the nodesets, since
+* one that began from the last solution at ss_cold kept power-good low.
+foreach side 1 2
+if $side = 1
+  set resistance = 41.7k
+  set rname = rlow
+else
+  set resistance = 62meg
+  set rname = rhigh
+end
+alterparam rfeed = $resistance
+reset
 foreach point 1u 30u 1m
   let target = $point
-  let feed = target + 1.25 / 50e3 + 1e-6
+  let feed = target + 1.24 / $resistance + 1e-6
+  set feed_value = "$&feed"
   let count = 0
-  while count < 3
-    alter ifeed dc = feed
+  while count < 6
+    reset
+    alter ifeed dc = $feed_value
     op
-    let feed = feed + target - i(vshunt)
+    let feed = $feed_value + $point - i(vshunt)
+    set feed_value = "$&feed"
     let count = count + 1
   end
-  alter ifeed dc = feed
+  reset
+  alter ifeed dc = $feed_value
   op
   let shunt_dc = i(vshunt)
   let store_dc = v(store)
@@ -61,7 +79,8 @@ foreach point 1u 30u 1m
   let shunt = 0 * real(frequency) + $shunt_value
   let level = 0 * real(frequency) + $store_value
   let hold = 0 * real(frequency) + $hold_value
-  wrdata loop_{$point}.txt gain_re gain_im shunt level hold
+  wrdata loop_{$rname}_{$point}.txt gain_re gain_im shunt level hold
+end
 end
 .endc
 

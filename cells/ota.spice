@@ -17,21 +17,22 @@ XM3 d1 d1 gnd gnd sg13_lv_nmos w=1u l=1u ng=2
 XM4 out d1 gnd gnd sg13_lv_nmos w=0.5u l=1u
 
 * overdrive sense
-* M7 sinks four times the M2b current from e and Me sources 2.5 times the M1 current into it,
-* so e falls only once the inn side carries 1.25 times the inp side (8 mV at tap_lim, tt).
+* M7 sinks four times the M2b current from e and Me sources 2.25 times the M1 current into it,
+* so e falls only once the inn side carries 1.125 times the inp side (4 mV at tap_lim, tt).
 * The comparison is a ratio, so a large tail cannot trip it while tap_lim is below vref.
 * Every ratio is made of 0.5 um unit fingers: with mixed widths the narrow-width shift
 * alone was enough to hold the path on below the onset.
 XM6 d2 d2 gnd gnd sg13_lv_nmos w=0.5u l=1u
 XM7 e d2 gnd gnd sg13_lv_nmos w=2u l=1u ng=4
 XM5 p5 d1 gnd gnd sg13_lv_nmos w=0.5u l=1u
-XMp5 p5 p5 store store sg13_lv_pmos w=0.5u l=0.5u
-XMe e p5 store store sg13_lv_pmos w=2.5u l=0.5u ng=5
+XMp5 p5 p5 store store sg13_lv_pmos w=1u l=0.5u ng=2
+XMe e p5 store store sg13_lv_pmos w=4.5u l=0.5u ng=9
 
 * slope kick
-* 96 fF from store into the sense diode adds 0.14 uA at 1.5 V/us, so a fast rise trips the
-* path near the onset instead of after the 100 ns that the 100 nA tail needs.
-XCk d2 store cap_cmim w=8u l=8u
+* 190 fF from store into the sense diode adds 57 nA at 0.3 V/us, about the M2b share of the tail,
+* so a 0 dBm rise trips the path near the onset instead of after the 100 ns or more that the
+* tail alone needs to pull e down.
+XCk d2 store cap_cmim w=11.3u l=11.3u
 
 * fast pull-up
 * Mbd carries the excess at e and Mpu lifts the gate with 20 times that, a few uA at most.
@@ -42,9 +43,12 @@ XMbd e e store store sg13_lv_pmos w=0.3u l=0.5u
 XMpu out e pu store sg13_lv_pmos w=6u l=0.5u
 XMsw pu x store store sg13_lv_pmos w=8u l=0.13u
 
-* Miller compensation, 5 pF and 200 kohm
+* Miller compensation, 10 pF and 200 kohm
+* At 1 uA of shunt current the store pole is the shunt's own gm over 200 pF, about 20 kHz when
+* the rectifier's output resistance is high (-10 dBm). 10 pF puts the crossover below it at
+* ff_hot, where 5 pF left 37 degrees.
 XRz out ncc gnd rhigh w=0.5u l=68u
-XCc ncc store cap_cmim w=58u l=58u
+XCc ncc store cap_cmim w=82u l=82u
 
 * start-up hold
 * Mlim mirrors 12 times the inp side current, so the hold sinks about 1 uA below the onset,

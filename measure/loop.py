@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import waves
 
-POINTS = (("1u", 1e-6), ("30u", 30e-6), ("1m", 1e-3))
+POINTS = tuple((f"{side}_{name}", target) for side in ("rlow", "rhigh") for name, target in (("1u", 1e-6), ("30u", 30e-6), ("1m", 1e-3)))
 HOLD_OFF_V = 0.1
 CURRENT_TOLERANCE = 0.05
 

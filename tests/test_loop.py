@@ -70,11 +70,11 @@ def test_gain_below_one_fails():
         loop.phase_margin(freq, real, imag)
 
 
-@pytest.mark.parametrize("worst", [0, 2])
-def test_worst_of_three_points(tmp_path, worst):
+@pytest.mark.parametrize("worst", [0, 2, 3, 5])
+def test_worst_of_six_points(tmp_path, worst):
     low, low_margin = margin_case(1e4 / math.sqrt(3))
     high, _ = margin_case(1e4)
-    transfers = [high, high, high]
+    transfers = [high] * len(loop.POINTS)
     transfers[worst] = low
     write_all(tmp_path, transfers)
     figures = dict(loop.measure(tmp_path))
@@ -84,30 +84,30 @@ def test_worst_of_three_points(tmp_path, worst):
 
 def test_wrong_shunt_current_fails(tmp_path):
     transfer, _ = margin_case(1e4)
-    write_all(tmp_path, [transfer] * 3)
-    write_point(tmp_path, "30u", transfer, 15e-6)
+    write_all(tmp_path, [transfer] * len(loop.POINTS))
+    write_point(tmp_path, "rhigh_30u", transfer, 15e-6)
     with pytest.raises(waves.MeasureError):
         loop.measure(tmp_path)
 
 
 def test_hold_asserted_fails(tmp_path):
     transfer, _ = margin_case(1e4)
-    write_all(tmp_path, [transfer] * 3, hold=1.2)
+    write_all(tmp_path, [transfer] * len(loop.POINTS), hold=1.2)
     with pytest.raises(waves.MeasureError):
         loop.measure(tmp_path)
 
 
 def test_missing_point_fails(tmp_path):
     transfer, _ = margin_case(1e4)
-    write_all(tmp_path, [transfer] * 3)
-    (tmp_path / "loop_1m.txt").unlink()
+    write_all(tmp_path, [transfer] * len(loop.POINTS))
+    (tmp_path / "loop_rhigh_1m.txt").unlink()
     with pytest.raises(waves.MeasureError):
         loop.measure(tmp_path)
 
 
 def test_garbled_table_fails(tmp_path):
     transfer, _ = margin_case(1e4)
-    write_all(tmp_path, [transfer] * 3)
-    shutil.copy(CASES / "loop_garbled.txt", tmp_path / "loop_1u.txt")
+    write_all(tmp_path, [transfer] * len(loop.POINTS))
+    shutil.copy(CASES / "loop_garbled.txt", tmp_path / "loop_rlow_1u.txt")
     with pytest.raises(waves.MeasureError):
         loop.measure(tmp_path)
