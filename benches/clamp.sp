@@ -76,7 +76,7 @@ foreach run 1 2
     let window = check - 500n
     meas tran low min v(store) from=$&window to=$&check
     meas tran high max v(store) from=$&window to=$&check
-    if high - low <= 0.01 * high
+    if high - low <= 0.009 * high
       let held = 1
     else
       let check = check + 100n

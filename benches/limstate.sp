@@ -30,14 +30,14 @@ Bpingate gate 0 I = max(0, 1 - time / 10n) * (v(gate) - {gsecond})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 20u 0 10n
+tran 20n 60u 0 20n
 let ishunt = @n.xshunt.xm1.nsg13_lv_nmos[ids]
 wrdata limstate.txt v(store) v(gate) v(pg_n) ishunt
 meas tran start_store find v(store) at=0
 meas tran start_shunt find ishunt at=0
 meas tran low_store min v(store)
-meas tran end_store avg v(store) from=19u to=20u
-meas tran end_shunt avg ishunt from=19u to=20u
+meas tran end_store avg v(store) from=59u to=60u
+meas tran end_shunt avg ishunt from=59u to=60u
 let start_shunt_ma = start_shunt * 1e3
 let end_shunt_ma = end_shunt * 1e3
 echo start_store_v = $&start_store

@@ -51,11 +51,15 @@ XRz out ncc gnd rhigh w=0.5u l=68u
 XCc ncc store cap_cmim w=82u l=82u
 
 * start-up hold
-* Mlim mirrors 12 times the inp side current, so the hold sinks about 1 uA below the onset,
-* enough for the Cc current of a -10 dBm start, and lets go by itself as tap_lim passes vref.
-* Mlim is no wider because its gate area slows d1 and with it the turn-on.
-XMhold out hold h gnd sg13_lv_nmos w=2u l=1u
-XMlim h d1 gnd gnd sg13_lv_nmos w=12u l=1u ng=24
+* Mlim mirrors 24 times the inp side current, so the hold sinks about 2 uA below the onset,
+* against 10 pF of Cc lifting the gate on a 0 dBm rise, and lets go by itself as tap_lim passes
+* vref. pg_n drives it through 1 Mohm and 1 pF, so it stays on for about 1 us after power-good
+* rises. Released at once, it left the gate to Cc while store was still rising fast, the shunt
+* pulled store below 0.9 V into the pair's dead zone and power-good fell again.
+XRh hold hg gnd rhigh w=0.5u l=340u
+XCh hg gnd cap_cmim w=26u l=26u
+XMhold out hg h gnd sg13_lv_nmos w=4u l=1u
+XMlim h d1 gnd gnd sg13_lv_nmos w=24u l=1u ng=48
 
 * low-store hold
 * Below about 0.5 V of store pg_n lags store and the pair has no headroom, so Cc would lift the
@@ -76,5 +80,6 @@ XCW6 out gnd cparasitic c=5f
 XCW7 ncc gnd cparasitic c=5f
 XCW8 x gnd cparasitic c=5f
 XCW9 h gnd cparasitic c=5f
+XCW10 hg gnd cparasitic c=5f
 
 .ends ota
