@@ -21,16 +21,21 @@ Xref store ibias refbias i0={ibias}
 Xbias store ibias nb_ota nb_pg 0 bias
 
 * limiter, shunt current read in series
-Xota store tap_lim vref gate nb_ota pg_n 0 ota
+* The hold input is tied to gnd, power-good released. Driven from pg_n, the operating point at
+* 30 uA, 62 Mohm and ss_cold left the power-good latch half way with pg_n near 1.07 V.
+Xota store tap_lim vref gate nb_ota hold 0 ota
+Rhold hold 0 1
 Vshunt store drain 0
 Xshunt drain gate 0 shunt
 
-* power-good, started in its released state so that hold is off
+* power-good, as a load on the divider and the bias
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 
-* The latch inside power-good is guided too. The store is guided to the clamp level as well. Without it the operating point at 1 mA and
-* ss_cold lands on a second solution, store at 1.109 V with the shunt on (doc/notes/limiter.md).
-.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43
+* The store is guided to the clamp level and the gate near its level for each current. Without
+* them the operating point lands on a second solution at ss_cold, store at 0.94 V with the shunt
+* on at 30 uA and 62 Mohm, where the pair has no headroom (doc/notes/limiter.md).
+.param gateguess=0.5
+.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess}
 
 .control
 set wr_singlescale
@@ -38,8 +43,7 @@ set wr_vecnames
 option noinit
 
 * Each point sets the feed in six steps from the shunt current that the operating point
-* reports, then sweeps the loop. Every operating point starts afresh from the nodesets, since
-* one that began from the last solution at ss_cold kept power-good low.
+* reports, then sweeps the loop. Every operating point starts afresh from the nodeset.
 foreach side 1 2
 if $side = 1
   set resistance = 41.7k
@@ -51,6 +55,9 @@ end
 alterparam rfeed = $resistance
 reset
 foreach point 1u 30u 1m
+  let guess = 0.3 + 0.25 * ($point gt 2u) + 0.25 * ($point gt 100u)
+  set guess_value = "$&guess"
+  alterparam gateguess = $guess_value
   let target = $point
   let feed = target + 1.24 / $resistance + 1e-6
   set feed_value = "$&feed"
@@ -68,7 +75,7 @@ foreach point 1u 30u 1m
   op
   let shunt_dc = i(vshunt)
   let store_dc = v(store)
-  let hold_dc = v(pg_n)
+  let hold_dc = v(hold)
   set shunt_value = "$&shunt_dc"
   set store_value = "$&store_dc"
   set hold_value = "$&hold_dc"
