@@ -3,8 +3,8 @@ Limiter block: static clamp curve and turn-on with a stand-in for the rectifier
 .include benches/sources.spice
 
 * rectifier stand-in, a current source with 50 kohm in parallel
-* 45 uA stands for a -10 dBm start, 330 uA for 0 dBm (1.5 V/us into 200 pF at 1.19 V), the
-* upper end of what we expect from the rectifier there.
+* 45 uA stands for a -10 dBm start, 330 uA for 0 dBm (1.5 V/us into 200 pF at 1.19 V), about
+* three times the 0 dBm current of the rectifier near the clamp.
 .param ifeed=0 vstart=0 pgstart=0
 Ifeed 0 feed dc {ifeed}
 Rfeed feed 0 50k
@@ -40,8 +40,6 @@ Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 set wr_singlescale
 set wr_vecnames
 option noinit
-let shunt_limit = 0
-set failed = 0
 
 * static curve, store ramped from 1.15 to 1.32 V at 0.57 mV/us with power-good released
 alterparam rfeedjoin = 1e9
@@ -100,11 +98,19 @@ if level > 0
   alterparam pgstart = $restart_value
   reset
   tran 1n 4u 0 1n
-  meas tran restart_peak max v(store)
-  meas tran restart_end avg @n.xshunt.xm1.nsg13_lv_nmos[ids] from=3u to=4u
-  let restart_end_ua = restart_end * 1e6
-  echo vstore_restart_max_v = $&restart_peak
-  echo shunt_end_ua = $&restart_end_ua
+
+  * The restart counts only if it began where it was set, with the shunt gate low.
+  let restart_store = v(store)[0]
+  let restart_gate = v(gate)[0]
+  if abs(restart_store - $restart_value) < 0.005 & restart_gate < 0.1
+    meas tran restart_peak max v(store)
+    meas tran restart_end avg @n.xshunt.xm1.nsg13_lv_nmos[ids] from=3u to=4u
+    let restart_end_ua = restart_end * 1e6
+    echo vstore_restart_max_v = $&restart_peak
+    echo shunt_end_ua = $&restart_end_ua
+  else
+    echo restart began at $&restart_store V with the gate at $&restart_gate V
+  end
 end
 
 .endc

@@ -14,8 +14,38 @@ to its 110 us end, about 18 minutes (the CI run of the README).
 ## Clamp restart from a fixed level
 
 The clamp deck first restarted its second run from a fixed 1.21 V, the level the limiter was
-meant to hold. With the rectifier as built the store settles near 0.86 V at 0 dBm, so that
-start was far from the final level and the measurement refused it. The deck now runs the cold
-start first and restarts 3% below the final level extrapolated from three equally spaced
-levels of that run. A `>` in an ngspice `let` line is read as output redirection, so the
-comparison there is written `gt`.
+meant to hold. With the rectifier as built then, the store settled near 0.86 V at 0 dBm, so
+that start was far from the final level and the measurement refused it. The deck then restarted
+3% below a final level extrapolated from three equally spaced levels of the cold start. A `>` in
+an ngspice `let` line is read as output redirection, so comparisons there are written `gt`.
+
+## Clamp restart from an extrapolated level
+
+With the switched-well rectifier the store runs into the limiter during the cold start, the
+slope falls between the three windows, and the extrapolation gave about 2.2 V, above the clamp.
+The deck now stops the transient every 100 ns from 1 us on and ends it once store has held
+within 0.9% over the last 500 ns (a cap of 12 us), then restarts at 0.95 of that level. It stops
+at 0.9% because the measurement judges 1% against the mean of the same window, and a run
+stopped at exactly 1% of the peak failed there once. The restart is judged the same way with a
+cap of 6 us. `delete all`, which clears the stop points, also drops the deck's `.save` lines, so
+it is only used after the first run has started or before a `reset`.
+
+The restart's operating point needed two fixes. With `.ic` on store, pg, pg_n and the gate it
+failed at ss_cold and ngspice fell back on a transient operating point that started store near
+0.6 V. With store alone pinned, the operating point at ss_cold put the shunt gate at 0.93 V, and
+the pumped nodes sat near gnd, which put 1.77 V across the last diode in the first cycles. The
+deck now pins store, the gate and the five pumped nodes (at their share of store, as the RF
+benches start them) through 1 ohm B-sources that let go over the first nanosecond.
+
+The clamp deck runs on trapezoidal steps of 40 ps with reltol 1e-3. Its run time with the cells
+of this branch (`signoff sim signoff/harvester.toml clamp --corner CORNER --samples 0`, one
+thread):
+
+| Corner | Seconds |
+|---|---|
+| tt | 155 |
+| ss_cold | 166 |
+| ff_hot | 163 |
+
+With the RF intermediate rectifier and the faster power-good cell the same runs took 133 s at
+tt, 134 s at ss_cold and 149 s at ff_hot.

@@ -1,109 +1,199 @@
 # Limiter notes
 
-The limiter is a five-transistor OTA with a PMOS pair and an NMOS mirror, Miller compensated by
-5 pF and 200 kohm from the shunt gate to store, with a fast overvoltage path beside it. The
-notes below are the failures we met while building the first cut, with their cause and what we
-did. The turn-on figures come from a block bench in which a 0.33 mA source with 50 kohm in
-parallel stands in for the rectifier (1.5 V/us into 200 pF from store = 1.19 V), since the
-rectifier and storage cells were still placeholders.
+The limiter is a five-transistor OTA with a PMOS pair and an NMOS mirror. It compares tap_lim,
+0.488 of store, with the 0.6 V reference and drives a 12/0.13 um shunt NMOS. It is Miller
+compensated by 10 pF and 200 kohm from the shunt gate to store, and has a fast overvoltage path
+beside it: a ratio comparator on the two halves of the inn side that lifts the gate through a
+pull-up once the inn side carries 1.125 times the inp side, helped by a 190 fF slope kick from
+store. A start-up hold keeps the gate low while power-good is low, and a second hold through a
+capacitor from store keeps it low below about 0.5 V of store, where the pair has no headroom.
 
-## The divider is slow
+Every figure below comes from the schematic. The commands are run from the project's root.
 
-The rhigh string carries about 5 fF per unit, so at 1.5 V/us tap_lim lags 0.48 of store by
-60 mV, the same as 84 ns. A cap_cmim of 90 to 120 fF from the divider top to tap_lim
-compensates it and lifts tap_lim a little ahead of store on a fast rise. It lowered the turn-on
-peak by 10 to 20 mV, but together with the slope kick below it made the clamp relax at ss_cold
-(store swinging 1.20 to 1.33 V for microseconds), so the divider stays as drawn and the OTA
-takes its own slope signal from store.
+## Block bench
 
-## A 100 nA tail cannot trip a detector in 50 ns
+`benches/limiter.sp` holds the limiter, divider, power-good, bias and storage, with a current
+source and 50 kohm standing in for the rectifier (45 uA for a -10 dBm start, 330 uA for 0 dBm,
+which is 1.5 V/us into 200 pF near 1.19 V and about three times what the rectifier of the
+starting commit and the RF intermediate deliver there). It prints the static curve from a ramp of
+store at 0.57 mV/us with power-good released, the largest shunt current of a -10 dBm start below
+1.1 V, and a 0 dBm start from 0 V followed by a restart at 0.95 of its level with the limiter at
+rest. Run: `signoff sim signoff/harvester.toml limiter --corner CORNER --samples 0`.
 
-Our first fast path was an adaptive tail with positive feedback: a dead-zone copy of the pair
-imbalance fed back into the tail. Every node it had to move was a weak-inversion node at tens
-of nA, and its trip node started from near gnd, so it fired 100 ns after the onset and store
-peaked at 1.38 V. Once it fired, the tail node jumped by 0.3 V and kicked tap_lim up through
-the input device's gate capacitance, which held the boost on. We now sense the overdrive with a
-split of the inn half and a current comparison at node e, and add a 96 fF slope kick from store
-into the sense diode, which trips the path within a few tens of ns on a fast rise.
-
-## The fast pull-up latched through the input pair
-
-With a fixed comparison threshold, the pull-up lifted out above the tail node, M2a conducted
-backwards into the tail, the sensed current grew and the path held itself on at store = 1.19 V
-(found in the operating point, gate at 1.14 V). The comparison is now a ratio of the two pair
-halves, so it cannot trip while tap_lim is below vref, however much current reaches the tail.
-
-## Mixed-width mirrors shifted the threshold
-
-The ratio was first built from devices of different widths. The narrow-width threshold shift
-alone kept the path on below the onset at the operating point. Every ratio in the sense path is
-now made of 0.5 um unit fingers.
-
-## An adaptive tail made the 1 mA point bistable
-
-Copying the pull-up current into the tail as well settled the clamp faster (peaks 1.274, 1.258
-and 1.285 V at tt, ss_cold and ff_hot with the divider cap). At ss_cold the loop bench then found
-a 1 mA operating point with a loop gain of -240 at DC, a positive-feedback equilibrium, so we
-took the tail copy out. The loop now has 78 to 108 degrees at every corner and current.
-
-## Shunt off current at ff_hot
-
-At 85 C the fast NMOS leaks 1.8 nA per um at minimum length with its gate at gnd, and longer
-channels leak more because of the halo. 1 mA at ss_cold with the gate at store minus 0.2 V needs
-about 12 um, so the shunt leaks 24 nA with its gate at gnd and 48 nA at store 30 mV below the
-onset, where the OTA leaves 30 mV on the gate. The 20 nA target at ff_hot is missed. At tt the
-shunt leaks 0.4 nA.
-
-## Hold against the fast path
-
-The first hold device (0.5/10 um, gate at pg_n) failed at both ends. With the real power-good
-cell, pg_n lags store below about 0.5 V (0.14 V at store = 0.4 V), so Cc lifted the gate with
-store and the shunt drew 8.8 uA at store = 0.4 V during a -10 dBm start at tt. Above 1 V the
-same device sank several uA, more than the fast pull-up gives, so a 0 dBm start from zero
-passed 1.48 V at tt with pg still low.
-
-We now split the hold in two. Below about 0.7 V a 0.5 pF cap_cmim carries a node x up with
-store, and x holds the gate through its own NMOS and cuts the fast pull-up off at Msw, since
-the kick would otherwise trip e while the pair is dead. x is emptied by an NMOS on nb once the
-bias diode has headroom, so it draws nothing at rest. Above that, pg_n drives a hold device in
-series with a 12:1 mirror of the inp side current. It sinks about 1 uA below the onset and lets
-go by itself as tap_lim passes vref, so the fast path acts with pg low.
-
-The figures below come from the block bench in /tmp with the real power-good and bias cells, a
-current source with 50 kohm standing in for the rectifier (45 uA for -10 dBm, 330 uA for
-0 dBm), 200 pF and 1 Mohm.
-
-| Case | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -10 dBm from 0 V, largest shunt current up to store = 1.1 V | 13 nA | 4.7 nA | 58 nA |
-| 0 dBm from 0 V with pg low, store peak | 1.271 V | 1.288 V | 1.280 V |
-| limiter_pm (loop bench) | 78.0 deg | 78.3 deg | 53.9 deg |
+| onset_v (shunt 100 nA) | 1.234 | 1.238 | 1.227 |
+| clamp_100u_v | 1.239 | 1.240 | 1.238 |
+| clamp_1m_v | 1.236 | 1.237 | 1.236 |
+| ishunt_weak_max_na (-10 dBm, store below 1.1 V) | 69.9 | 1.38 | 7200 |
+| vstore_cold_max_v (0 dBm from 0 V) | 1.252 | 1.264 | 1.269 |
+| vstore_restart_max_v (1.5 V/us from 0.95 of the level) | 1.278 | 1.280 | 1.284 |
+| shunt_end_ua | 303.8 | 308.2 | 303.7 |
 
-At ff_hot most of the 58 nA is the shunt's own off current (24 nA with its gate at gnd), and the
-1 uA margin at ff_hot fell from 78 to 54 degrees with the mirror on d1.
+The 7.2 uA at ff_hot is a spike near 0.48 V of store, where the capacitor hold lets go while
+pg_n still lags store by about 0.3 V, so the start-up hold has not taken over yet and Cc lifts
+the gate. With the power-good cell that makes pg_n follow a fast rise of store through a
+capacitor, the same run gave 352 nA. The shunt's own off current at ff_hot is about 24 nA.
 
-## Turn-on attempts on clamp_store
+## Clamp level and turn-on
 
-| Attempt | Fast path | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| 1 | adaptive tail with positive feedback | 1.383 V | not run | not run |
-| 2 | ratio comparator, pull-up, 150 fF kick, tail copy, divider cap | 1.274 V | 1.258 V | 1.285 V |
-| 3 | ratio comparator, pull-up, 96 fF kick | 1.305 V | 1.308 V | 1.304 V |
-| 4 | as 3, with the split hold (kept) | 1.313 V | 1.323 V | 1.310 V |
+What failed: a trial of the switched-well rectifier with the first-cut limiter held store at
+1.26 to 1.27 V at 0 dBm but peaked at 1.300 to 1.304 V on turn-on at ss_cold. Our clamp bench
+with the starting rectifier gave a peak of 1.294 V at tt.
 
-Attempt 2 was dropped for the bistable loop above. In attempt 4 the 12 um hold mirror loads d1
-with its gate and slows the turn-on by 8 to 15 mV. A 24 um mirror cost 17 mV, and a fixed hold
-current from a tail copy kept the attempt 3 figures (1.307 V at tt) but did not release at
-0 dBm (1.378 V). The kept design misses the 1.3 V row by up
-to 8 mV in the block bench at 1.5 V/us, which is the upper end of the rectifier current that we
-expect at 0 dBm.
+Cause: with tap_lim on a whole unit (12 of 25, 0.48 of store) the OTA's systematic offset put
+the static clamp at 1.259 to 1.262 V at every corner, not at 1.25 V. On top of that, the fast path
+tripped about 17 mV of store above the clamp, and at the 0.3 V/us that the rectifier gives the
+96 fF slope kick added only 29 nA to the sense diode, so node e took 100 ns or more to fall.
 
-## A second operating point at 1 mA, ss_cold
+Fix, in three steps:
+- tap_lim moved into the thirteenth divider unit, split 0.8 above and 0.2 below, so the string
+  keeps its 25 units of 160 kohm and tap_pg stays at 0.60. The static clamp fell by 21 mV. There
+  is no whole-unit tap between 1.26 V (12 units) and 1.15 V (13 units).
+- The comparison ratio of the fast path went from 1.25 to 1.125 (Me from 2.5 to 4.5 units of
+  the p5 diode, both made of 0.5 um fingers), so it trips about 4 mV above balance at tap_lim.
+- The slope kick grew from 96 to 190 fF, so a 0 dBm rise trips the path near the onset.
 
-After power-good's tap moved to 0.64 of store, the loop bench's operating point at 1 mA and
-ss_cold (a whole `signoff run`) landed on store = 1.109 V with the shunt carrying the 1 mA, and
-a loop gain of -5.8 at 1 Hz, so no phase margin could be read. At that level tap_lim is below
-vref, so the solution is not the clamp. The bench now sets store to 1.25 V as a nodeset as well
-as pg, and finds the clamp at 1.257 V with 88 degrees. Whether the second solution can be
-reached in a transient has not been run yet, so it stands as the open item
-`limiter_second_state` in signoff/pending.
+The clamp bench (`signoff sim signoff/harvester.toml clamp --corner CORNER --samples 0`, whole
+harvester, 0 dBm available into 1 Mohm) with the cells of this branch:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vstore_max_v | 1.2565 | 1.2542 | 1.2636 |
+| vdev_max_v | 1.1436 | 1.1972 | 1.0803 |
+| shunt_end_ua | 62.2 | 57.5 | 69.1 |
+| well_min_v | -0.148 | -0.171 | -0.116 |
+| vstore_cold_end_v | 1.2425 | 1.243 | 1.2496 |
+| vstore_restart_end_v | 1.2557 | 1.2535 | 1.2628 |
+| run time (s) | 155 | 166 | 163 |
+
+In the tt run the restart holds store at 1.256 V with 63.9 uA in the shunt at its end. The
+rectifier delivers about 65 uA at that level (rout bench), the load takes 1.3 uA and the
+housekeeping about 1 uA, so the shunt carries the whole excess. The lowest well voltage occurs
+in the first 0.2 us of the cold start, while the carrier ramps up on empty wells. After that
+every well stays above +0.05 V at tt.
+
+The iq bench (`signoff sim signoff/harvester.toml iq --corner tt --samples 0`) gives 1.051 uA
+at tt with the final cells. The shunt current at 1.2 V is in `doc/iq_ff_hot.md`.
+
+## The Miller capacitor lifts the gate on a fast rise
+
+With Cc from the gate to store, a rise of store pushes Cc times its slope into the gate node,
+and only the hold sinks it while power-good is low. At 0 dBm the rectifier lifts store at 0.3
+(starting rectifier) to 0.6 V/us (RF intermediate), so 10 pF carries 3 to 6 uA.
+
+What failed: with the power-good cell that releases pg at 1.1 V within tens of ns, a clamp run
+of the RF intermediate at ss_cold had store rising at 0.35 V/us when pg rose. The hold let go at
+once, Cc lifted the gate to 0.63 V, the shunt took 300 uA and pulled store down to 0.86 V. There
+the pair has no headroom at ss_cold, so nothing pulled the gate down until power-good fell at
+0.9 V, and the cycle repeated with pg toggling.
+
+Fix: pg_n now drives the hold through 1 Mohm and 1 pF, so the hold stays on for about 1 us after
+power-good rises, and the hold mirror is twice as wide (24 times the inp side). With those cells
+(see the table under "With the rectifier and power-good of the other branches") the cold start
+reaches the clamp at every corner run.
+
+Still open: between about 0.65 and 1.1 V of store the hold sinks only 1 to 2 uA, so on a 0 dBm
+rise the shunt still takes 25 to 45 uA of the rectifier's current for a while (tt, both sets of
+cells). The rise slows but does not stop.
+
+## Loop over the rectifier's output resistance
+
+`benches/rout.sp` holds store at 1.2 and 1.3 V with the rectifier, match and wells at -10 dBm and
+0 dBm available and prints the current into store at 1.2 V and the output resistance from the two
+levels (`signoff sim signoff/harvester.toml rout --corner CORNER --samples 0`). With the
+rectifier of this branch:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| iout_0dbm_ua | 66.9 | 61.8 | 73.2 |
+| rout_0dbm_kohm | 46.3 | 41.7 | 52.1 |
+| iout_m10dbm_ua | 0.004 | -0.009 | 0.015 |
+| rout_m10dbm_kohm | 28600 | 61900 | 6770 |
+
+At -10 dBm this rectifier delivers almost nothing near the clamp, so its output resistance there
+is that of the reverse-biased diodes. The loop bench's stand-in takes the lowest (41.7 kohm) and
+the highest (62 Mohm) of these.
+
+What failed: at 1 uA of shunt current the store pole is the shunt's own gm over 200 pF, about
+20 kHz, and with 62 Mohm in parallel nothing else lifts it. With 5 pF the crossover sat on that
+pole and the margin at ff_hot was 37 degrees. Raising Rz to 500 kohm or 1 Mohm gave 53 and 70
+degrees in the loop bench but made the 1.5 V/us restart of the block bench peak 20 to 70 mV
+higher. Cc at 10 pF with Rz at 200 kohm keeps both.
+
+The loop bench (`signoff sim signoff/harvester.toml loop --corner CORNER --samples 0`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pm_deg (worst of six points) | 59.0 | 69.1 | 47.0 |
+| pm at 1 uA, 41.7 kohm | 78.6 | 84.2 | 63.2 |
+| pm at 1 uA, 62 Mohm | 59.0 | 69.1 | 47.0 |
+| least pm at 30 uA and 1 mA | 104.6 | 94.9 | 99.4 |
+
+The worst point is 1 uA with 62 Mohm at every corner, and ff_hot keeps only 2 degrees over the
+row. Every operating point of the loop bench starts afresh from its nodeset, which guides store
+to 1.24 V and the gate near its level for each current. The OTA's hold input is tied to gnd in
+this bench (power-good released), because driven from pg_n one point at ss_cold left the
+power-good latch half way with pg_n near 1.07 V.
+
+## The second operating point
+
+The loop bench once found a second DC solution at 1 mA and ss_cold, with store at 1.109 V and
+the shunt carrying the whole feed. While its nodesets were being settled it found another at
+30 uA, 62 Mohm and ss_cold, with store at 0.94 V, where the pair has little headroom.
+`benches/limstate.sp` starts a transient from each state: store and gate are pinned through
+1 ohm that lets go over the first 10 ns, power-good is released, and the stand-in is the loop
+bench's (`signoff sim signoff/harvester.toml limstate --corner ss_cold --samples 0`).
+
+| Figure | 1.109 V, 1.05 mA, 41.7 kohm | 0.94 V, 31 uA, 62 Mohm |
+|---|---|---|
+| start_shunt_ua | 1016 | 18.9 |
+| store_min_v | 1.109 | 0.940 |
+| store at 2 us (V) | 1.138 | 1.200 |
+| end_store_v (59 to 60 us) | 1.231 | 1.230 |
+| end_shunt_ua | 1019.5 | 30.0 |
+
+Neither state holds. From 0.94 V the OTA pulls the gate to 0.04 V within 0.5 us and store is
+back at the clamp within 5 us. From 1.109 V store climbs back at 2 to 5 mV/us, slew limited by
+the 100 nA tail into Cc, and reaches the clamp after about 40 us. The same first run on the cells
+of the starting commit (5 pF, tap_lim at 0.48) ended at 1.257 V. No transient in the clamp or
+block benches came near either state. A slow recovery like this one remains, though, wherever
+the gate has been lifted far above its level, as in the power-good release above.
+
+## With the rectifier and power-good of the other branches
+
+The same clamp bench on a copy of this branch with the RF intermediate's rectifier, wells and
+match (commit 35b887e) and the power-good and bias cells of commit d3ab793:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vstore_max_v | 1.2585 | 1.2576 | 1.2659 |
+| vdev_max_v | 1.0996 | 1.1483 | 1.0377 |
+| shunt_end_ua | 119.4 | 118.6 | 122.8 |
+| well_min_v | -0.260 | -0.300 | -0.209 |
+
+The rout bench on the RF intermediate gives 118.6 to 137 kohm and 19 to 25 uA at -10 dBm, and
+120.5 to 126.5 uA at 0 dBm, all within the loop bench's range.
+
+## Earlier failures
+
+These were met while building the first cut, in a block bench that was not kept. Its figures
+are not repeated here, since the circuit has changed since.
+
+- The divider is slow. The rhigh string carries about 5 fF a unit, so on a 1.5 V/us rise tap_lim
+  lags 0.48 of store by about 84 ns. A cap_cmim from the divider top to tap_lim lowered the
+  turn-on peak but, with the slope kick, made the clamp relax at ss_cold, so the OTA takes its
+  slope signal from store instead.
+- A 100 nA tail cannot trip a detector in 50 ns. An adaptive tail with positive feedback fired
+  100 ns after the onset and then held itself on through the input device's gate capacitance.
+- The fast pull-up latched through the input pair when the comparison had a fixed threshold.
+  It is now a ratio of the two pair halves.
+- Mixed-width mirrors shifted that ratio enough to hold the path on below the onset. Every ratio
+  in the sense path is made of 0.5 um unit fingers.
+- Copying the pull-up current into the tail made the 1 mA point a positive-feedback equilibrium
+  at ss_cold, so the copy was taken out.
+- The shunt leaks about 24 nA at ff_hot with its gate at gnd. Minimum length has the highest
+  threshold and so the least off current for the 12 um that 1 mA needs at ss_cold.
+- A single hold device on pg_n failed at both ends: below 0.5 V pg_n lagged store and Cc lifted
+  the gate, and above 1 V it sank more than the fast pull-up gives. The hold is now split into
+  the capacitor hold at low store and the mirrored hold above it.
