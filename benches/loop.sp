@@ -31,11 +31,12 @@ Xshunt drain gate 0 shunt
 * power-good, as a load on the divider and the bias
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 
-* The store is guided to the clamp level and the gate near its level for each current. Without
-* them the operating point lands on a second solution at ss_cold, store at 0.94 V with the shunt
-* on at 30 uA and 62 Mohm, where the pair has no headroom (doc/notes/limiter.md).
+* The store is guided to the clamp level, the gate near its level for each current and the
+* power-good latch to its released state. Without them the operating point lands on a second
+* solution at ss_cold, store at 0.94 V with the shunt on at 30 uA and 62 Mohm, where the pair
+* has little headroom (doc/notes/limiter.md).
 .param gateguess=0.5
-.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess}
+.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess} v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43
 
 .control
 set wr_singlescale

@@ -173,7 +173,12 @@ match (commit 35b887e) and the power-good and bias cells of commit d3ab793:
 | well_min_v | -0.260 | -0.300 | -0.209 |
 
 The rout bench on the RF intermediate gives 118.6 to 137 kohm and 19 to 25 uA at -10 dBm, and
-120.5 to 126.5 uA at 0 dBm, all within the loop bench's range.
+120.5 to 126.5 uA at 0 dBm, all within the loop bench's range. With the power-good and bias
+cells of d3ab793 the loop bench gives 59.1 degrees at tt and 47.1 at ff_hot. At ss_cold its
+operating point for 1 uA and 41.7 kohm does not find the clamp: every step of the feed search
+lands on power-good low with store between 0.77 and 1.10 V, so no margin is printed there. The
+iq bench with those cells gives 1.223 uA at tt, the extra 170 nA being mostly the comparator's
+doubled tail.
 
 ## Earlier failures
 
