@@ -50,8 +50,8 @@ set wr_vecnames
 option noinit
 set columns = "v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2) v(xdut.xrect.a3) v(xdut.w1) v(xdut.w2) v(xdut.w3) v(xdut.w4) v(xdut.w5) v(xdut.w6) v(pg) v(xdut.gate) ishunt"
 
-* Each run stops every 100 ns from 1 us on to see whether store has held within 1% over the
-* last 500 ns, and ends there or at its cap. measure/clamp.py judges the same window again.
+* Each run stops every 100 ns from 1 us on to see whether store has held within 0.9% over the
+* last 500 ns, and ends there or at its cap. measure/clamp.py judges the same window against 1%.
 foreach run 1 2
   let check = 1u
   let held = 0
