@@ -47,5 +47,5 @@ thread):
 | ss_cold | 166 |
 | ff_hot | 163 |
 
-With the RF intermediate rectifier and the faster power-good cell the same runs took 133 s at
-tt, 134 s at ss_cold and 149 s at ff_hot.
+With the RF intermediate rectifier of commit 8687e1a and the power-good cell of e9c9069 the same
+runs took 145 s at tt, 150 s at ss_cold and 151 s at ff_hot.

@@ -163,18 +163,23 @@ the gate has been lifted far above its level, as in the power-good release above
 ## With the rectifier and power-good of the other branches
 
 The same clamp bench on a copy of this branch with the RF intermediate's rectifier, wells and
-match (commit 35b887e) and the power-good and bias cells of commit d3ab793:
+match (commit 8687e1a) and the power-good and bias cells of commit e9c9069, whose cells are those
+of d3ab793:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vstore_max_v | 1.2585 | 1.2576 | 1.2659 |
-| vdev_max_v | 1.0996 | 1.1483 | 1.0377 |
-| shunt_end_ua | 119.4 | 118.6 | 122.8 |
-| well_min_v | -0.260 | -0.300 | -0.209 |
+| vstore_max_v | 1.2583 | 1.2556 | 1.2657 |
+| vdev_max_v | 1.0964 | 1.1452 | 1.0343 |
+| shunt_end_ua | 116.9 | 115.9 | 120.2 |
+| well_min_v | -0.259 | -0.299 | -0.208 |
+| run time (s) | 145 | 150 | 151 |
 
-The rout bench on the RF intermediate gives 118.6 to 137 kohm and 19 to 25 uA at -10 dBm, and
+The lowest well voltage again falls in the first cycles of the cold start, before the switches
+have charged the wells, and misses the -0.1 V floor at every corner.
+
+The rout bench on the RF intermediate of commit 35b887e (62 nH) gives 118.6 to 137 kohm and 19 to 25 uA at -10 dBm, and
 120.5 to 126.5 uA at 0 dBm, all within the loop bench's range. With the power-good and bias
-cells of d3ab793 the loop bench gives 59.1 degrees at tt and 47.1 at ff_hot. At ss_cold its
+cells of d3ab793 (and the rectifier of 35b887e) the loop bench gives 59.1 degrees at tt and 47.1 at ff_hot. At ss_cold its
 operating point for 1 uA and 41.7 kohm does not find the clamp: every step of the feed search
 lands on power-good low with store between 0.77 and 1.10 V, so no margin is printed there. The
 iq bench with those cells gives 1.223 uA at tt, the extra 170 nA being mostly the comparator's
