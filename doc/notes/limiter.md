@@ -174,8 +174,10 @@ of d3ab793:
 | well_min_v | -0.259 | -0.299 | -0.208 |
 | run time (s) | 145 | 150 | 151 |
 
-The lowest well voltage again falls in the first cycles of the cold start, before the switches
-have charged the wells, and misses the -0.1 V floor at every corner.
+The lowest well voltage falls in the first cycles of each run, before the switches have charged
+the wells (at ss_cold -0.299 V at 12 ns into the cold start and -0.142 V at 4 ns into the
+restart). From 0.2 us on no well goes below -0.075 V there. The -0.1 V floor is missed at every
+corner.
 
 The rout bench on the RF intermediate of commit 35b887e (62 nH) gives 118.6 to 137 kohm and 19 to 25 uA at -10 dBm, and
 120.5 to 126.5 uA at 0 dBm, all within the loop bench's range. With the power-good and bias
