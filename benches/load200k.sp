@@ -17,81 +17,16 @@ Rload store 0 200k
 .control
 set wr_singlescale
 set wr_vecnames
+set target = 6.30957e-5
 set amplitude = 0.2
 set start = 1.1
-set found = 0
-let target = 10 ^ (-1.2) * 1e-3
+.endc
 
-* delivered-power search
-repeat 3
-  if $found = 0
-    alterparam vpk = $amplitude
-    alterparam vstart = $start
-    reset
-    tran 20p 1.5u 0 20p
-    let power = v(rf) * i(v.xsource.vport)
-    meas tran delivered avg power from=1u to=1.5u
-    meas tran early avg v(store) from=0.4u to=0.5u
-    meas tran middle avg v(store) from=0.9u to=1u
-    meas tran late avg v(store) from=1.4u to=1.5u
+.include benches/delivered.spice
 
-    * The store settles as one exponential, so three equally spaced levels give its final value.
-    let bend = early + late - 2 * middle
-    let settled = late
-    if abs(bend) > 1e-4
-      let settled = (early * late - middle * middle) / bend
-    end
-    if settled < 0.5 * late | settled > 2 * late
-      let settled = late
-    end
-    let error = abs(10 * log10(delivered / const.target))
-    let next_amplitude = $amplitude * sqrt(const.target / delivered)
-    let next_start = settled * sqrt(const.target / delivered)
-    echo search vpk $amplitude store $&settled error_db $&error
-    set amplitude = "$&next_amplitude"
-    set start = "$&next_start"
-    if error < 0.05
-      set found = 1
-    end
-    destroy all
-  end
-end
-
-* Settled runs: the store starts where the last one was heading and the source is trimmed
-* again until the settled delivered power is on target.
-set final = 0
-repeat 3
-  if $final = 0
-    alterparam vpk = $amplitude
-    alterparam vstart = $start
-    reset
-    tran 20p 4u 0 20p
-    let power = v(rf) * i(v.xsource.vport)
-    meas tran delivered avg power from=3u to=4u
-    meas tran early avg v(store) from=1.9u to=2u
-    meas tran middle avg v(store) from=2.9u to=3u
-    meas tran late avg v(store) from=3.9u to=4u
-    let bend = early + late - 2 * middle
-    let settled = late
-    if abs(bend) > 1e-4
-      let settled = (early * late - middle * middle) / bend
-    end
-    if settled < 0.9 * late | settled > 1.1 * late
-      let settled = late
-    end
-    let error = abs(10 * log10(delivered / const.target))
-    echo settled vpk $amplitude store $&late error_db $&error
-    if error < 0.07
-      set final = 1
-      wrdata load200k.txt v(rf) i(v.xsource.vport) v(store)
-    else
-      let next_amplitude = $amplitude * sqrt(const.target / delivered)
-      let next_start = settled * sqrt(const.target / delivered)
-      set amplitude = "$&next_amplitude"
-      set start = "$&next_start"
-      destroy all
-    end
-  end
+.control
+if $settled = 1
+  wrdata load200k.txt v(rf) i(v.xsource.vport) v(store)
 end
 .endc
 

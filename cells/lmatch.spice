@@ -1,9 +1,8 @@
 * Off-core series-L match
 
 .subckt lmatch rf rfin gnd
-* Q = 50 at 953 MHz, so R = 2*pi*953 MHz*L/50. L resonates the rectifier's input at ss_cold.
-* That input is a little under the shunt arm an L-section needs, so the port sees about 110 ohm.
-* We add no shunt capacitor at rfin because raising the network's Q costs more in the inductor.
-L1 rf mid 95n
-R1 mid rfin 11.4
+* Q = 50 at 953 MHz, so R = 2*pi*953 MHz*L/50. The rectifier's own 0.45 pF is close to the shunt
+* arm of an L-section from its 2.2 to 2.6 kohm down to 50 ohm, so L alone resonates it.
+L1 rf mid 62n
+R1 mid rfin 7.42
 .ends lmatch

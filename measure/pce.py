@@ -17,12 +17,13 @@ class Bench:
     available: bool = False
     design: bool = False
     vout: bool = False
+    table: str = None
 
 
 BENCHES = {
     "pce953": Bench(953e6, 20e3, delivered_dbm=-10, design=True),
-    "band880": Bench(880e6, 20e3, available=True),
-    "band960": Bench(960e6, 20e3, available=True),
+    "band880": Bench(880e6, 20e3, available=True, table="band"),
+    "band960": Bench(960e6, 20e3, available=True, table="band"),
     "load200k": Bench(953e6, 200e3, delivered_dbm=-12, vout=True),
 }
 
@@ -41,6 +42,7 @@ DEVICES = [
     ("v(xrect.b2)", "v(xrect.a3)"),
     ("v(xrect.a3)", "v(store)"),
 ]
+WELLS = [f"v(w{number})" for number in range(1, 7)]
 
 
 def resample(table, frequency, points=64):
@@ -102,10 +104,15 @@ def measure(name, table):
     if bench.available:
         available = np.mean(data["v(xsource.emf)"][window] ** 2) / (4 * SOURCE_OHM)
         yield "pce_avail_pct", 100 * output / available
+        yield "s11_db", reflection_db(data, bench.frequency, grid, window)
         return
 
     yield "pce_pct", 100 * output / delivered
     if bench.design:
+        rectifier_input = np.mean(data["v(rfin)"][window] * data["i(vin)"][window])
+        if rectifier_input <= 0:
+            raise waves.MeasureError("no power goes into the rectifier")
+        yield "pce_rect_pct", 100 * output / rectifier_input
         voltage = fundamental(data["v(rfin)"][window], bench.frequency, grid[window])
         current = fundamental(data["i(vin)"][window], bench.frequency, grid[window])
         admittance = current / voltage
@@ -114,6 +121,20 @@ def measure(name, table):
         yield "rin_ohm", 1 / admittance.real
         yield "cin_ff", admittance.imag / (2 * np.pi * bench.frequency) * 1e15
         yield "vrev_max_v", reverse_peak(data, window)
+        yield "well_min_v", float(min(np.min(data[well][window]) for well in WELLS))
+
+
+def reflection_db(data, frequency, grid, window):
+    """Reflection at the 50 ohm port from the carrier fundamentals of its voltage and current."""
+    voltage = fundamental(data["v(rf)"][window], frequency, grid[window])
+    current = fundamental(data["i(v.xsource.vport)"][window], frequency, grid[window])
+    if abs(current) == 0:
+        raise waves.MeasureError("no carrier current flows into the port")
+    impedance = voltage / current
+    if impedance.real <= 0:
+        raise waves.MeasureError("the port's input resistance is not positive")
+    gamma = (impedance - SOURCE_OHM) / (impedance + SOURCE_OHM)
+    return 20 * math.log10(abs(gamma))
 
 
 def reverse_peak(data, window):
@@ -134,6 +155,7 @@ def columns(name):
         wanted.append("v(xsource.emf)")
     if bench.design:
         wanted += ["v(rfin)", "i(vin)"] + sorted({node for pair in DEVICES for node in pair} - {"gnd", "v(store)"})
+        wanted += WELLS
     return wanted
 
 
@@ -142,7 +164,8 @@ def main(arguments):
         print(f"usage: pce.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         sys.exit(2)
     name = arguments[0]
-    waves.main(lambda: measure(name, waves.read(waves.run_folder() / f"{name}.txt", columns(name))))
+    table = BENCHES[name].table or name
+    waves.main(lambda: measure(name, waves.read(waves.run_folder() / f"{table}.txt", columns(name))))
 
 
 if __name__ == "__main__":

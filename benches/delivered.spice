@@ -1,0 +1,126 @@
+* Source search for a set delivered power, shared by pce953 and load200k
+* The deck sets target (W), amplitude (V peak) and start (V) in a .control block ahead of this
+* include and writes its table afterwards when settled is 1, from the vectors of the last run.
+* In an included file ngspice takes a $ after a blank for the start of a comment, so every
+* substitution here follows a bracket, an equals sign or a quote.
+
+.control
+set found = 0
+set settled = 0
+set log_slope = 2
+set last = 0
+
+* short runs to bring the source near its target
+repeat 8
+  if ($found = 0)
+    alterparam vpk=$amplitude
+    alterparam vstart=$start
+    reset
+    tran 20p 1.5u 0 20p
+    let power = v(rf) * i(v.xsource.vport)
+    meas tran delivered avg power from=1u to=1.5u
+    meas tran early avg v(store) from=0.4u to=0.5u
+    meas tran middle avg v(store) from=0.9u to=1u
+    meas tran late avg v(store) from=1.4u to=1.5u
+
+    * The store settles as one exponential, so three equally spaced levels give its final value.
+    let bend = early + late - 2 * middle
+    let level = late
+    if abs(bend) > 1e-4
+      let level = (early * late - middle * middle) / bend
+    end
+    if level < 0.5 * late | level > 2 * late
+      let level = late
+    end
+
+    * Damped step: the power's slope against amplitude on a log scale comes from the last two
+    * runs, held within 1.5 to 6, and the step takes 80% of the way, at most a factor 1.5.
+    * A detuned match makes that slope far from 2, and a full step then oscillates.
+    let log_amplitude = ln($amplitude)
+    let log_power = ln(delivered)
+    let slope = ($log_slope)
+    if ($last = 1)
+      let run = log_amplitude - ($last_amplitude)
+      if abs(run) > 1e-3
+        let slope = (log_power - ($last_power)) / run
+      end
+    end
+    if slope < 1.5
+      let slope = 1.5
+    end
+    if slope > 6
+      let slope = 6
+    end
+    let error = abs(10 * log10(delivered / ($target)))
+    let step = 0.8 * ln(($target) / delivered) / slope
+    if step > 0.4
+      let step = 0.4
+    end
+    if step < -0.4
+      let step = -0.4
+    end
+    let next_amplitude = ($amplitude) * exp(step)
+    let next_start = level * exp(step * slope / 2)
+    echo "search vpk $amplitude store $&level error_db $&error slope $&slope"
+    set last = 1
+    set last_amplitude = "$&log_amplitude"
+    set last_power = "$&log_power"
+    set log_slope = "$&slope"
+    if error < 0.1
+      set found = 1
+      set start = "$&level"
+    else
+      set amplitude = "$&next_amplitude"
+      set start = "$&next_start"
+    end
+    destroy all
+  end
+end
+
+* Settled runs: the store starts where the last run was heading and the source is trimmed
+* with the same damped step until the delivered power is on target and the store has stopped
+* moving, at half the drift that the measurement allows.
+repeat 4
+  if ($settled = 0)
+    alterparam vpk=$amplitude
+    alterparam vstart=$start
+    reset
+    tran 20p 4u 0 20p
+    let power = v(rf) * i(v.xsource.vport)
+    meas tran delivered avg power from=3u to=4u
+    meas tran early avg v(store) from=1.9u to=2u
+    meas tran middle avg v(store) from=2.9u to=3u
+    meas tran late avg v(store) from=3.9u to=4u
+    let bend = early + late - 2 * middle
+    let level = late
+    if abs(bend) > 1e-4
+      let level = (early * late - middle * middle) / bend
+    end
+    if level < 0.9 * late | level > 1.1 * late
+      let level = late
+    end
+    let error = abs(10 * log10(delivered / ($target)))
+    let drift = abs(late - middle) / late
+    echo "settled vpk $amplitude store $&late error_db $&error drift_per_us $&drift"
+    if error < 0.07 & drift < 1e-3
+      set settled = 1
+    else
+      let step = 0
+      if error >= 0.07
+        let step = 0.8 * ln(($target) / delivered) / ($log_slope)
+      end
+      if step > 0.2
+        let step = 0.2
+      end
+      if step < -0.2
+        let step = -0.2
+      end
+      let next_amplitude = ($amplitude) * exp(step)
+      let next_start = level * exp(step * ($log_slope) / 2)
+      set amplitude = "$&next_amplitude"
+      set start = "$&next_start"
+      destroy all
+    end
+  end
+end
+.endc
