@@ -34,3 +34,8 @@ check: test
 # shunt current at ff_hot, recorded in doc/iq_ff_hot.md
 iq-ffhot: setup
 	signoff sim $(CONFIG) iq --corner ff_hot
+
+# shunt capacitance at rfin against pce953 and the band rows, recorded in doc/notes/rf-efficiency.md
+.PHONY: match-sweep
+match-sweep: setup
+	python3 tools/match_sweep.py

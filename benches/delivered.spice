@@ -1,6 +1,7 @@
 * Source search for a set delivered power, shared by pce953 and load200k
-* The deck sets target (W), amplitude (V peak) and start (V) in a .control block ahead of this
-* include and writes its table afterwards when settled is 1, from the vectors of the last run.
+* The deck sets target (W), amplitude (V peak), start (V), ceiling (V, the highest start of any
+* run) and settle_us (the length of a settled run) in a .control block ahead of this include, and writes its table afterwards
+* when settled is 1, from the vectors of the last run.
 * In an included file ngspice takes a $ after a blank for the start of a comment, so every
 * substitution here follows a bracket, an equals sign or a quote.
 
@@ -32,6 +33,9 @@ repeat 8
     if level < 0.5 * late | level > 2 * late
       let level = late
     end
+    if level > ($ceiling)
+      let level = ($ceiling)
+    end
 
     * Damped step: the power's slope against amplitude on a log scale comes from the last two
     * runs, held within 1.5 to 6, and the step takes 80% of the way, at most a factor 1.5.
@@ -61,6 +65,9 @@ repeat 8
     end
     let next_amplitude = ($amplitude) * exp(step)
     let next_start = level * exp(step * slope / 2)
+    if next_start > ($ceiling)
+      let next_start = ($ceiling)
+    end
     echo "search vpk $amplitude store $&level error_db $&error slope $&slope"
     set last = 1
     set last_amplitude = "$&log_amplitude"
@@ -79,25 +86,38 @@ end
 
 * Settled runs: the store starts where the last run was heading and the source is trimmed
 * with the same damped step until the delivered power is on target and the store has stopped
-* moving, at half the drift that the measurement allows.
-repeat 4
+* moving, at half the drift that the measurement allows. Each lasts settle_us (4 or 8).
+repeat 5
   if ($settled = 0)
     alterparam vpk=$amplitude
     alterparam vstart=$start
     reset
-    tran 20p 4u 0 20p
+    if ($settle_us = 4)
+      tran 20p 4u 0 20p
+    else
+      tran 20p 8u 0 20p
+    end
+    let stop = ($settle_us) * 1e-6
+    let window = stop - 1e-6
+    let early_from = stop - 2.1e-6
+    let early_to = stop - 2e-6
+    let middle_from = stop - 1.1e-6
+    let late_from = stop - 0.1e-6
     let power = v(rf) * i(v.xsource.vport)
-    meas tran delivered avg power from=3u to=4u
-    meas tran early avg v(store) from=1.9u to=2u
-    meas tran middle avg v(store) from=2.9u to=3u
-    meas tran late avg v(store) from=3.9u to=4u
+    meas tran delivered avg power from=$&window to=$&stop
+    meas tran early avg v(store) from=$&early_from to=$&early_to
+    meas tran middle avg v(store) from=$&middle_from to=$&window
+    meas tran late avg v(store) from=$&late_from to=$&stop
     let bend = early + late - 2 * middle
     let level = late
     if abs(bend) > 1e-4
       let level = (early * late - middle * middle) / bend
     end
-    if level < 0.9 * late | level > 1.1 * late
+    if level < 0.8 * late | level > 1.25 * late
       let level = late
+    end
+    if level > ($ceiling)
+      let level = ($ceiling)
     end
     let error = abs(10 * log10(delivered / ($target)))
     let drift = abs(late - middle) / late
@@ -117,6 +137,9 @@ repeat 4
       end
       let next_amplitude = ($amplitude) * exp(step)
       let next_start = level * exp(step * ($log_slope) / 2)
+      if next_start > ($ceiling)
+        let next_start = ($ceiling)
+      end
       set amplitude = "$&next_amplitude"
       set start = "$&next_start"
       destroy all

@@ -13,10 +13,10 @@ meas dc vth_short find v(gate) when i(vdrain)=1.0e-7*10/0.13
 let short_mv = -1000 * vth_short
 echo "vth_min_length_mv = $&short_mv"
 
-alterparam length=0.25u
+alterparam length=0.5u
 reset
 dc Vgate 0 -1.2 -0.001
-meas dc vth_long find v(gate) when i(vdrain)=1.0e-7*10/0.25
+meas dc vth_long find v(gate) when i(vdrain)=1.0e-7*10/0.5
 let long_mv = -1000 * vth_long
 echo "vth_rectifier_mv = $&long_mv"
 .endc

@@ -3,7 +3,7 @@ load200k: -12 dBm delivered at 953 MHz into 200 kohm, whole harvester
 .include benches/sources.spice
 .include cells/harvester.spice
 
-.param vpk=0.2 vstart=1.1
+.param vpk=0.16 vstart=1.2
 
 Xsource rf 0 rfsource vpk={vpk} freq=953e6 ramp=20n
 Xchip rf store pg vref ibias 0 harvester
@@ -18,8 +18,14 @@ Rload store 0 200k
 set wr_singlescale
 set wr_vecnames
 set target = 6.30957e-5
-set amplitude = 0.2
-set start = 1.1
+set amplitude = 0.16
+set start = 1.2
+
+* A start above the limiter's onset turns the shunt fully on, and the store then falls far
+* below its level before the loop recovers, so no run starts above 1.23 V. From there the store
+* needs more than 4 us to reach the clamp, so the settled runs last 8 us.
+set ceiling = 1.23
+set settle_us = 8
 .endc
 
 .include benches/delivered.spice

@@ -2,7 +2,7 @@ pce953: -10 dBm delivered at 953 MHz into 20 kohm
 
 .include benches/sources.spice
 
-.param vpk=0.3 vstart=0.45
+.param vpk=0.21 vstart=0.5
 
 Xsource rf 0 rfsource vpk={vpk} freq=953e6 ramp=20n
 Xmatch rf match 0 lmatch
@@ -20,8 +20,10 @@ Rload store 0 20k
 set wr_singlescale
 set wr_vecnames
 set target = 1e-4
-set amplitude = 0.3
-set start = 0.45
+set amplitude = 0.21
+set start = 0.5
+set ceiling = 2
+set settle_us = 4
 .endc
 
 .include benches/delivered.spice

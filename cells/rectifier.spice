@@ -3,9 +3,10 @@
 .subckt rectifier rfin store w1 w2 w3 w4 w5 w6 gnd
 
 * diodes, source on the anode, each in its own well
-* L = 0.5 um takes about 80 mV off |Vth| against minimum length and halves the leakage per um
-* of L = 0.25 um. W = 88 um spends the 21 nA of leakage at ff_hot and 85 C that the switched
-* wells leave free. Wider adds input capacitance faster than it lowers the forward drop.
+* L = 0.5 um takes 63 mV (tt) to 95 mV (ss_cold) off |Vth| against minimum length and halves
+* the leakage per um of L = 0.25 um. W = 88 um spends the 21 nA of leakage at ff_hot and 85 C
+* that the switched wells leave free. Wider adds input capacitance faster than it lowers the
+* forward drop.
 XM1 a1 a1 gnd w1 sg13_lv_pmos w=88u l=0.5u ng=8
 XM2 b1 b1 a1 w2 sg13_lv_pmos w=88u l=0.5u ng=8
 XM3 a2 a2 b1 w3 sg13_lv_pmos w=88u l=0.5u ng=8
@@ -15,10 +16,12 @@ XM6 store store a3 w6 sg13_lv_pmos w=88u l=0.5u ng=8
 
 * well switches
 * Each well follows the higher of its diode's two terminals: the A switch ties it to the anode
-* while the diode conducts, the C switch to the cathode while it blocks. The A switch sees only
-* the forward drop as gate drive, so it is in weak inversion at ss_cold and the large diode's
-* gate and junctions pull its well down by about 0.2 V below the anode. Only w1 has its anode
-* on gnd, so its pair is 8 um wide to hold that well above -0.1 V.
+* while the diode conducts, the C switch to the cathode while it blocks. The A switch gets only
+* the forward drop as gate drive, so at ss_cold it stays in weak inversion, and the diode's own
+* capacitance pulls its well below the anode on every cycle. The well's capacitance to the
+* substrate holds most of that back. Only w1 has its anode on gnd, so only w1 dips below gnd,
+* and its pair is 8 um wide for 8 mV more margin there. The others are 1 um for wells 2.6 times
+* the area of the first cut's.
 XSA1 w1 a1 gnd w1 sg13_lv_pmos w=8u l=0.13u ng=2
 XSC1 w1 gnd a1 w1 sg13_lv_pmos w=8u l=0.13u ng=2
 XSA2 w2 b1 a1 w2 sg13_lv_pmos w=1u l=0.13u

@@ -22,13 +22,18 @@ device, so a cell that instantiates it cannot be simulated under `signoff sim` o
 ## Fix
 
 Each well carries its zero-bias junction capacitance (area, perimeter and corner terms of the
-kit's model for the drawn well) as a kit `cparasitic`. The junction current that this leaves out
-is small. At 0.5 V of forward bias, a DC sweep of ddnwpsub for the earlier 8.6 um x 7.7 um
-well gave 75 nA at tt and 1.3 uA at ff_hot, against a load current of about 20 uA, and the
-present wells are 40% smaller. Reverse biased at 85 C it adds 0.012 nA
-to the 40.32 nA of the leakage configuration at ff_hot. tests/test_well_junction.py runs that
-operating point with and without the kit's diode on the five wells (7.6 um x 5.0 um each), which
-the operating point alone can take, and fails if the difference reaches 1 nA.
+kit's model for the drawn well) as a kit `cparasitic` in the `wells` cell. The junction current
+that this leaves out is small while every well stays above -0.1 V, which `pce953` prints as
+`well_min_v`. For scale, a DC sweep of ddnwpsub for an 8.6 um x 7.7 um well gave 75 nA at tt and
+1.3 uA at ff_hot at 0.5 V of forward bias, against a load current of about 20 uA. The present
+wells are 11.8 um x 11.6 um, twice that area, and at -0.05 V their forward current is
+negligible.
 
-Once the rectifier is drawn and extracted, the well capacitance comes from extraction and this
-stand-in goes, but the junction current is still missing, so the question returns then.
+Reverse biased at 85 C the kit's diode on the six wells adds 0.023 nA to the 21.656 nA of the
+leakage operating point at ff (schematic, `tests/test_well_junction.py`, which runs that
+operating point with and without the kit's diode in place of each stand-in and fails if the
+difference reaches 1 nA). The operating point alone can take the kit's diode.
+
+Once the rectifier is drawn and extracted, the well capacitance still comes from the `wells`
+cell, sized from the drawn wells, but the junction current is still missing, so the question
+returns then.
