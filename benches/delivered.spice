@@ -1,7 +1,7 @@
 * Source search for a set delivered power, shared by pce953 and load200k
 * The deck sets target (W), amplitude (V peak), start (V), ceiling (V, the highest start of any
-* run) and settle_us (the length of a settled run) in a .control block ahead of this include, and writes its table afterwards
-* when settled is 1, from the vectors of the last run.
+* run) and settle_us (4 or 8, the length of a settled run) in a .control block ahead of this
+* include, and writes its table afterwards when settled is 1, from the vectors of the last run.
 * In an included file ngspice takes a $ after a blank for the start of a comment, so every
 * substitution here follows a bracket, an equals sign or a quote.
 

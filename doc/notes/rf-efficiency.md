@@ -1,70 +1,67 @@
-# RF chain efficiency short of its rows
+# RF chain efficiency
 
-## What failed
+The RF chain is an off-core series inductor of 63 nH with Q = 50 at 953 MHz (7.54 ohm in
+series) into the switched-well rectifier of 88/0.5 um diodes (doc/notes/rectifier-sizing.md).
+The rectifier's own input capacitance, 0.45 to 0.48 pF against 1.8 to 2.6 kohm at -10 dBm, is
+almost the shunt arm of an L-section from its input down to 50 ohm, so the inductor alone
+resonates it and the port sees a resistance near 50 ohm. No capacitor is added at rfin.
 
-The first cut of the RF chain missed the pce row at ss_cold and both band rows. Four sizings
-were run through `pce953` (-10 dBm delivered, 953 MHz, 20 kohm), each with the series L retuned
-to the rectifier's input at ss_cold and R = 2*pi*953 MHz*L/50.
+pce953 gives 15.35% at tt, 12.37% at ss_cold and 19.70% at ff_hot, and both band rows are met
+at tt (figures below and in doc/notes/rectifier-sizing.md, all from the schematic). With the
+whole harvester at -12 dBm delivered into 200 kohm, load200k holds the store at the limiter's
+clamp: 1.256 V at tt, 1.260 V at ss_cold and 1.253 V at ff_hot
+(`signoff sim signoff/harvester.toml load200k --corner CORNER --samples 0`).
 
-| Attempt | Diodes (W/L, um) | Coupling caps | Match | pce953 tt | pce953 ss_cold | leakage ff_hot, 85 C |
+## Choosing the shunt arm
+
+pce953 is on delivered power, so reflection costs it nothing, but the inductor's loss does.
+The band rows are on available power, so reflection at 880 and 960 MHz costs them too. A
+capacitor added at rfin raises the network's Q, which brings the port closer to 50 ohm but
+gives the inductor a larger share of the power.
+
+`make match-sweep` (`tools/match_sweep.py`) runs pce953 at ss_cold and both band rows at tt for
+each added capacitance, on the schematic, each in a scratch copy of the tree. The added
+capacitor is off-core, with Q = 100 at 953 MHz modelled by its series resistance. For each value
+the inductor is retuned to resonate the rectifier's input at tt (2249 ohm and 462 fF, from
+pce953 at tt) together with the added capacitance at the band centre, 920 MHz. pce953 needs no
+tuning of its own: the inductor carries the port current whatever the detuning, so its share of
+the delivered power is its series resistance over the total.
+
+| Added C (fF) | L (nH) | pce953 ss_cold (%) | band880 tt (%) | s11 880 (dB) | band960 tt (%) | s11 960 (dB) |
 |---|---|---|---|---|---|---|
-| 1 | 40/0.5 | 3.0, 2.6, 2.4 pF | 50 nH | about 10 % (never settled in 6 us) | not run | not run |
-| 2 | 80/0.5 | 6.1, 5.4, 4.7 pF | 30 nH | 10.2 % | 7.96 % | 66 nA |
-| 3 | 48/0.5 | 6.1, 5.4, 4.7 pF | 46 nH | 10.4 % | 8.55 % | 40 nA |
-| 4a | 32/0.3 | 6.1, 5.4, 4.7 pF | 80 nH | not run | 9.93 % | 39 nA |
-| 4b | 28/0.25 | 6.1, 5.4, 4.7 pF | 95 nH | 12.2 % | 10.13 % | 40 nA |
-| 4c | 24/0.25 | 6.1, 5.4, 4.7 pF | 100 nH | not run | 9.90 % | 34 nA |
+| 0 | 63.1 | 12.30 | 13.34 | -10.25 | 13.31 | -11.17 |
+| 20 | 60.6 | 12.14 | 13.45 | -10.78 | 13.26 | -11.48 |
+| 40 | 58.3 | 11.94 | 13.49 | -11.26 | 13.15 | -11.68 |
+| 60 | 56.2 | 11.95 | 13.48 | -11.61 | 12.99 | -11.74 |
+| 80 | 54.2 | 11.65 | 13.39 | -11.85 | 12.80 | -11.67 |
 
-In attempt 4 we first chose W at each length so that the chain leaks about 40 nA at ff_hot,
-from an operating point of the six diodes alone at 85 C, and then ran `pce953` at ss_cold. A
-first run at 70 nH gave Rp and Cin, and the L in the table resonates that input. The leakage of
-4a and 4c comes from that operating point, the rest from the leakage bench. Each figure came from
+pce binds at every corner and loses about 0.15 points for every 20 fF, while the band rows gain
+at most 0.15 points at 880 MHz and lose at 960 MHz, so we added none and rounded L to 63 nH. The
+sweep takes about 40 minutes on one core and is not part of CI.
 
-```
-signoff sim signoff/harvester.toml pce953 --corner ss_cold --samples 0
-signoff sim signoff/harvester.toml leakage --corner ff_hot --samples 0
-```
+## Band rows
 
-on a copy of the tree holding the candidate cells.
+The band rows ask for 12% against available power at 880 and 960 MHz, tt. The five rows of the
+sweep are our recorded attempts with the switched-well rectifier, and every one meets both
+rows. With the committed cell the benches give:
 
-Attempt 4b is the design. Its figures at every corner are below.
+| Bench | pce_avail_pct (%) | s11_db |
+|---|---|---|
+| band880 | 13.30 | -10.17 |
+| band960 | 13.36 | -11.27 |
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| pce953 pce_pct | 12.22 % | 10.13 % | 14.11 % |
-| pce953 rin_ohm | 2588 | 3045 | 2051 |
-| pce953 cin_ff | 280 | 282 | 280 |
-| pce953 vrev_max_v | 0.74 | 0.78 | 0.68 |
-| leakage at 85 C | 10.7 nA | 2.8 nA | 40.3 nA |
+Both come from `signoff sim signoff/harvester.toml band880 --corner tt --samples 0` (and
+band960), schematic.
 
-The band rows, on available power at tt, are 8.5% at 960 MHz and 4.9% at 880 MHz, against 9.1%
-and 7.0% for attempt 3. The match now resonates a smaller capacitance with a larger L, so it is
-narrower, and at resonance the rectifier looks like about 110 ohm rather than 50 ohm.
+The first cut missed both rows by far (4.9% and 8.5%). Its rectifier converted only about 12%
+of the delivered power at tt, and its 95 nH match resonated 0.28 pF, which made the network
+narrow and left the port near 110 ohm at resonance.
 
-## Cause
+## The first cut
 
-The diodes need close to 0.5 V of forward drop to carry the load current in the short part of
-each cycle where they conduct, so the rectifier alone converts 11 to 13% at these levels. The
-reverse peak per device, two input peaks less a forward drop, then sits at 0.68 to 0.78 V. That
-is where the drain to well junction of a device with its well on the anode starts to conduct,
-and wider devices that would lower the drop add input capacitance. In attempt 3, Cin of 0.6 pF
-at Rp = 3.4 kohm gave the rectifier a Q of about 12, above the 8 that an L-section needs, so the
-Q = 50 inductor took about 20% of the delivered power. At L = 0.25 um the leakage per um of
-width is 1.7 times that at 0.5 um, but the gate area per um is half, so at equal leakage Cin
-falls to 0.28 pF. The rectifier's Q drops to about 5 and the inductor takes about 9%, while the
-rectifier alone converts about the same 11%. Even with a perfect match, the band rows would need
-all of the 12.2% that the chain converts at tt, so they leave no room for mismatch.
-
-A variant at minimum length with the same input capacitance (W = 40 um, L = 0.13 um, Cin
-288 fF, the same 95 nH match) reaches 10.7% at ss_cold, against 10.1%, because its forward drop
-at 200 uA and ss_cold is 0.61 V against 0.65 V. It leaks 150 nA at ff_hot, three times the
-limit, against 40 nA. The |Vth| of the lv PMOS at ss_cold is 0.49 V near L = 0.25 um against
-0.55 V at minimum length, so the longer channel keeps most of the halo gain and holds the leakage
-row for 0.6 points at ss_cold.
-
-## Fix
-
-Attempt 4 closes the pce row at every corner with the leakage row met, but with 0.13 points of
-margin at ss_cold. The band rows stay open with the figures above. The next step is a rectifier
-with fewer, larger-swing stages or a lower reverse peak per device, and that changes the plan, so
-it goes to review first.
+The first cut used diodes with their wells on the anode. Four sizings (40/0.5 to 24/0.25 um
+with 30 to 100 nH) all missed the band rows and met pce at ss_cold by at most 0.13 points
+(10.13% with 28/0.25 um diodes and 95 nH). Its diodes needed close to 0.5 V of forward drop,
+while a drain-to-well junction on the anode began to conduct at about 0.7 V of reverse voltage,
+so wider or longer diodes could not be paid for in leakage. The switched wells removed that
+junction, and the leakage they freed went into the longer diodes.

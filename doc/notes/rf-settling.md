@@ -35,6 +35,14 @@ between its last two windows (half of what the measurement allows), and only the
 table that the post script judges. The band decks, which have no power target, repeat their
 4 us run the same way until the store stops moving.
 
+load200k adds a ceiling on the start. With the stronger rectifier its store sits at the
+limiter's clamp, near 1.27 V at tt, and a run that starts there (or anywhere above the onset)
+begins from an operating point with the shunt fully on. The store then fell from 1.27 V to
+0.66 V within 4 us (schematic, load200k at tt with no ceiling on its settled runs). No run of load200k therefore starts above
+1.23 V, below the onset and within 5% of the clamp, and its settled runs last 8 us so that the
+store reaches the clamp and stops ringing inside one run. pce953 keeps 4 us runs and a ceiling
+of 2 V that it never reaches.
+
 ngspice takes a `.control` block from an included file, but there it reads a `$` after a
 blank as the start of a comment, so a substitution in an included block must follow a
 bracket, an equals sign or a quote. signoff copies the included text into its deck, where the

@@ -26,13 +26,13 @@ kit's model for the drawn well) as a kit `cparasitic` in the `wells` cell. The j
 that this leaves out is small while every well stays above -0.1 V, which `pce953` prints as
 `well_min_v`. For scale, a DC sweep of ddnwpsub for an 8.6 um x 7.7 um well gave 75 nA at tt and
 1.3 uA at ff_hot at 0.5 V of forward bias, against a load current of about 20 uA. The present
-wells are 11.8 um x 11.6 um, twice that area, and at -0.05 V their forward current is
-negligible.
+wells are 11.8 um x 11.6 um, twice that area. The lowest of them sits near -0.05 V, where the
+forward current at 85 C is about five times the reverse current below, well under a nanoampere.
 
 Reverse biased at 85 C the kit's diode on the six wells adds 0.023 nA to the 21.656 nA of the
-leakage operating point at ff (schematic, `tests/test_well_junction.py`, which runs that
-operating point with and without the kit's diode in place of each stand-in and fails if the
-difference reaches 1 nA). The operating point alone can take the kit's diode.
+leakage operating point at ff (schematic, the two operating points of
+`tests/test_well_junction.py`, with and without the kit's diode in place of each stand-in). The
+test fails if the difference reaches 1 nA. The operating point alone can take the kit's diode.
 
 Once the rectifier is drawn and extracted, the well capacitance still comes from the `wells`
 cell, sized from the drawn wells, but the junction current is still missing, so the question
