@@ -10,6 +10,7 @@ the bench's operating point at 85 C. Prints a Markdown table; the figures are fr
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -73,7 +74,8 @@ Vstore store 0 1.2
 op
 echo "ileak = $&i(vstore)"
 .endc"""
-    _, log = simulate("ff_hot", netlist, body)
+    folder, log = simulate("ff_hot", netlist, body)
+    shutil.rmtree(folder)
     found = re.search(r"^ileak = (\S+)", log, re.M)
     if not found:
         raise RuntimeError("leakage operating point failed")
@@ -99,6 +101,7 @@ wrdata driven.txt v(rfin) i(vin) v(store) {" ".join(f"v(w{number})" for number i
     if not (folder / "driven.txt").is_file():
         raise RuntimeError("driven run failed: " + log[-500:])
     data = np.loadtxt(folder / "driven.txt", skiprows=1)
+    shutil.rmtree(folder)
     time = data[:, 0]
     period = 1 / FREQUENCY
     cycles = int(0.3e-6 / period)
