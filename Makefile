@@ -39,6 +39,11 @@ check: test
 iq-ffhot: setup
 	signoff sim $(CONFIG) iq --corner ff_hot
 
+# shunt capacitance at rfin against pce953 and the band rows, recorded in doc/notes/rf-efficiency.md
+.PHONY: match-sweep
+match-sweep: setup
+	python3 tools/match_sweep.py
+
 # crossings of the specification's ranges, once, outside CI (make -j4 crossings)
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs

@@ -1,9 +1,10 @@
 * Off-core series-L match
 
 .subckt lmatch rf rfin gnd
-* Q = 50 at 953 MHz, so R = 2*pi*953 MHz*L/50. L resonates the rectifier's input at ss_cold.
-* That input is a little under the shunt arm an L-section needs, so the port sees about 110 ohm.
-* We add no shunt capacitor at rfin because raising the network's Q costs more in the inductor.
-L1 rf mid 95n
-R1 mid rfin 11.4
+* Q = 50 at 953 MHz, so R = 2*pi*953 MHz*L/50. L resonates the rectifier's input at tt at the
+* band centre, 920 MHz. Its own 0.46 pF is almost the shunt arm of an L-section from 2.2 kohm
+* to 50 ohm, and the sweep in doc/notes/rf-efficiency.md found that an added shunt capacitor
+* only costs pce953, so there is none.
+L1 rf mid 63n
+R1 mid rfin 7.54
 .ends lmatch
