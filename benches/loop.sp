@@ -3,9 +3,9 @@ Limiter loop gain at 1 uA, 30 uA and 1 mA of shunt current
 .include benches/sources.spice
 
 * rectifier stand-in: a DC feed with the rectifier's output resistance near the clamp
-* The two ends come from the rout bench at every corner: 41.7 kohm at 0 dBm and ss_cold, and
-* 62 Mohm at -10 dBm and ss_cold, where the rectifier delivers almost nothing at 1.2 to 1.3 V.
-.param rfeed=41.7k
+* The two ends come from the rout bench at every corner: 134.8 kohm at 0 dBm and ss_cold, and
+* 141.4 kohm at -10 dBm and ff_hot.
+.param rfeed=134.8k
 Ifeed 0 store dc 100u
 Rfeed store 0 {rfeed}
 Xstore store 0 storage
@@ -47,10 +47,10 @@ option noinit
 * reports, then sweeps the loop. Every operating point starts afresh from the nodeset.
 foreach side 1 2
 if $side = 1
-  set resistance = 41.7k
+  set resistance = 134.8k
   set rname = rlow
 else
-  set resistance = 62meg
+  set resistance = 141.4k
   set rname = rhigh
 end
 alterparam rfeed = $resistance
