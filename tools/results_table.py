@@ -40,8 +40,9 @@ def printed(spec_folder, row, corner):
     return []
 
 
-def main(values_path, limits_path="signoff/harvester.limits.toml"):
-    rows = tomllib.loads(Path(limits_path).read_text())["spec"]
+def main(values_path, *configs):
+    configs = configs or ("signoff/harvester.limits.toml", "signoff/harvester.toml")
+    rows = [row for config in configs for row in tomllib.loads(Path(config).read_text()).get("spec", [])]
     found = defaultdict(list)
     sources = defaultdict(set)
     for entry in csv.DictReader(Path(values_path).open()):
