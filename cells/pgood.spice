@@ -4,33 +4,47 @@
 
 * input pair, tail from the bias mirror at nb
 * NMOS inputs, since at the 0.9 V fall a PMOS pair has no headroom above the 0.6 V inputs.
-* 8u/2u keeps each side in weak inversion at 50 nA, so the hysteresis is set by the load ratio alone.
+* 8u/2u keeps each side in weak inversion at 100 nA, so the hysteresis is set by the load ratio alone.
 XM1 a inp nb gnd sg13_lv_nmos w=8u l=2u
 XM2 b inn nb gnd sg13_lv_nmos w=8u l=2u
 
-* diode loads, 4 um long for matching
-XM3 a a store store sg13_lv_pmos w=1u l=4u
-XM4 b b store store sg13_lv_pmos w=1u l=4u
+* diode loads
+* 0.5 um long: the gate area on a and b sets how fast the latch flips on a fast rise of store.
+XM3 a a store store sg13_lv_pmos w=1u l=0.5u
+XM4 b b store store sg13_lv_pmos w=1u l=0.5u
 
 * cross-coupled loads
 * 9.5 times the diode: the latch flips at a pair current ratio of 9.5, about +-60 mV at the input
 * (rise 1.10 V, fall 0.90 V).
-XM3X a b store store sg13_lv_pmos w=9.5u l=4u
-XM4X b a store store sg13_lv_pmos w=9.5u l=4u
+XM3X a b store store sg13_lv_pmos w=9.5u l=0.5u
+XM4X b a store store sg13_lv_pmos w=9.5u l=0.5u
 
 * pg_n pull-down, half of the a side
 * M7 and M8 are short for the highest threshold: at ff_hot a 1u/2u device leaks 4.6 nA at
 * Vgs = 0, more than M6 passes at store = 0.15 V. They are 1 um wide so that the mirror stays
 * within 1.5 times at one sigma.
-XM5 c a store store sg13_lv_pmos w=0.5u l=4u
+XM5 c a store store sg13_lv_pmos w=0.5u l=0.5u
 XM7 c c gnd gnd sg13_lv_nmos w=1u l=0.13u
 XM8 pg_n c gnd gnd sg13_lv_nmos w=1u l=0.13u
 
+* release boost
+* About 1 uA into the mirror while the latch has flipped (a low, b high) and pg is still low,
+* so pg_n falls in tens of ns. Mp cuts it once pg is up, so it draws nothing at rest, and Mn
+* keeps it off below about 0.5 V of store, where the pair pulls a low with b.
+XMq q1 a store store sg13_lv_pmos w=2.5u l=0.25u
+XMp q2 pg q1 store sg13_lv_pmos w=2u l=0.13u
+XMn c b q2 gnd sg13_lv_nmos w=2u l=0.13u
+
 * pg_n pull-up, eight times the b side
 * Below about 0.5 V of store the pair pulls both a and b near gnd while the loads are still off,
-* so M5 and M6 both conduct. M6 is then sixteen times M5, so pg_n follows store and pg stays low
-* from a storage node of zero. It draws nothing once pg_n is at store.
-XM6 pg_n b store store sg13_lv_pmos w=8u l=4u
+* so M5 and M6 both conduct. M6 is then eight times M5, so pg_n follows a slow rise of store
+* and pg stays low from a storage node of zero. It draws nothing once pg_n is at store.
+XM6 pg_n b store store sg13_lv_pmos w=4u l=0.5u
+
+* store follower
+* A fast rise of store (0.45 V/us at 0 dBm) outruns M6 at low store. About 100 fF from store,
+* four times the rest of pg_n, carries pg_n up with it.
+XCf pg_n store cap_cmim w=8u l=8u
 
 * output inverter
 * Skewed low: a long NMOS with the lower threshold against a narrow short PMOS holds pg low
@@ -39,11 +53,15 @@ XM9 pg pg_n store store sg13_lv_pmos w=0.15u l=0.13u
 XM10 pg pg_n gnd gnd sg13_lv_nmos w=0.5u l=2u
 
 * estimated wire loads, to be removed once the block is drawn
+* q1 and q2 need theirs in any case: without them ngspice stopped on 'timestep too small' at
+* the latch flip of the iq bench.
 XCW1 a gnd cparasitic c=5f
 XCW2 b gnd cparasitic c=5f
 XCW3 nb gnd cparasitic c=5f
 XCW4 c gnd cparasitic c=5f
 XCW5 pg_n gnd cparasitic c=5f
 XCW6 pg gnd cparasitic c=5f
+XCW7 q1 gnd cparasitic c=5f
+XCW8 q2 gnd cparasitic c=5f
 
 .ends pgood
