@@ -35,6 +35,17 @@ XMq q1 a store store sg13_lv_pmos w=2.5u l=0.25u
 XMp q2 pg q1 store sg13_lv_pmos w=2u l=0.13u
 XMn c b q2 gnd sg13_lv_nmos w=2u l=0.13u
 
+* slope kick
+* On a fast rise of store the latch flips only well past its threshold: store moves 0.1 V in
+* the 0.3 us that 200 nA needs to swing a and b. Cs feeds Md with 0.2 pF times the slope, and Mk
+* draws four times that from a (0.36 uA at 0.45 V/us, none at rest), so the flip starts sooner.
+* Mi keeps it off while inp is low. Md and Mk are short for the high threshold, since at ff_hot
+* a 1 um long Mk leaked enough at Vgs = 0 to move the rise by 12 mV.
+XCs k store cap_cmim w=12u l=12u
+XMd k k gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMi a inp m gnd sg13_lv_nmos w=4u l=0.13u
+XMk m k gnd gnd sg13_lv_nmos w=2u l=0.13u
+
 * pg_n pull-up, eight times the b side
 * Below about 0.5 V of store the pair pulls both a and b near gnd while the loads are still off,
 * so M5 and M6 both conduct. M6 is then eight times M5, so pg_n follows a slow rise of store
@@ -53,15 +64,18 @@ XM9 pg pg_n store store sg13_lv_pmos w=0.15u l=0.13u
 XM10 pg pg_n gnd gnd sg13_lv_nmos w=0.5u l=2u
 
 * estimated wire loads, to be removed once the block is drawn
-* q1 and q2 need theirs in any case: without them ngspice stopped on 'timestep too small' at
-* the latch flip of the iq bench.
+* q1 and q2 need theirs in any case, and c carries 20 fF: with none on q1 and q2, or 5 fF on c,
+* ngspice stopped on 'timestep too small' at the latch flip of the iq bench (1 us steps) at
+* tt and at some temperatures between -20 and 85 C.
 XCW1 a gnd cparasitic c=5f
 XCW2 b gnd cparasitic c=5f
 XCW3 nb gnd cparasitic c=5f
-XCW4 c gnd cparasitic c=5f
+XCW4 c gnd cparasitic c=20f
 XCW5 pg_n gnd cparasitic c=5f
 XCW6 pg gnd cparasitic c=5f
 XCW7 q1 gnd cparasitic c=5f
 XCW8 q2 gnd cparasitic c=5f
+XCW9 k gnd cparasitic c=5f
+XCW10 m gnd cparasitic c=5f
 
 .ends pgood

@@ -1,3 +1,5 @@
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -58,3 +60,17 @@ def test_table_without_pg_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waves.MeasureError):
         list(coldstart.measure())
+
+
+def deck_vpk(name):
+    text = (CASES.parent.parent / "benches" / name).read_text()
+    assert ".include benches/coldstart_body.spice" in text, f"{name} does not use the shared body"
+    found = re.search(r"^\.param\s+vpk\s*=\s*(\S+)", text, re.M)
+    assert found, f"{name} sets no vpk"
+    return float(found[1])
+
+
+@pytest.mark.parametrize("name, dbm", [("coldstart.sp", -10.0), ("coldstart0.sp", 0.0)])
+def test_deck_drives_its_available_power(name, dbm):
+    available_w = deck_vpk(name) ** 2 / (8 * 50)
+    assert 10 * math.log10(available_w / 1e-3) == pytest.approx(dbm, abs=0.01)
