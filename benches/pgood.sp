@@ -25,8 +25,10 @@ Xload pg_load pg store 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps of at most 50 ns: with 1 us steps ngspice stopped on 'timestep too small' at the latch
-* flip in about one mismatch sample in ten, and with 0.1 us steps still in one of 30 at tt.
+* Trapezoidal steps of at most 50 ns: with gear, ngspice stopped on 'timestep too small' at the
+* latch flip in about one mismatch sample in ten at 1 us steps, and still in one of 30 at 0.1 us
+* and at 50 ns.
+option method=trap
 tran 0.1u 1m 0 0.05u
 wrdata pgood.txt v(store) v(pg)
 .endc

@@ -36,11 +36,11 @@ XMp q2 pg q1 store sg13_lv_pmos w=2u l=0.13u
 XMn c b q2 gnd sg13_lv_nmos w=2u l=0.13u
 
 * slope kick
-* On a fast rise of store the latch flips only well past its threshold: store moves 0.1 V in
-* the 0.3 us that 200 nA needs to swing a and b. Cs feeds Md with 0.2 pF times the slope, and Mk
-* draws four times that from a (0.36 uA at 0.45 V/us, none at rest), so the flip starts sooner.
-* Mi keeps it off while inp is low. Md and Mk are short for the high threshold, since at ff_hot
-* a 1 um long Mk leaked enough at Vgs = 0 to move the rise by 12 mV.
+* On a 0 dBm rise of store (0.3 V/us) the latch alone flipped 0.5 us after store passed its
+* threshold, at 1.25 V. Cs feeds Md with 0.2 pF times the slope, and Mk draws four times that
+* from a (0.36 uA at 0.45 V/us, none at rest), so the flip starts sooner. Mi keeps it off while
+* inp is low. Md and Mk are short for the high threshold: a 1 um long Mk leaks tens of nA at
+* Vgs = 0 at ff_hot, which lowers the static rise.
 XCs k store cap_cmim w=12u l=12u
 XMd k k gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XMi a inp m gnd sg13_lv_nmos w=4u l=0.13u

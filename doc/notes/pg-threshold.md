@@ -1,26 +1,37 @@
-# Power-good above the cold start's level
+# Power-good threshold with the tap at 0.60
 
-## What failed
+Power-good compares tap_pg, 15 of the divider's 25 units above gnd (0.60 of store), with the
+0.6 V reference. The latch flips at a pair current ratio of 9.5, about 60 mV either side of
+vref at the input, so pg rises when tap_pg reaches about 0.66 V (store 1.10 V) and falls when it
+drops to about 0.54 V (store 0.90 V). Nothing is trimmed.
 
-With power-good's tap at 15 of 25 divider units (0.60 of store) the comparator rose at 1.105 V
-at tt. The coldstart bench at tt never reached it. The store rose to 0.88 V in 10 us and then
-levelled off at 1.060 V by 30 us (a 30 us run of the coldstart deck at tt, schematic), so the
-run went to its 110 us end without a power-good rise and printed no figure.
+## Results
 
-## Cause
+Rise and hysteresis over 30 mismatch samples at each corner, from the schematic, with
+`signoff sim signoff/harvester.toml pgood --corner CORNER --samples 30 -j 1`:
 
-At -10 dBm available into 1 Mohm the rectifier's output current falls steeply near 1.06 V.
-Its input swing is held where each diode's drain-to-well junction starts to conduct in reverse
-(doc/notes/strong-signal.md), so extra input power does not lift the output further. The
-load, the divider and the housekeeping current then balance the rectifier there.
+| Corner | Rise, lowest (V) | Rise, highest (V) | Hysteresis, lowest (V) |
+|---|---|---|---|
+| tt | 1.087 | 1.109 | 0.187 |
+| ss_cold | SS_LO | SS_HI | SS_HY |
+| ff_hot | FF_LO | FF_HI | FF_HY |
 
-## Fix
+The goal for the rise is 1.04 to 1.16 V in every sample, which leaves room for the later rise
+of a cold start (below). The row itself is 1.0 to 1.2 V with at least 0.1 V of hysteresis.
 
-The tap moved one unit up, to 16 of 25 units (0.64 of store). The comparator's own thresholds
-are unchanged, so power-good now rises near 1.036 V and falls near 0.84 V at tt, inside the
-specification's window of 1.0 to 1.2 V with at least 100 mV of hysteresis. The margin to the
-lower edge is small. Over 30 mismatch samples a corner the rise lies between 1.022 and 1.042 V
-(the CI run of the README, schematic), 22 mV above the row at ss_cold. The store's light-load
-level at tt is only about 25 mV above the rise, and at ff_hot the cold start ends at 1.017 V,
-below it, which leaves harvest unmet there. A stronger rectifier at light load would
-let the tap return to the plan's 0.60.
+## Rise in a cold start
+
+The pgood bench ramps store at 2.5 mV/us, so it measures the static threshold. A cold start
+rises much faster, about 0.07 V/us at -10 dBm and 0.3 V/us at 0 dBm near 1.1 V, and the
+release then comes later: the divider lags by some 25 mV of store at 0 dBm, and the latch
+needs a few hundred ns to flip at 200 nA. The slope kick in the pgood cell (doc/notes/pgood.md)
+pulls the flip forward in proportion to the slope, so the cold starts release pg with store
+close to the static rise. Their figures are in doc/notes/coldstart.md.
+
+## Why the tap was at 0.64
+
+The first cut's rectifier, with each n-well tied to its anode, levelled off near 1.06 V in a
+-10 dBm cold start at tt and at 1.017 V at ff_hot, below a 1.10 V rise, so the tap moved one
+unit up to 0.64 of store and power-good rose near 1.04 V. The switched-well rectifier removed
+that ceiling, so the tap is back at 0.60 and the rise is back in the middle of the
+specification's window.
