@@ -8,13 +8,14 @@ drops to about 0.54 V (store 0.90 V). Nothing is trimmed.
 ## Results
 
 Rise and hysteresis over 30 mismatch samples at each corner, from the schematic, with
-`signoff sim signoff/harvester.toml pgood --corner CORNER --samples 30 -j 1`:
+`signoff sim signoff/harvester.toml pgood --corner CORNER --samples 30 -j 1` (commit d3ab793).
+Each corner took about 8 minutes on one core.
 
 | Corner | Rise, lowest (V) | Rise, highest (V) | Hysteresis, lowest (V) |
 |---|---|---|---|
 | tt | 1.087 | 1.109 | 0.187 |
-| ss_cold | SS_LO | SS_HI | SS_HY |
-| ff_hot | FF_LO | FF_HI | FF_HY |
+| ss_cold | 1.078 | 1.102 | 0.169 |
+| ff_hot | 1.079 | 1.099 | 0.174 |
 
 The goal for the rise is 1.04 to 1.16 V in every sample, which leaves room for the later rise
 of a cold start (below). The row itself is 1.0 to 1.2 V with at least 0.1 V of hysteresis.
@@ -22,11 +23,11 @@ of a cold start (below). The row itself is 1.0 to 1.2 V with at least 0.1 V of h
 ## Rise in a cold start
 
 The pgood bench ramps store at 2.5 mV/us, so it measures the static threshold. A cold start
-rises much faster, about 0.07 V/us at -10 dBm and 0.3 V/us at 0 dBm near 1.1 V, and the
-release then comes later: the divider lags by some 25 mV of store at 0 dBm, and the latch
-needs a few hundred ns to flip at 200 nA. The slope kick in the pgood cell (doc/notes/pgood.md)
+rises much faster near 1.1 V, about 0.08 V/us at -10 dBm and 0.5 V/us at 0 dBm, and the
+release then comes later, because the divider's own capacitance makes tap_pg lag store and the
+latch needs a few hundred ns to flip at 200 nA. The slope kick in the pgood cell (doc/notes/pgood.md)
 pulls the flip forward in proportion to the slope, so the cold starts release pg with store
-close to the static rise. Their figures are in doc/notes/coldstart.md.
+at 1.09 to 1.19 V (doc/notes/coldstart.md).
 
 ## Why the tap was at 0.64
 

@@ -63,7 +63,8 @@ run (coldstart0 at tt on the first cut's cells, schematic). Store rises at about
 there, and M6 lifts pg_n by tens of nA against some 25 fF, so pg_n fell behind store and the
 inverter followed store instead. Cf, 0.1 pF of cap_cmim from store to pg_n, now carries pg_n up
 with store. It is four times the rest of pg_n, and at 0.45 V/us it passes 45 nA, well within
-what M6 and the M8 mirror hold. With it the same run keeps pg below 1% of store until the rise.
+what M6 and the M8 mirror hold. With it, pg stays below 13% of store until store passes 1.0 V in
+every cold start (doc/notes/coldstart.md).
 
 ## pg released microseconds late
 
