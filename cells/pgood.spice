@@ -19,17 +19,17 @@ XM4 b b store store sg13_lv_pmos w=1u l=0.5u
 XM3X a b store store sg13_lv_pmos w=9.5u l=0.5u
 XM4X b a store store sg13_lv_pmos w=9.5u l=0.5u
 
-* pg_n pull-down, half of the a side
+* n pull-down, half of the a side
 * M7 and M8 are short for the highest threshold: at ff_hot a 1u/2u device leaks 4.6 nA at
 * Vgs = 0, more than M6 passes at store = 0.15 V. They are 1 um wide so that the mirror stays
 * within 1.5 times at one sigma.
 XM5 c a store store sg13_lv_pmos w=0.5u l=0.5u
 XM7 c c gnd gnd sg13_lv_nmos w=1u l=0.13u
-XM8 pg_n c gnd gnd sg13_lv_nmos w=1u l=0.13u
+XM8 n c gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * release boost
 * About 1 uA into the mirror while the latch has flipped (a low, b high) and pg is still low,
-* so pg_n falls in tens of ns. Mp cuts it once pg is up, so it draws nothing at rest, and Mn
+* so n falls in tens of ns. Mp cuts it once pg is up, so it draws nothing at rest, and Mn
 * keeps it off below about 0.5 V of store, where the pair pulls a low with b.
 XMq q1 a store store sg13_lv_pmos w=2.5u l=0.25u
 XMp q2 pg q1 store sg13_lv_pmos w=2u l=0.13u
@@ -46,22 +46,29 @@ XMd k k gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XMi a inp m gnd sg13_lv_nmos w=4u l=0.13u
 XMk m k gnd gnd sg13_lv_nmos w=2u l=0.13u
 
-* pg_n pull-up, eight times the b side
+* n pull-up, eight times the b side
 * Below about 0.5 V of store the pair pulls both a and b near gnd while the loads are still off,
-* so M5 and M6 both conduct. M6 is then eight times M5, so pg_n follows a slow rise of store
-* and pg stays low from a storage node of zero. It draws nothing once pg_n is at store.
-XM6 pg_n b store store sg13_lv_pmos w=4u l=0.5u
+* so M5 and M6 both conduct. M6 is then eight times M5, so n follows a slow rise of store
+* and pg stays low from a storage node of zero. It draws nothing once n is at store.
+XM6 n b store store sg13_lv_pmos w=4u l=0.5u
 
 * store follower
 * A fast rise of store (0.45 V/us at 0 dBm) outruns M6 at low store. About 100 fF from store,
-* four times the rest of pg_n, carries pg_n up with it.
-XCf pg_n store cap_cmim w=8u l=8u
+* four times the rest of n, carries n up with it.
+XCf n store cap_cmim w=8u l=8u
 
 * output inverter
 * Skewed low: a long NMOS with the lower threshold against a narrow short PMOS holds pg low
-* even while pg_n has risen only part of the way with store.
-XM9 pg pg_n store store sg13_lv_pmos w=0.15u l=0.13u
-XM10 pg pg_n gnd gnd sg13_lv_nmos w=0.5u l=2u
+* even while n has risen only part of the way with store.
+XM9 pg n store store sg13_lv_pmos w=0.15u l=0.13u
+XM10 pg n gnd gnd sg13_lv_nmos w=0.5u l=2u
+
+* pg_n buffer
+* pg_n leaves the cell through its own inverter, so what the limiter's hold hangs on it (an RC
+* of 1 Mohm and 1 pF, up to 0.5 uA on a 0 dBm rise) never loads n. Driven from n directly, that
+* load held n back and pg pulsed high at 0.26 V of store in a 0 dBm cold start at ff_hot.
+XM11 pg_n pg store store sg13_lv_pmos w=1u l=0.13u
+XM12 pg_n pg gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * estimated wire loads, to be removed once the block is drawn
 * q1 and q2 need theirs in any case, and c carries 20 fF: with none on q1 and q2, or 5 fF on c,
@@ -71,7 +78,8 @@ XCW1 a gnd cparasitic c=5f
 XCW2 b gnd cparasitic c=5f
 XCW3 nb gnd cparasitic c=5f
 XCW4 c gnd cparasitic c=20f
-XCW5 pg_n gnd cparasitic c=5f
+XCW5 n gnd cparasitic c=5f
+XCW11 pg_n gnd cparasitic c=5f
 XCW6 pg gnd cparasitic c=5f
 XCW7 q1 gnd cparasitic c=5f
 XCW8 q2 gnd cparasitic c=5f
