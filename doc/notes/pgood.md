@@ -4,9 +4,11 @@ The comparator is an NMOS pair whose tail is the bias mirror's nb_pg output, loa
 diodes with cross-coupled PMOS beside them. The cross-coupled devices are 9.5 times the diodes,
 so the latch flips when one side of the pair carries 9.5 times the other. In weak inversion that
 is about 60 mV at the input, a rise near 1.10 V and a fall near 0.90 V of store
-(doc/notes/pg-threshold.md). pg_n is pulled up by a copy of the b side and down by a mirrored
-copy of the a side, and pg comes from an inverter. The bias cell is an NMOS mirror of the 100 nA
-reference, 2u/10u, with two outputs in parallel for the comparator's 200 nA tail.
+(doc/notes/pg-threshold.md). The latch output n is pulled up by a copy of the b side and down by
+a mirrored copy of the a side, and pg comes from an inverter. pg_n, which holds the limiter off
+during a cold start, is pg inverted once more, so whatever the limiter hangs on it never loads
+the latch's output node n. The bias cell is an NMOS mirror of the 100 nA reference, 2u/10u, with
+two outputs in parallel for the comparator's 200 nA tail.
 
 We take the tail straight from the mirror instead of through a PMOS copy. A PMOS tail needs a
 PMOS pair, and at the 0.9 V fall a PMOS pair has about 0.3 V above its 0.55 to 0.6 V inputs,
@@ -17,8 +19,8 @@ bench's ramp:
 
 | Part | Devices | Does | Draws at rest |
 |---|---|---|---|
-| store follower | Cf, 0.1 pF from store to pg_n | carries pg_n up with a fast rise, so pg stays low | nothing |
-| release boost | Mq, Mp, Mn into the M7 and M8 mirror | about 1 uA on pg_n from the flip of the latch until pg is up | nothing |
+| store follower | Cf, 0.1 pF from store to n | carries n up with a fast rise, so pg stays low | nothing |
+| release boost | Mq, Mp, Mn into the M7 and M8 mirror | about 1 uA on n from the flip of the latch until pg is up | nothing |
 | slope kick | Cs, Md, Mk, Mi | draws four times 0.2 pF times the slope of store from node a while inp is high, so the latch flips sooner on a fast rise | nothing |
 
 The housekeeping current at 1.2 V is 1.200 uA at tt, against 1.5 uA (schematic,
@@ -30,16 +32,16 @@ The notes below are the failures we met, with their cause and what we did.
 
 ## The output followed store from 0 V
 
-The first output stage lifted pg through a copy of the a-side diode and pulled pg_n down through
-an 8:1 mirror. We expected a and b to sit at store while the bias was still off. They do not.
-The bias mirror's 10 um NMOS have a threshold near 0.2 V, and vref holds M2's gate at 0.6 V from
-the start, so the pair pulls a and b toward gnd while the PMOS loads cannot yet hold them up.
-Every PMOS gated from a or b then conducts, the 8:1 pull-down won, and pg sat at store from 0.1
-to 0.3 V at every corner, which reads as a rise at 0.2 V.
+The first output stage lifted pg through a copy of the a-side diode and pulled its input down
+through an 8:1 mirror. We expected a and b to sit at store while the bias was still off. They do
+not. The bias mirror's 10 um NMOS have a threshold near 0.2 V, and vref holds M2's gate at 0.6 V
+from the start, so the pair pulls a and b toward gnd while the PMOS loads cannot yet hold them
+up. Every PMOS gated from a or b then conducts, the 8:1 pull-down won, and pg sat at store from
+0.1 to 0.3 V at every corner, which reads as a rise at 0.2 V.
 
-We turned the ratio round. pg_n's pull-up (M6, from b) is now eight times its pull-down path
+We turned the ratio round. The pull-up of n (M6, from b) is now eight times its pull-down path
 (M5 into the M7 and M8 mirror), and pg's inverter is skewed low with a long NMOS against a short
-narrow PMOS. pg_n then follows a slow rise of store from zero, and M6 draws nothing once pg_n is
+narrow PMOS. n then follows a slow rise of store from zero, and M6 draws nothing once n is
 there.
 
 ## A weak always-on pull-up costs too much
@@ -60,20 +62,30 @@ The same holds for the slope kick's Md and Mk, which are short for the same reas
 
 In a 0 dBm cold start the first cut's pg rose above half of store at 0.48 V, 1.2 us into the
 run (coldstart0 at tt on the first cut's cells, schematic). Store rises at about 0.4 V/us
-there, and M6 lifts pg_n by tens of nA against some 25 fF, so pg_n fell behind store and the
-inverter followed store instead. Cf, 0.1 pF of cap_cmim from store to pg_n, now carries pg_n up
-with store. It is four times the rest of pg_n, and at 0.45 V/us it passes 45 nA, well within
-what M6 and the M8 mirror hold. With it, pg stays below 13% of store until store passes 1.0 V in
+there, and M6 lifts the latch output by tens of nA against some 25 fF, so it fell behind store
+and the inverter followed store instead. Cf, 0.1 pF of cap_cmim from store to that node (now
+n), carries it up with store. It is four times the rest of n, and at 0.45 V/us it passes
+45 nA, well within what M6 and the M8 mirror hold. With it, pg stays below 13% of store until store passes 1.0 V in
 every cold start (doc/notes/coldstart.md).
 
 ## pg released microseconds late
 
-Once the latch has flipped, M8 pulls pg_n down with a copy of half the a-side current, about
-100 nA, against Cf and the gates on pg_n. That takes microseconds, while a -10 dBm cold start
+Once the latch has flipped, M8 pulls n down with a copy of half the a-side current, about
+100 nA, against Cf and the gates on n. That takes microseconds, while a -10 dBm cold start
 moves store by about 0.07 V a microsecond near 1.1 V. The release boost adds about 1 uA through
 Mq, gated by a, in series with Mp, gated by pg, and Mn, gated by b. It conducts only from the
 flip until pg is up, so it costs nothing at rest, and Mn keeps it off at low store, where the
 pair pulls a low together with b.
+
+## The limiter's hold loaded pg_n
+
+The limiter's start-up hold now reaches its gate through 1 Mohm and 1 pF, so that it lets go
+about 1 us after power-good. With pg_n taken straight from the latch output, that RC drew up to
+0.5 uA from it on a 0 dBm rise, ten times what Cf supplies, and pg rose above half of store at
+0.26 V, 0.40 us into coldstart0 at ff_hot (schematic, commit 054d317's pgood cell with the
+limiter cells of commit 058c3f6). pg_n now comes from an inverter on pg, 1u/0.13u against
+0.5u/0.13u, which drives the RC from store, and the same run keeps pg below 1% of store until
+store passes 1.0 V.
 
 ## The latch flipped late on a fast rise
 
@@ -95,8 +107,11 @@ With 1 us steps, 3 of 30 mismatch runs at tt stopped with "timestep too small" a
 and about one in ten at ss_cold. No option that we tried removed it (abstol, gmin, rshunt,
 itl4, trapezoidal integration), and an ideal divider or storage capacitor did not either.
 Steps of at most 0.1 us did for the first cut. With the faster latch, one of 30 runs at tt
-still stopped at the fall with 0.1 us steps, so the pgood bench now takes at most 50 ns, and a
-sample of the whole harvester takes about 15 s of CPU.
+still stopped at the fall with 0.1 us steps, and one of 30 at ss_cold with gear at 50 ns. With
+trapezoidal steps of 50 ns all 90 runs passed on our own cells, but with the resized rectifier
+and the present limiter 3 of 30 stopped at ss_cold at the rise. The bench now takes trapezoidal
+steps of at most 20 ns over a ramp twice as fast (5 mV/us), which costs about 25 s of CPU a
+sample.
 
 The iq bench ramps its supply with 1 us steps and stopped in the same way. Without wire loads
 on q1 and q2 it stopped at tt, and with 5 fF on node c it stopped at 5 of 17 runs (iq at tt,
