@@ -24,9 +24,10 @@ bench's ramp:
 | slope kick | Cs, Md, Mk, Mi | draws four times 0.2 pF times the slope of store from node a while inp is high, so the latch flips sooner on a fast rise | nothing |
 
 The housekeeping current at 1.2 V is 1.200 uA at tt, against 1.5 uA (schematic,
-`signoff sim signoff/harvester.toml iq --corner tt --samples 0`). The first cut drew 1.03 uA.
-The extra 0.17 uA is the second 100 nA of tail and the rest current of M5, which is half of the
-a side.
+`signoff sim signoff/harvester.toml iq --corner tt --samples 0` at commit 5989617), and
+1.223 uA with the divider, OTA and shunt of commit 058c3f6. The first cut drew 1.03 uA. The
+extra 0.17 uA is the second 100 nA of tail and the rest current of M5, which is half of the a
+side.
 
 The notes below are the failures we met, with their cause and what we did.
 
@@ -110,8 +111,8 @@ Steps of at most 0.1 us did for the first cut. With the faster latch, one of 30 
 still stopped at the fall with 0.1 us steps, and one of 30 at ss_cold with gear at 50 ns. With
 trapezoidal steps of 50 ns all 90 runs passed on our own cells, but with the resized rectifier
 and the present limiter 3 of 30 stopped at ss_cold at the rise. The bench now takes trapezoidal
-steps of at most 20 ns over a ramp twice as fast (5 mV/us), which costs about 25 s of CPU a
-sample.
+steps of at most 20 ns over a ramp twice as fast (5 mV/us), which costs about 23 s of CPU a
+sample, and all 90 runs with the resized rectifier passed (doc/notes/pg-threshold.md).
 
 The iq bench ramps its supply with 1 us steps and stopped in the same way. Without wire loads
 on q1 and q2 it stopped at tt, and with 5 fF on node c it stopped at 5 of 17 runs (iq at tt,
