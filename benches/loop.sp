@@ -36,7 +36,7 @@ Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 * solution at ss_cold, store at 0.94 V with the shunt on at 30 uA and 62 Mohm, where the pair
 * has little headroom (doc/notes/limiter.md).
 .param gateguess=0.5
-.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess} v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43
+.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess} v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43 v(xpg.n)=0
 
 .control
 set wr_singlescale
