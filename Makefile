@@ -44,8 +44,10 @@ iq-ffhot: setup
 match-sweep: setup
 	python3 tools/match_sweep.py
 
-# crossings of the specification's ranges, once, outside CI (make -j4 crossings)
-CROSSINGS := crossings/crossings.toml
+# runs outside CI, in their own configuration
+EXTRA := extra/harvester.toml
+
+# crossings of the specification's ranges, once (make -j4 crossings)
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := pce953 leakage loop iq pgood rfremove
 
@@ -56,6 +58,20 @@ crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
 $(addprefix crossing-,$(CROSSING_BENCHES)): crossing-%: setup
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
-		signoff sim $(CROSSINGS) $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
+		signoff sim $(EXTRA) $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
 		grep -E "^$* $$corner" build/crossings/$*.$$corner.log || echo "$* $$corner: no figure (build/crossings/$*.$$corner.log)"; \
+	done
+
+# limiter design benches: output resistance, block bench, second states (make -j3 limiter-benches)
+LIMITER_BENCHES := rout limiter limstate
+
+.PHONY: limiter-benches $(addprefix limiter-,$(LIMITER_BENCHES))
+
+limiter-benches: $(addprefix limiter-,$(LIMITER_BENCHES))
+
+$(addprefix limiter-,$(LIMITER_BENCHES)): limiter-%: setup
+	@mkdir -p build/extra
+	@for corner in tt ss_cold ff_hot; do \
+		signoff sim $(EXTRA) $* --corner $$corner --samples 0 > build/extra/$*.$$corner.log 2>&1; \
+		grep -E "^$* $$corner" build/extra/$*.$$corner.log || echo "$* $$corner: no figure (build/extra/$*.$$corner.log)"; \
 	done

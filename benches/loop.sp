@@ -38,6 +38,10 @@ Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 .param gateguess=0.5
 .nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess} v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43 v(xpg.n)=0
 
+* 1 Tohm from every node to gnd. Without it the operating point at ss_cold failed at one of the
+* six points, since a few nodes of power-good's slope kick carry no current at rest.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

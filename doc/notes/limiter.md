@@ -18,7 +18,7 @@ which is 1.5 V/us into 200 pF near 1.19 V and about three times what the rectifi
 starting commit and the RF intermediate deliver there). It prints the static curve from a ramp of
 store at 0.57 mV/us with power-good released, the largest shunt current of a -10 dBm start below
 1.1 V, and a 0 dBm start from 0 V followed by a restart at 0.95 of its level with the limiter at
-rest. Run: `signoff sim signoff/harvester.toml limiter --corner CORNER --samples 0`.
+rest. Run: `signoff sim extra/harvester.toml limiter --corner CORNER --samples 0`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -101,7 +101,7 @@ cells). The rise slows but does not stop.
 
 `benches/rout.sp` holds store at 1.2 and 1.3 V with the rectifier, match and wells at -10 dBm and
 0 dBm available and prints the current into store at 1.2 V and the output resistance from the two
-levels (`signoff sim signoff/harvester.toml rout --corner CORNER --samples 0`). With the
+levels (`signoff sim extra/harvester.toml rout --corner CORNER --samples 0`). With the
 rectifier of this branch:
 
 | Figure | tt | ss_cold | ff_hot |
@@ -143,7 +143,7 @@ the shunt carrying the whole feed. While its nodesets were being settled it foun
 30 uA, 62 Mohm and ss_cold, with store at 0.94 V, where the pair has little headroom.
 `benches/limstate.sp` starts a transient from each state: store and gate are pinned through
 1 ohm that lets go over the first 10 ns, power-good is released, and the stand-in is the loop
-bench's (`signoff sim signoff/harvester.toml limstate --corner ss_cold --samples 0`).
+bench's (`signoff sim extra/harvester.toml limstate --corner ss_cold --samples 0`).
 
 | Figure | 1.109 V, 1.05 mA, 41.7 kohm | 0.94 V, 31 uA, 62 Mohm |
 |---|---|---|
