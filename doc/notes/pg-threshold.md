@@ -23,7 +23,7 @@ of a cold start (below). The row itself is 1.0 to 1.2 V with at least 0.1 V of h
 
 ## Rise in a cold start
 
-The pgood bench ramps store at 2.5 mV/us, so it measures the static threshold. A cold start
+The pgood bench ramps store at 5 mV/us, so it measures the static threshold. A cold start
 rises much faster near 1.1 V, about 0.08 V/us at -10 dBm and 0.5 V/us at 0 dBm, and the
 release then comes later, because the divider's own capacitance makes tap_pg lag store and the
 latch needs a few hundred ns to flip at 200 nA. The slope kick in the pgood cell (doc/notes/pgood.md)
