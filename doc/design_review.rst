@@ -41,9 +41,9 @@ written here before the revision was built.
      - blocking
      - A fast path in the ota cell lifts the shunt gate once tap_lim passes vref and draws
        nothing at rest. The clamp bench starts store 5% low with the limiter at rest.
-     - clamp bench, every corner (clamp_store, clamp_device). With the present rectifier the store
-       levels off at 0.86 V at 0 dBm and never reaches the limiter (doc/notes/strong-signal.md),
-       so the turn-on is shown in the limiter's block bench (doc/notes/limiter.md)
+     - clamp bench, every corner (clamp_store, clamp_device), whose cold start and restart both
+       run into the limiter since the wells switch (shunt_end_ua); the limiter's block bench
+       (``make limiter-benches``, doc/notes/limiter.md)
    * - R4
      - An NMOS-input OTA stops at its tail node, about 0.3 V, so the shunt conducts at ff_hot
        below the onset.
@@ -82,8 +82,7 @@ written here before the revision was built.
      - serious
      - The fast overvoltage path overrides hold whatever pg does. The clamp bench adds a 0 dBm
        run from store = 0 V and reports the larger peaks.
-     - clamp bench, whose cold start runs first; the limiter's block bench peaks at 1.27 to 1.29 V
-       over the corners (doc/notes/limiter.md)
+     - clamp bench, whose cold start from 0 V runs first at every corner
    * - S2
      - A pg that leaks high from 0 V gives no upward crossing after 0.2 V, and a pg that
        rises again on the down ramp moves the fall to its last crossing, so both pass.
@@ -127,7 +126,8 @@ written here before the revision was built.
      - moderate
      - Commit the block bench or drop its figures, and run a transient from that state at
        ss_cold.
-     - the limiter's block bench and the transient named in doc/notes/limiter.md
+     - the limiter's block bench and the limstate transient at ss_cold (``make
+       limiter-benches``), both in doc/notes/limiter.md
    * - R13
      - pce953 gives 10.13% at ss_cold on the schematic, 0.13 points above the row that is judged
        on the extracted rectifier.
