@@ -20,7 +20,9 @@ the junctions and the output falls instead of rising. At -10 dBm the reverse pea
 
 ## Fix
 
-None in this first cut. The plan ties every well to its source, and a different well bias (a
-dynamic bulk switch, or wells on the cathode with the forward bias it brings) changes the
-rectifier's architecture, so it goes to review first. Until then the open item
-`strong_signal_output` in signoff/pending keeps it visible.
+Each well now follows whichever of its diode's terminals is higher, through two small PMOS in
+the same well, so no drain is forward biased to its well by more than a few hundred millivolts.
+With the sized rectifier the clamp bench runs into the limiter at every corner: the store peaks
+at 1.243 to 1.257 V and the shunt carries 114 to 118 uA at the end of the run (schematic,
+`signoff sim signoff/harvester.toml clamp --corner CORNER --samples 0` at the three corners of
+the merged design before the well-dip work).
