@@ -30,6 +30,7 @@ option noinit
 stop when v(fall) > 0
 tran 1n 200u 0 1n uic
 
+meas tran store_max_v max v(store) from=0 to=3u
 meas tran store_on_v avg v(store) from=2.5u to=3u
 meas tran gate_on_v avg v(xdut.gate) from=2.5u to=3u
 meas tran t_release when v(store)=1.15 fall=1 from=3u
@@ -37,6 +38,7 @@ meas tran gate_release_v find v(xdut.gate) at=t_release
 meas tran t_fall when v(fall)=0 rise=1 from=3.1u
 meas tran pg_fall_v find v(store) at=t_fall
 meas tran gate_fall_v find v(xdut.gate) at=t_fall
+echo "store_max_v = $&store_max_v"
 echo "store_on_v = $&store_on_v"
 echo "gate_on_v = $&gate_on_v"
 echo "gate_release_v = $&gate_release_v"
