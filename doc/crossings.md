@@ -54,10 +54,13 @@ the fall of pg the gate sits at gnd. pg falls at 0.903 to 0.905 V, against 0.91 
 bench at tt.
 
 At ss_cold the store averages 1.284 V over the last 0.5 us with the carrier on, 27 mV above the
-clamp bench's level at that corner. The run starts from an initial condition with the shunt gate
-and the Miller capacitor at gnd, and the loop has not settled by 3 us. The clamp rows are judged
-on the clamp bench, whose restart begins with the limiter at rest as well, and whose peak at
-ss_cold is 1.257 V.
+clamp bench's level at that corner, and peaks at 1.296 V in those 3 us (store_max_v, from a
+second run of the same bench at ss_cold after the figure was added). The run starts at 1.25 V
+with every node of the limiter at gnd (uic), so the Miller capacitor starts with the whole store
+across it and the loop has not settled by 3 us. The clamp rows are judged on the clamp bench,
+whose restart begins at 0.95 of the settled level from an operating point with the shunt gate at
+gnd, and whose peak at ss_cold is 1.257 V. A start this close to the clamp with the limiter's
+inner nodes empty leaves only 4 mV to the 1.3 V row, so it is recorded here.
 
 ## Housekeeping at the crossings
 
