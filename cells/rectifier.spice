@@ -23,16 +23,21 @@ XM6 store store a3 w6 sg13_lv_pmos w=88u l=0.5u ng=8
 * The odd diodes have their gate on a pumped node, which couples their wells down by about half
 * its swing while the coupling capacitors are still empty at a cold start. Their pairs are 16 um
 * wide to pull those wells back sooner. The even wells sit under a held gate and keep 1 um pairs.
+* Each odd well also holds a MOS capacitor to its anode, 176 um2 of gate, which divides the
+* pumped node's swing down to about a fifth at the well.
 XSA1 w1 a1 gnd w1 sg13_lv_pmos w=16u l=0.13u ng=4
 XSC1 w1 gnd a1 w1 sg13_lv_pmos w=16u l=0.13u ng=4
+XK1 gnd gnd gnd w1 sg13_lv_pmos w=88u l=2u ng=8
 XSA2 w2 b1 a1 w2 sg13_lv_pmos w=1u l=0.13u
 XSC2 w2 a1 b1 w2 sg13_lv_pmos w=1u l=0.13u
 XSA3 w3 a2 b1 w3 sg13_lv_pmos w=16u l=0.13u ng=4
 XSC3 w3 b1 a2 w3 sg13_lv_pmos w=16u l=0.13u ng=4
+XK3 b1 b1 b1 w3 sg13_lv_pmos w=88u l=2u ng=8
 XSA4 w4 b2 a2 w4 sg13_lv_pmos w=1u l=0.13u
 XSC4 w4 a2 b2 w4 sg13_lv_pmos w=1u l=0.13u
 XSA5 w5 a3 b2 w5 sg13_lv_pmos w=16u l=0.13u ng=4
 XSC5 w5 b2 a3 w5 sg13_lv_pmos w=16u l=0.13u ng=4
+XK5 b2 b2 b2 w5 sg13_lv_pmos w=88u l=2u ng=8
 XSA6 w6 store a3 w6 sg13_lv_pmos w=1u l=0.13u
 XSC6 w6 a3 store w6 sg13_lv_pmos w=1u l=0.13u
 

@@ -8,10 +8,12 @@
 * Neither the MOS models nor the extraction carry this capacitance, so it stays here beside the
 * drawn core. The junction current is left out (doc/notes/well-junction.md), and the RF benches
 * hold every well above -0.1 V instead.
-XW1 w1 gnd cparasitic c=37f
+* The odd wells also hold an 88/2 um MOS capacitor in eight fingers of 11 um beside the diode,
+* which makes them 11.6 um x 31.4 um: 364 um2, 86 um of edge and the corners, 72 fF.
+XW1 w1 gnd cparasitic c=72f
 XW2 w2 gnd cparasitic c=37f
-XW3 w3 gnd cparasitic c=37f
+XW3 w3 gnd cparasitic c=72f
 XW4 w4 gnd cparasitic c=37f
-XW5 w5 gnd cparasitic c=37f
+XW5 w5 gnd cparasitic c=72f
 XW6 w6 gnd cparasitic c=37f
 .ends wells
