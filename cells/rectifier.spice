@@ -18,26 +18,23 @@ XM6 store store a3 w6 sg13_lv_pmos w=88u l=0.5u ng=8
 * Each well follows the higher of its diode's two terminals: the A switch ties it to the anode
 * while the diode conducts, the C switch to the cathode while it blocks. The A switch gets only
 * the forward drop as gate drive, so at ss_cold it stays in weak inversion, and the diode's own
-* capacitance pulls its well below the anode on every cycle. The well's capacitance to the
-* substrate holds most of that back.
-* The odd diodes have their gate on a pumped node, which couples their wells down by about half
-* its swing while the coupling capacitors are still empty at a cold start. Their pairs are 16 um
-* wide to pull those wells back sooner. The even wells sit under a held gate and keep 1 um pairs.
-* Each odd well also holds a MOS capacitor to its anode, 176 um2 of gate, which divides the
-* pumped node's swing down to about a fifth at the well.
-XSA1 w1 a1 gnd w1 sg13_lv_pmos w=16u l=0.13u ng=4
-XSC1 w1 gnd a1 w1 sg13_lv_pmos w=16u l=0.13u ng=4
-XK1 gnd gnd gnd w1 sg13_lv_pmos w=88u l=2u ng=8
+* capacitance pulls its well below the anode on every cycle, which lowers abs(Vth) a little.
+* The well's capacitance to the substrate holds most of that back.
+* The odd diodes have their gate on a pumped node and pull their wells down by 0.6 of its swing
+* while the coupling capacitors are still empty at a cold start. Their pairs are 16 um wide, in
+* 2 um fingers that fit the well's switch strip, which brings those wells back some 40 mV sooner.
+* Wider pairs cost more efficiency through the input capacitance than they gain. The even wells
+* sit under a held gate and keep 1 um pairs.
+XSA1 w1 a1 gnd w1 sg13_lv_pmos w=16u l=0.13u ng=8
+XSC1 w1 gnd a1 w1 sg13_lv_pmos w=16u l=0.13u ng=8
 XSA2 w2 b1 a1 w2 sg13_lv_pmos w=1u l=0.13u
 XSC2 w2 a1 b1 w2 sg13_lv_pmos w=1u l=0.13u
-XSA3 w3 a2 b1 w3 sg13_lv_pmos w=16u l=0.13u ng=4
-XSC3 w3 b1 a2 w3 sg13_lv_pmos w=16u l=0.13u ng=4
-XK3 b1 b1 b1 w3 sg13_lv_pmos w=88u l=2u ng=8
+XSA3 w3 a2 b1 w3 sg13_lv_pmos w=16u l=0.13u ng=8
+XSC3 w3 b1 a2 w3 sg13_lv_pmos w=16u l=0.13u ng=8
 XSA4 w4 b2 a2 w4 sg13_lv_pmos w=1u l=0.13u
 XSC4 w4 a2 b2 w4 sg13_lv_pmos w=1u l=0.13u
-XSA5 w5 a3 b2 w5 sg13_lv_pmos w=16u l=0.13u ng=4
-XSC5 w5 b2 a3 w5 sg13_lv_pmos w=16u l=0.13u ng=4
-XK5 b2 b2 b2 w5 sg13_lv_pmos w=88u l=2u ng=8
+XSA5 w5 a3 b2 w5 sg13_lv_pmos w=16u l=0.13u ng=8
+XSC5 w5 b2 a3 w5 sg13_lv_pmos w=16u l=0.13u ng=8
 XSA6 w6 store a3 w6 sg13_lv_pmos w=1u l=0.13u
 XSC6 w6 a3 store w6 sg13_lv_pmos w=1u l=0.13u
 
