@@ -21,10 +21,10 @@ XM6 store store a3 w6 sg13_lv_pmos w=88u l=0.5u ng=8
 * capacitance pulls its well below the anode on every cycle, which lowers abs(Vth) a little.
 * The well's capacitance to the substrate holds most of that back.
 * The odd diodes have their gate on a pumped node and pull their wells down by 0.6 of its swing
-* while the coupling capacitors are still empty at a cold start. Their pairs are 16 um wide, in
-* 2 um fingers that fit the well's switch strip, which brings those wells back some 40 mV sooner.
-* Wider pairs cost more efficiency through the input capacitance than they gain. The even wells
-* sit under a held gate and keep 1 um pairs.
+* while the coupling capacitors are still empty at a cold start, to -0.27 V at ss_cold. Their
+* pairs are 16 um wide, in 2 um fingers that fit the well's switch strip, which takes 31 to 47 mV
+* off that dip. Wider pairs cost more efficiency through the input capacitance than they gain.
+* The even wells sit under a held gate and keep 1 um pairs.
 XSA1 w1 a1 gnd w1 sg13_lv_pmos w=16u l=0.13u ng=8
 XSC1 w1 gnd a1 w1 sg13_lv_pmos w=16u l=0.13u ng=8
 XSA2 w2 b1 a1 w2 sg13_lv_pmos w=1u l=0.13u

@@ -9,8 +9,8 @@ taken off its forward drop is worth about a point of efficiency.
 | Device | Size (W/L, um) | Why |
 |---|---|---|
 | M1 to M6 | 88/0.5, 8 fingers | L = 0.5 um lowers abs(Vth) by 63 mV at tt and 95 mV at ss_cold against minimum length; W spends 21 nA of leakage at ff_hot and 85 C |
-| XSA1, XSC1 | 8/0.13, 2 fingers | the well of M1 is the only one whose anode is gnd |
-| XSA2 to XSC6 | 1/0.13 | well switches, twice the trial's width for wells 2.6 times larger |
+| XSA1, XSC1, XSA3, XSC3, XSA5, XSC5 | 16/0.13, 8 fingers | the odd diodes pull their wells below gnd at a cold start (doc/notes/well-dip.md) |
+| XSA2, XSC2, XSA4, XSC4, XSA6, XSC6 | 1/0.13 | well switches, twice the trial's width for wells 2.6 times larger |
 | XCC1, XCC2, XCC3 | 64, 60, 56 um square cap_cmim | coupling, descending, over 30 times the 0.15 pF of a pumped node |
 | XCH1, XCH2 | 64, 60 um square | stage hold, descending |
 | XCL | 20 um square | output loop across the last stage |
@@ -73,3 +73,8 @@ From `signoff sim signoff/harvester.toml BENCH --corner CORNER --samples 0`, sch
 
 pce953 keeps 2.4 points over the 10% row at ss_cold for the wiring capacitance of the drawn
 core, and the rectifier alone converts 14.3% there.
+
+The table is from the cell with an 8 um first pair and 1 um pairs elsewhere. With the 16 um pairs
+on the odd wells (doc/notes/well-dip.md), pce953 gives 12.03% at ss_cold (14.26% for the
+rectifier alone, 492 fF, `well_min_v` -0.049 V) and the leakage bench 22.12 nA at ff_hot. The
+other columns have not been rerun.

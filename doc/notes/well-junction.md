@@ -29,6 +29,10 @@ that this leaves out is small while every well stays above -0.1 V, which `pce953
 wells are 11.8 um x 11.6 um, twice that area. The lowest of them sits near -0.05 V, where the
 forward current at 85 C is about five times the reverse current below, well under a nanoampere.
 
+The clamp bench's cold start is outside that range: the wells of M1, M3 and M5 go 0.16 to
+0.27 V below gnd for about ten nanoseconds before the switches lift them, and the clamp row's
+-0.1 V floor is missed at every corner (doc/notes/well-dip.md).
+
 Reverse biased at 85 C the kit's diode on the six wells adds 0.023 nA to the 21.656 nA of the
 leakage operating point at ff (schematic, the two operating points of
 `tests/test_well_junction.py`, with and without the kit's diode in place of each stand-in). The
