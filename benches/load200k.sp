@@ -11,8 +11,23 @@ Vref vref 0 {vref}
 Xref store ibias refbias i0={ibias}
 Rload store 0 200k
 
-.ic v(store)={vstart} v(xchip.xrect.b1)={vstart/3} v(xchip.xrect.b2)={2*vstart/3}
-+ v(xchip.xrect.a1)={vstart/6} v(xchip.xrect.a2)={vstart/2} v(xchip.xrect.a3)={5*vstart/6}
+* Each run starts from the operating point with store pinned at vstart, the pumped nodes at their
+* share of it and the limiter at rest (its gate at gnd), each through 1 ohm that lets go over the
+* first nanosecond. With .ic on these nodes the operating point failed at ss_cold, and the
+* transient one that ngspice falls back on started store near 0.6 V. With the gate left free the
+* operating point near 1.2 V put the shunt on, and store fell to about 0.74 V at tt.
+.func release() max(0, 1 - time / 1n)
+Bpinstore store 0 I = release() * (v(store) - {vstart})
+Bpingate xchip.gate 0 I = release() * v(xchip.gate)
+Bpina1 xchip.xrect.a1 0 I = release() * (v(xchip.xrect.a1) - {vstart / 6})
+Bpinb1 xchip.xrect.b1 0 I = release() * (v(xchip.xrect.b1) - {vstart / 3})
+Bpina2 xchip.xrect.a2 0 I = release() * (v(xchip.xrect.a2) - {vstart / 2})
+Bpinb2 xchip.xrect.b2 0 I = release() * (v(xchip.xrect.b2) - {2 * vstart / 3})
+Bpina3 xchip.xrect.a3 0 I = release() * (v(xchip.xrect.a3) - {5 * vstart / 6})
+
+* Trapezoidal steps: the figure is the store's level, and gear at 20 ps took 13 minutes for one
+* 8 us run of the whole harvester.
+.option method=trap reltol=1e-3
 
 .control
 set wr_singlescale
@@ -21,11 +36,10 @@ set target = 6.30957e-5
 set amplitude = 0.16
 set start = 1.2
 
-* A start above the limiter's onset turns the shunt fully on, and the store then falls far
-* below its level before the loop recovers, so no run starts above 1.23 V. From there the store
-* needs more than 4 us to reach the clamp, so the settled runs last 8 us.
+* No run starts above 1.23 V, below the limiter's onset, and the store reaches the clamp within
+* about a microsecond from there.
 set ceiling = 1.23
-set settle_us = 8
+set settle_us = 4
 .endc
 
 .include benches/delivered.spice

@@ -49,3 +49,19 @@ thread):
 
 With the RF intermediate rectifier of commit 8687e1a and the power-good cell of e9c9069 the same
 runs took 145 s at tt, 150 s at ss_cold and 151 s at ff_hot.
+
+## load200k past half an hour
+
+With the switched-well rectifier the store sits at the limiter's clamp in load200k (-12 dBm
+delivered into 200 kohm). The deck started each run from an operating point with `.ic` on store
+and the pumped nodes. At tt that operating point put the shunt on, and at ss_cold it failed
+altogether, so ngspice fell back on a transient operating point that started store near 0.6 V.
+Either way the store began far below its level and climbed back through 200 pF, so the deck
+needed 8 us settled runs, and one of those on gear at 20 ps took about 13 minutes of the whole
+harvester. A run at tt had not finished after 24 minutes (`signoff sim signoff/harvester.toml
+load200k --corner tt --samples 0`, stopped there).
+
+The deck now pins store, the pumped nodes and the shunt gate through 1 ohm that lets go over the
+first nanosecond, as the clamp bench's restart does, so every run starts at its level with the
+limiter at rest. Its settled runs last 4 us, and it runs on trapezoidal steps with reltol 1e-3,
+since its figure is the store's level.
