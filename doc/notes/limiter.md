@@ -111,9 +111,21 @@ rectifier of this branch:
 | iout_m10dbm_ua | 0.004 | -0.009 | 0.015 |
 | rout_m10dbm_kohm | 28600 | 61900 | 6770 |
 
-At -10 dBm this rectifier delivers almost nothing near the clamp, so its output resistance there
-is that of the reverse-biased diodes. The loop bench's stand-in takes the lowest (41.7 kohm) and
-the highest (62 Mohm) of these.
+At -10 dBm the starting rectifier delivered almost nothing near the clamp, so its output
+resistance there was that of the reverse-biased diodes, and the loop bench's stand-in first took
+41.7 kohm and 62 Mohm.
+
+With the sized rectifier (88/0.5 um diodes, 63 nH match) the same bench gives a narrow range,
+and the loop bench now takes its lowest (134.8 kohm) and highest (141.4 kohm) values. These come
+from one run a corner on the integrated design of commit 80087d7, whose rectifier and match are
+the committed ones.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| iout_0dbm_ua | 120.8 | 118.1 | 123.8 |
+| rout_0dbm_kohm | 137.0 | 134.8 | 136.2 |
+| iout_m10dbm_ua | 22.0 | 19.6 | 24.8 |
+| rout_m10dbm_kohm | 134.9 | 136.9 | 141.4 |
 
 What failed: at 1 uA of shunt current the store pole is the shunt's own gm over 200 pF, about
 20 kHz, and with 62 Mohm in parallel nothing else lifts it. With 5 pF the crossover sat on that
@@ -121,7 +133,8 @@ pole and the margin at ff_hot was 37 degrees. Raising Rz to 500 kohm or 1 Mohm g
 degrees in the loop bench but made the 1.5 V/us restart of the block bench peak 20 to 70 mV
 higher. Cc at 10 pF with Rz at 200 kohm keeps both.
 
-The loop bench (`signoff sim signoff/harvester.toml loop --corner CORNER --samples 0`):
+The loop bench (`signoff sim signoff/harvester.toml loop --corner CORNER --samples 0`) with the
+starting rectifier's range:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -130,11 +143,15 @@ The loop bench (`signoff sim signoff/harvester.toml loop --corner CORNER --sampl
 | pm at 1 uA, 62 Mohm | 59.0 | 69.1 | 47.0 |
 | least pm at 30 uA and 1 mA | 104.6 | 94.9 | 99.4 |
 
-The worst point is 1 uA with 62 Mohm at every corner, and ff_hot keeps only 2 degrees over the
-row. Every operating point of the loop bench starts afresh from its nodeset, which guides store
-to 1.24 V and the gate near its level for each current. The OTA's hold input is tied to gnd in
-this bench (power-good released), because driven from pg_n one point at ss_cold left the
-power-good latch half way with pg_n near 1.07 V.
+With the sized rectifier's range and the power-good cell of the cold-start work, the worst
+point is 1 uA at either resistance, and pm_deg is 66.3 degrees at tt, 74.6 at ss_cold and 52.2 at
+ff_hot (the same command, on the integrated design before the well-dip work). Every operating
+point starts afresh from its nodeset, which guides store to 1.24 V, the gate near its level for
+each current and the power-good latch to its released state. The OTA's hold input is tied to gnd
+in this bench (power-good released), because driven from pg_n one point at ss_cold left the
+power-good latch half way with pg_n near 1.07 V. With the new power-good cell the operating point
+at ss_cold failed at one of the six points until the deck added 1 Tohm from every node to gnd
+(`.option rshunt`), since a few nodes of the comparator's slope kick carry no current at rest.
 
 ## The second operating point
 
