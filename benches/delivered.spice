@@ -1,6 +1,7 @@
 * Source search for a set delivered power, shared by pce953 and load200k
 * The deck sets target (W), amplitude (V peak), start (V), ceiling (V, the highest start of any
-* run) and settle_us (4 or 8, the length of a settled run) in a .control block ahead of this
+* run), settle_us (4, 8 or 12, the length of a settled run) and coarse (1 for steps of at most
+* 80 ps, 0 for 20 ps) in a .control block ahead of this
 * include, and writes its table afterwards when settled is 1, from the vectors of the last run.
 * In an included file ngspice takes a $ after a blank for the start of a comment, so every
 * substitution here follows a bracket, an equals sign or a quote.
@@ -17,7 +18,11 @@ repeat 8
     alterparam vpk=$amplitude
     alterparam vstart=$start
     reset
-    tran 20p 1.5u 0 20p
+    if ($coarse = 1)
+      tran 20p 1.5u 0 80p
+    else
+      tran 20p 1.5u 0 20p
+    end
     let power = v(rf) * i(v.xsource.vport)
     meas tran delivered avg power from=1u to=1.5u
     meas tran early avg v(store) from=0.4u to=0.5u
@@ -86,16 +91,24 @@ end
 
 * Settled runs: the store starts where the last run was heading and the source is trimmed
 * with the same damped step until the delivered power is on target and the store has stopped
-* moving, at half the drift that the measurement allows. Each lasts settle_us (4 or 8).
+* moving, at half the drift that the measurement allows. Each lasts settle_us.
 repeat 5
   if ($settled = 0)
     alterparam vpk=$amplitude
     alterparam vstart=$start
     reset
-    if ($settle_us = 4)
-      tran 20p 4u 0 20p
+    if ($coarse = 1)
+      if ($settle_us = 12)
+        tran 20p 12u 0 80p
+      else
+        tran 20p 8u 0 80p
+      end
     else
-      tran 20p 8u 0 20p
+      if ($settle_us = 4)
+        tran 20p 4u 0 20p
+      else
+        tran 20p 8u 0 20p
+      end
     end
     let stop = ($settle_us) * 1e-6
     let window = stop - 1e-6

@@ -36,10 +36,11 @@ set target = 6.30957e-5
 set amplitude = 0.16
 set start = 1.2
 
-* No run starts above 1.23 V, below the limiter's onset, and the store reaches the clamp within
-* about a microsecond from there.
-set ceiling = 1.23
-set settle_us = 4
+* The limiter settles over about 10 us at a few uA of shunt current, so the settled runs last
+* 12 us, on steps of up to 80 ps as in the cold start. A run starts no higher than 1.25 V.
+set ceiling = 1.25
+set settle_us = 12
+set coarse = 1
 .endc
 
 .include benches/delivered.spice

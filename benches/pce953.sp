@@ -24,6 +24,7 @@ set amplitude = 0.21
 set start = 0.5
 set ceiling = 2
 set settle_us = 4
+set coarse = 0
 .endc
 
 .include benches/delivered.spice

@@ -226,3 +226,22 @@ are not repeated here, since the circuit has changed since.
 - A single hold device on pg_n failed at both ends: below 0.5 V pg_n lagged store and Cc lifted
   the gate, and above 1 V it sank more than the fast pull-up gives. The hold is now split into
   the capacitor hold at low store and the mirrored hold above it.
+
+## The store falls back after power-good in a 0 dBm cold start
+
+What failed: in the clamp bench's cold run at tt (whole harvester, 0 dBm available, from the CI
+run of `make check` on commit a8977b2, schematic, read from `clamp_cold.txt`) the store rose to
+1.21 V by 3 us with pg high from about 2.4 us. About 1 us after pg rose the start-up hold let go,
+the shunt gate went from 0.50 to 0.54 V, the shunt took 170 uA and the store fell to 1.014 V,
+where it stayed with 121 uA in the shunt until the run stopped at 4.75 us. At ff_hot the cold
+run ended the same way at 1.068 V. At ss_cold it reached the clamp (1.223 V). The restart, which
+begins with the shunt gate pinned at gnd, reached the clamp at every corner.
+
+Cause, as far as read from that run: below about 1.1 V of store the OTA's PMOS pair has no
+headroom, so nothing but the released hold could pull the gate down, and the gate keeps the
+charge that the Miller capacitor put on it during the rise. This is the second state of the loop
+bench (store near 1.1 V with the shunt on) reached in a transient. The limstate bench found the
+store climbing back from it at 2 to 5 mV/us at ss_cold, so it is left slowly, not held for good.
+
+Not mended yet. The clamp rows hold, since they are peaks, and shunt_end_ua is read at the end of
+the restart. The item stands in `signoff/pending` as limiter_release_collapse.
