@@ -3,6 +3,16 @@ Storage and rectifier peaks at 0 dBm available into 1 Mohm
 .include benches/sources.spice
 .include cells/harvester.spice
 
+* cells that the shunt's own configuration does not list; the harvester's supplies them itself
+.include cells/lmatch.spice
+.include cells/rectifier.spice
+.include cells/wells.spice
+.include cells/storage.spice
+.include cells/divider.spice
+.include cells/ota.spice
+.include cells/pgood.spice
+.include cells/bias.spice
+
 * store at the start of the restart
 .param vstart=0
 

@@ -2,6 +2,11 @@ pce953: -10 dBm delivered at 953 MHz into 20 kohm
 
 .include benches/sources.spice
 
+* cells that the rectifier's own configuration does not list; the harvester's supplies them itself
+.include cells/lmatch.spice
+.include cells/wells.spice
+.include cells/storage.spice
+
 .param vpk=0.21 vstart=0.5
 
 Xsource rf 0 rfsource vpk={vpk} freq=953e6 ramp=20n
