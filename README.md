@@ -80,7 +80,11 @@ SG13G2's halo implants raise the threshold of short devices, so a PMOS longer th
 turns on at a lower gate voltage. The halo bench (`signoff sim signoff/harvester.toml halo
 --corner CORNER`, schematic) gives:
 
-HALO_TABLE
+| Corner | abs(Vth) at L = 0.13 um | abs(Vth) at L = 0.5 um |
+|---|---|---|
+| tt, 27 C | 448 mV | 385 mV |
+| ss, -20 C | 552 mV | 456 mV |
+| ff, 85 C | 333 mV | 298 mV |
 
 For the same forward current the longer diode needs a smaller W/L and leaks less when reversed.
 At the first cut's length of 0.25 um the diodes kept most of the halo drop at half the gate area
@@ -98,7 +102,24 @@ now shares its well with two small PMOS: one ties the well to the anode while th
 conducts, the other ties it to the cathode while the diode blocks. Nothing in the well is then
 forward biased by more than a few hundred millivolts.
 
-SWITCHED_TABLE
+The table compares the first cut (wells on the anodes, 28/0.25 um diodes, 95 nH match) with
+this design. Every figure is from the schematic.
+
+| Figure | Wells on the anodes | Switched wells | Run |
+|---|---|---|---|
+| light-load level, -10 dBm available into 1 Mohm, tt | 1.073 V | 3.393 V | `signoff sim extra/harvester.toml lightload --corner tt` (the first cut's on a copy of the tree with its rectifier and match of commit e20be76) |
+| store at 0 dBm available into 1 Mohm, tt | 0.86 V | 1.240 V, limiter carrying 114 uA | clamp bench, the first cut's CI run and this one (end of the restart) |
+| leakage at 85 C, ff_hot | 40.3 nA | 21.7 nA | leakage bench, the first cut's CI run and this one |
+| pce953 at ss_cold | 10.13 % | 12.37 % | pce953, the first cut's CI run and this one |
+
+The light-load bench holds the match, rectifier and wells with a 10 pF store, which settles to
+the same level twenty times faster than the 200 pF storage. With the ceiling gone the limiter
+carries every strong signal, and the leakage freed by the switches went into longer and wider
+diodes. The switches cost little: the rectifier alone converts 14.3% at ss_cold (pce953's
+`pce_rect_pct`). One row of their own is missed. During the first ten nanoseconds of a 0 dBm
+cold start, before the coupling capacitors have charged, the wells of M1, M3 and M5 go 0.21 to
+0.30 V below gnd, against a floor of -0.1 V that stands in for the kit's n-well diode
+(doc/notes/well-dip.md).
 
 ### What the schematics leave out
 
