@@ -1,7 +1,7 @@
 * Source search for a set delivered power, shared by pce953 and load200k
 * The deck sets target (W), amplitude (V peak), start (V), ceiling (V, the highest start of any
 * run), settle_us (4, 8 or 12, the length of a settled run) and coarse (1 for steps of at most
-* 80 ps, 0 for 20 ps) in a .control block ahead of this
+* 40 ps, 0 for 20 ps) in a .control block ahead of this
 * include, and writes its table afterwards when settled is 1, from the vectors of the last run.
 * In an included file ngspice takes a $ after a blank for the start of a comment, so every
 * substitution here follows a bracket, an equals sign or a quote.
@@ -19,7 +19,7 @@ repeat 8
     alterparam vstart=$start
     reset
     if ($coarse = 1)
-      tran 20p 1.5u 0 80p
+      tran 20p 1.5u 0 40p
     else
       tran 20p 1.5u 0 20p
     end
@@ -99,9 +99,9 @@ repeat 5
     reset
     if ($coarse = 1)
       if ($settle_us = 12)
-        tran 20p 12u 0 80p
+        tran 20p 12u 0 40p
       else
-        tran 20p 8u 0 80p
+        tran 20p 8u 0 40p
       end
     else
       if ($settle_us = 4)

@@ -37,7 +37,7 @@ set amplitude = 0.16
 set start = 1.2
 
 * The limiter settles over about 10 us at a few uA of shunt current, so the settled runs last
-* 12 us, on steps of up to 80 ps as in the cold start. A run starts no higher than 1.25 V.
+* 12 us, on steps of up to 40 ps. A run starts no higher than 1.25 V.
 set ceiling = 1.25
 set settle_us = 12
 set coarse = 1

@@ -25,9 +25,14 @@ RESTART_SHARE = 0.95
 RESTART_TOLERANCE = 0.005
 
 
-def rectifier_devices(netlist):
-    """Terminal nets (d, g, s, b) of every sg13_lv_pmos in the rectifier subcircuit."""
-    text = netlist.read_text() if netlist.is_file() else ""
+def rectifier_devices(*netlists):
+    """Terminal nets (d, g, s, b) of every sg13_lv_pmos in the first rectifier subcircuit found.
+
+    A configuration that lists the rectifier puts it in the run's cells.spice. One that does not
+    (the shunt's own) leaves it in the deck, which the run folder holds as run.sp.
+    """
+    netlist = " or ".join(str(path) for path in netlists)
+    text = "".join(path.read_text() for path in netlists if path.is_file())
     match = re.search(r"^\.subckt\s+rectifier\s+(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise waves.MeasureError(f"{netlist}: no rectifier subcircuit")
@@ -92,7 +97,7 @@ def run(folder, name, devices):
 
 
 def measure(folder):
-    devices = rectifier_devices(folder / "cells.spice")
+    devices = rectifier_devices(folder / "cells.spice", folder / "run.sp")
     results = {name: run(folder, name, devices) for name in RUNS}
     cold, restart = results["cold"], results["restart"]
     if cold["start"] > COLD_START_V:

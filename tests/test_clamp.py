@@ -148,3 +148,20 @@ def test_garbled_table_fails(tmp_path):
     shutil.copy(CASES / "waves_garbled.txt", folder / "clamp_cold.txt")
     with pytest.raises(waves.MeasureError):
         clamp.measure(folder)
+
+
+def test_rectifier_read_from_the_deck(tmp_path):
+    """Under the shunt's configuration the rectifier stands in the deck, not in cells.spice."""
+    folder = folder_with(tmp_path)
+    (folder / "cells.spice").rename(folder / "run.sp")
+    (folder / "cells.spice").write_text(".subckt shunt store gate gnd\n.ends\n")
+    write_pair(folder, well=1.1)
+    assert dict(clamp.measure(folder))["vdev_max_v"] == pytest.approx(1.6, abs=2e-3)
+
+
+def test_no_rectifier_anywhere_fails(tmp_path):
+    folder = folder_with(tmp_path)
+    (folder / "cells.spice").write_text(".subckt shunt store gate gnd\n.ends\n")
+    write_pair(folder, well=1.1)
+    with pytest.raises(waves.MeasureError):
+        list(clamp.measure(folder))
