@@ -63,5 +63,11 @@ load200k --corner tt --samples 0`, stopped there).
 
 The deck now pins store, the pumped nodes and the shunt gate through 1 ohm that lets go over the
 first nanosecond, as the clamp bench's restart does, so every run starts at its level with the
-limiter at rest. Its settled runs last 4 us, and it runs on trapezoidal steps with reltol 1e-3,
-since its figure is the store's level.
+limiter at rest. Runs of 4 us then ended with the store still moving 0.24 to 0.35% per us,
+because the limiter settles over about 10 us at a few uA of shunt current, and the deck started
+every repeat from the same 1.23 V ceiling, so it never settled. The settled runs now last 12 us
+from a ceiling of 1.25 V, on trapezoidal steps of at most 40 ps with reltol 1e-3. Steps of 80 ps
+were faster, but the measurement's linear resampling of so few points a cycle put the delivered
+power 0.18 dB below the deck's own figure at tt, outside the 0.1 dB it accepts. With 40 ps a
+corner takes about 7 minutes (one run at each corner of
+`signoff sim signoff/harvester.toml load200k --corner CORNER --samples 0`, three at once).

@@ -9,8 +9,9 @@ resonates it and the port sees a resistance near 50 ohm. No capacitor is added a
 pce953 gives 15.35% at tt, 12.37% at ss_cold and 19.70% at ff_hot, and both band rows are met
 at tt (figures below and in doc/notes/rectifier-sizing.md, all from the schematic). With the
 whole harvester at -12 dBm delivered into 200 kohm, load200k holds the store at the limiter's
-clamp: 1.256 V at tt, 1.260 V at ss_cold and 1.253 V at ff_hot
-(`signoff sim signoff/harvester.toml load200k --corner CORNER --samples 0`).
+clamp: 1.231 V at tt, 1.236 V at ss_cold and 1.228 V at ff_hot
+(`signoff sim signoff/harvester.toml load200k --corner CORNER --samples 0`, with the deck that
+starts each run pinned at its level, doc/notes/bench-runtime.md).
 
 ## Choosing the shunt arm
 
