@@ -16,11 +16,68 @@ implants, and each diode's n-well is switched to whichever of its terminals is h
 
 ## Results
 
-RESULTS_INTRO
+Every row of the specification and every own row of the design, from the CI run of `make check`
+on a clean clone of commit c456f95 (8 cores, an empty HOME). All figures come from the schematic.
+No block is drawn yet, so no row is on an extracted layout. The table is typed out by
+`tools/results_table.py` from that run's `build/signoff/harvester/spec/values.csv`. The last
+line of each of the three configurations is `SIGNOFF OPEN`, so the design is not signed off:
+every item that is not met stands in `signoff/pending` with its reason. The rows below the
+locked ones (from shunt_end on) are the design's own.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| pce | ≥ 10 % | 15.34 | 12.37 | 19.7 | schematic |
+| pce_stretch | ≥ 25 % | 15.34 |  |  | schematic |
+| band_880 | ≥ 12 % | 13.3 |  |  | schematic |
+| band_960 | ≥ 12 % | 13.36 |  |  | schematic |
+| vout_200k | ≥ 0.8 V | 1.231 | 1.236 | 1.228 | schematic |
+| clamp_store | ≤ 1.3 V | 1.243 | 1.257 | 1.244 | schematic |
+| clamp_device | ≤ 1.5 V | 1.091 | 1.145 | 1.027 | schematic |
+| leakage | ≤ 50 nA | 5.799 | 1.648 | 21.66 | schematic |
+| pg_rise | ≥ 1 and ≤ 1.2 V | 1.086 to 1.114 (30 samples) | 1.078 to 1.107 (30 samples) | 1.078 to 1.103 (30 samples) | schematic |
+| pg_hysteresis | ≥ 0.1 V | 0.1882 (worst of 30 samples) | 0.1699 (worst of 30 samples) | 0.1731 (worst of 30 samples) | schematic |
+| iq | ≤ 1.5 uA | 1.223 |  |  | schematic |
+| harvest | ≤ 100 us | 10.35 | 12.5 | 8.32 | schematic |
+| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.117 |  |  | schematic |
+| limiter_pm | ≥ 45 deg | 66.3 | 74.55 | 52.2 | schematic |
+| model_agreement | ≤ 1 | no figure |  |  | not built |
+| shunt_end | ≥ 10 uA | 114.5 | 115.5 | 117.6 | schematic |
+| harvest_0dbm | ≤ 100 us | 2.34 | 2.74 | 2.02 | schematic |
+| harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.12 | 1.093 | schematic |
+| well_min_pce | ≥ -0.1 V | -0.05346 | -0.05333 | -0.04868 | schematic |
+| well_min_clamp | ≥ -0.1 V | -0.2596 | -0.2994 | -0.2089 | schematic |
 
-RESULTS_MISSES
+The misses, in short. model_agreement has no model yet. pce_stretch is a stretch row, printed
+and not gating: it needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the
+kit. well_min_clamp is missed for about ten nanoseconds at the start of the 0 dBm cold run,
+before the coupling capacitors have charged; three attempts are in doc/notes/well-dip.md. The
+pce and clamp_store rows of `signoff/rectifier.toml` and `signoff/shunt.toml` stay open until
+the cores are drawn, and the same run met both there on the schematic. The clamp bench's cold
+run also shows the store falling back from 1.21 V to 1.01 V at tt about 1 us after power-good
+rises, with the shunt on while the OTA's pair has no headroom. The clamp rows are met, but that
+item stands open in `signoff/pending` (doc/notes/limiter.md).
+
+CI took 17 minutes in that run (1028 s, package installs and 101 Python tests included). The harvester's configuration took 11 minutes, its
+spec check 645 s of it. The rectifier's and shunt's configurations repeat pce953 and clamp
+at their three corners. The run time of each bench in that run, one ngspice thread a run with
+up to eight at once, is:
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) |
+|---|---|---|---|
+| pce953 | 178 | 213 | 127 |
+| band880 | 91 | | |
+| band960 | 99 | | |
+| load200k | 374 | 376 | 336 |
+| clamp | 154 | 116 | 144 |
+| leakage | under 1 | under 1 | under 1 |
+| pgood | 15 to 21 a sample, 90 samples, 1508 in all | | |
+| iq | 1 | | |
+| coldstart | 159 | 185 | 123 |
+| coldstart0 | 38 | 46 | 32 |
+| loop | 6 | 19 | 4 |
+
+Most of the CPU goes to the 90 power-good samples and to load200k, whose 12 us settled runs let
+the limiter settle at a few uA of shunt current (doc/notes/bench-runtime.md).
 
 ## Running it
 

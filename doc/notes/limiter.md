@@ -230,7 +230,7 @@ are not repeated here, since the circuit has changed since.
 ## The store falls back after power-good in a 0 dBm cold start
 
 What failed: in the clamp bench's cold run at tt (whole harvester, 0 dBm available, from the CI
-run of `make check` on commit a8977b2, schematic, read from `clamp_cold.txt`) the store rose to
+run of `make check` on commit c456f95, schematic, read from `clamp_cold.txt`) the store rose to
 1.21 V by 3 us with pg high from about 2.4 us. About 1 us after pg rose the start-up hold let go,
 the shunt gate went from 0.50 to 0.54 V, the shunt took 170 uA and the store fell to 1.014 V,
 where it stayed with 121 uA in the shunt until the run stopped at 4.75 us. At ff_hot the cold
