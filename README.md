@@ -57,9 +57,9 @@ run also shows the store falling back from 1.21 V to 1.01 V at tt about 1 us aft
 rises, with the shunt on while the OTA's pair has no headroom. The clamp rows are met, but that
 item stands open in `signoff/pending` (doc/notes/limiter.md).
 
-CI took 17 minutes in that run (1028 s, package installs and 101 Python tests included). The harvester's configuration took 11 minutes, its
-spec check 645 s of it. The rectifier's and shunt's configurations repeat pce953 and clamp
-at their three corners. The run time of each bench in that run, one ngspice thread a run with
+CI took 17 minutes in that run (1028 s, package installs and 101 Python tests included). The
+harvester's configuration took 11 minutes, its spec check 645 s of it, and the rectifier's and
+shunt's configurations, which repeat pce953 and clamp at their three corners, the rest. The run time of each bench in that run, one ngspice thread a run with
 up to eight at once, is:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
