@@ -30,7 +30,9 @@ Xload pg_load pg store 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 600u 0 1u
+* Steps of at most 0.1 us: with 1 us steps the power-good latch flip stopped ngspice
+* on 'timestep too small' at some temperatures.
+tran 1u 600u 0 0.1u
 wrdata iq.txt i(vsupply) i(vshunt)
 .endc
 
