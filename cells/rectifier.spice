@@ -48,13 +48,4 @@ XCH2 b2 gnd cap_cmim w=60u l=60u
 * output loop across the last stage
 XCL b2 store cap_cmim w=20u l=20u
 
-* estimated wire loads, to be removed once the block is drawn
-XCW1 rfin gnd cparasitic c=5f
-XCW2 a1 gnd cparasitic c=5f
-XCW3 b1 gnd cparasitic c=5f
-XCW4 a2 gnd cparasitic c=5f
-XCW5 b2 gnd cparasitic c=5f
-XCW6 a3 gnd cparasitic c=5f
-XCW7 store gnd cparasitic c=5f
-
 .ends rectifier

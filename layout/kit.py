@@ -1,0 +1,120 @@
+"""Layers, vias and PCells of SG13G2 for the layout scripts (run under klayout -zz -r)."""
+import os
+import sys
+
+import pya
+
+DBU = 0.001
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "Vmim": (129, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# via size, pitch in an array, and the pad of metal on each side of it
+VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+VIA_PITCH = {"Via1": 0.48, "Via2": 0.48, "Via3": 0.48, "Via4": 0.48, "TopVia1": 0.84}
+VIA_ENCLOSURE = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.42}
+
+# Metal2 to Metal5 islands need 0.144 um2 (Mn.d), more than a bare via pad
+MIN_PAD = 0.4
+
+
+class Drawing:
+    """One top cell, drawn in um, with the kit's PCells placed into it."""
+
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layer[layer]).insert(box)
+
+    def pcell(self, name, x, y, mirror=False, **params):
+        """Places a PCell of SG13_dev with its origin at (x, y); mirror flips it about y = 0."""
+        cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if cell is None:
+            sys.exit(f"SG13_dev has no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
+        trans = pya.DCplxTrans(1.0, 0.0, mirror, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def via(self, name, x1, y1, x2, y2, pad=0.0):
+        """An array of vias filling (x1, y1)-(x2, y2), with the metal on both sides."""
+        size, pitch, enclosure = VIA_SIZE[name], VIA_PITCH[name], VIA_ENCLOSURE[name]
+        index = VIAS.index(name)
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        left = (x1 + x2 - size - (columns - 1) * pitch) / 2
+        bottom = (y1 + y2 - size - (rows - 1) * pitch) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.rect(name, x, y, x + size, y + size)
+        for metal in METALS[index:index + 2]:
+            grow = max(enclosure if metal != "TopMetal1" else VIA_ENCLOSURE["TopVia1"], pad)
+            self.rect(metal, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    def stack(self, bottom, top, x, y, size=0.19):
+        """Vias from metal `bottom` up to metal `top`, centred on (x, y)."""
+        for name in VIAS[METALS.index(bottom):METALS.index(top)]:
+            half = max(size, VIA_SIZE[name]) / 2
+            pad = (MIN_PAD - VIA_SIZE[name]) / 2 if name != "TopVia1" else 0.1
+            self.via(name, x - half, y - half, x + half, y + half, pad=pad)
+
+    def label(self, metal, text, x1, y1, x2, y2):
+        """A port: its pin shape and its text on the metal's pin purpose."""
+        number = LAYERS[metal][0]
+        pin = self.layout.layer(number, 2)
+        self.top.shapes(pin).insert(pya.DBox(x1, y1, x2, y2))
+        self.top.shapes(pin).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+    def strips(self, cell, layer):
+        """The merged shapes of a placed PCell on one layer, as boxes in um, left to right."""
+        region = pya.Region(cell.begin_shapes_rec(self.layer[layer])).merged()
+        return sorted((box.to_dtype(DBU) for box in (p.bbox() for p in region.each())),
+                      key=lambda box: (box.left, box.bottom))
+
+    def write(self, path):
+        """Flattens the PCells into the top cell, keeps only our own port texts, and writes GDS."""
+        self.top.flatten(True)
+        ports = {self.layout.layer(LAYERS[m][0], 2) for m in METALS}
+        for index in self.layout.layer_indexes():
+            if index in ports:
+                continue
+            texts = [s for s in self.top.shapes(index).each() if s.is_text()]
+            for shape in texts:
+                self.top.shapes(index).erase(shape)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+class Frame:
+    """Draws in a local frame at (x, y), optionally flipped upside down about y = height / 2."""
+
+    def __init__(self, drawing, x, y, flip=False, height=0.0):
+        self.drawing, self.x, self.y, self.flip, self.height = drawing, x, y, flip, height
+
+    def point(self, x, y):
+        return self.x + x, self.y + (self.height - y if self.flip else y)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.drawing.rect(layer, *self.point(x1, y1), *self.point(x2, y2))
+
+    def pcell(self, name, x, y, **params):
+        return self.drawing.pcell(name, *self.point(x, y), mirror=self.flip, **params)
+
+    def stack(self, bottom, top, x, y):
+        self.drawing.stack(bottom, top, *self.point(x, y))
+
+    def label(self, metal, text, x1, y1, x2, y2):
+        (gx1, gy1), (gx2, gy2) = self.point(x1, y1), self.point(x2, y2)
+        self.drawing.label(metal, text, min(gx1, gx2), min(gy1, gy2), max(gx1, gx2), max(gy1, gy2))
