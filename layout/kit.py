@@ -83,6 +83,11 @@ class Drawing:
         return sorted((box.to_dtype(DBU) for box in (p.bbox() for p in region.each())),
                       key=lambda box: (box.left, box.bottom))
 
+    def merged(self, layer):
+        """The top cell's shapes on one layer, merged, left to right."""
+        region = pya.Region(self.top.begin_shapes_rec(self.layer[layer])).merged()
+        return sorted(region.each(), key=lambda polygon: polygon.bbox().left)
+
     def write(self, path):
         """Flattens the PCells into the top cell, keeps only our own port texts, and writes GDS."""
         self.top.flatten(True)

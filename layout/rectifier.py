@@ -68,12 +68,11 @@ def switch(drawing, frame, size, anode_side):
         else:
             frame.rect("Metal1", x, top - 0.1, x + strip.width(), CATHODE_ROW[1] - ROW_REACH)
 
-    # drain to the tap
+    # drain over to the tap's strap
     xd = SWITCH_X + drain.center().x
     yd = y0 + size["width"] / 2
     frame.stack("Metal1", "Metal2", xd, yd)
     frame.rect("Metal2", xd - 0.2, yd - 0.2, TAP_X + 0.7, yd + 0.2)
-    frame.stack("Metal1", "Metal2", TAP_X + 0.5, yd)
 
     # gate bar on the side facing the other switch
     left, right = SWITCH_X + poly[0].left, SWITCH_X + poly[-1].right
@@ -119,6 +118,13 @@ def stage(drawing, number, x, flip):
     switch(drawing, frame, size, anode_side=False)
     frame.pcell("ntap1", TAP_X, TAP_Y, **TAP)
     frame.rect("NWell", *WELL)
+
+    # strap: both switch drains onto the tap
+    low = size["a_y"] + size["width"] / 2
+    high = size["c_y"] + size["width"] / 2
+    frame.rect("Metal2", TAP_X + 0.3, low - 0.2, TAP_X + 0.7, high + 0.2)
+    frame.stack("Metal1", "Metal2", TAP_X + 0.5, low)
+    frame.stack("Metal1", "Metal2", TAP_X + 0.5, high)
     tap_top = TAP_Y + float(TAP["l"].rstrip("u"))
     frame.label("Metal1", f"w{number}", TAP_X + 0.2, TAP_Y + 1.0, TAP_X + 0.8, tap_top - 1.0)
     return frame
@@ -222,6 +228,8 @@ def main():
                   bottom_row[1] - 0.1)
 
     drawing.write(OUTPUT)
+    for number, well in enumerate(drawing.merged("NWell"), start=1):
+        print(f"n-well {number}: {well.area() * 1e-6:.1f} um2, {well.perimeter() * 1e-3:.2f} um of edge")
     print(f"wrote {OUTPUT}")
 
 
