@@ -27,9 +27,9 @@ STAGE_RIGHT = TAP_X + 1.0
 SWITCHES = {1: dict(w="8u", l="0.13u", ng=2, a_y=0.5, c_y=6.5, width=4.0)}
 SMALL_SWITCH = dict(w="1u", l="0.13u", ng=1, a_y=2.0, c_y=8.0, width=1.0)
 
-# ties between the wells, 2 um gaps leave 0.5 um of space to either well
-GAP = 2.0
-PITCH = WELL[2] - WELL[0] + GAP
+# Ties sit between the wells. The kit's n-well tap draws nBuLay, which must keep 2.2 um from
+# another net's well (NBL.d), so the gaps are 2.6 um.
+GAP = 2.6
 
 # capacitors, in the order of the schematic
 COUPLING = [64.0, 60.0, 56.0]
