@@ -8,7 +8,11 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup coldstart sim test check iq-ffhot
+DRAWN := rectifier shunt
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: setup coldstart sim test check iq-ffhot layout rules
 
 setup: $(VENV)/ready
 
@@ -28,8 +32,16 @@ sim: setup
 test: setup
 	python3 -m pytest -q tests
 
+# the drawn cores, redrawn every time from their scripts
+layout:
+	@for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
+
+# LU.b and the wide-metal spacing on every drawn core
+rules: setup layout
+	python3 layout/rules.py $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
+
 # the whole check that CI runs: every configuration, each to its verdict
-check: test
+check: test rules
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
