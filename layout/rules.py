@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Measure LU.b and the wide-metal spacing rules of SG13G2 on drawn cells.
-
-Usage: python3 layout/rules.py CELL.gds [CELL.gds ...]
-"""
+"""LU.b and the wide-metal spacing rules of SG13G2, measured on drawn cells."""
 
 import math
 import os
@@ -13,6 +10,7 @@ import klayout.db as db
 ACTIV = 1
 PSD = 14
 NWELL = 31
+METAL1 = 8
 DRAWING = 0
 
 # klayout would read OASIS, DXF or CIF under any name, so a GDS header is required first
@@ -26,7 +24,7 @@ STEP_UM = 0.01
 
 # layer, figure, rule, space, width above, run above (um)
 WIDE_METAL = {
-    "metal1": (8, [("wide", "M1.e", 0.22, 0.3, 1.0), ("very_wide", "M1.f", 0.6, 10.0, 10.0)]),
+    "metal1": (METAL1, [("wide", "M1.e", 0.22, 0.3, 1.0), ("very_wide", "M1.f", 0.6, 10.0, 10.0)]),
     "metal2": (10, [("wide", "M2.e", 0.24, 0.39, 1.0), ("very_wide", "M2.f", 0.6, 10.0, 10.0)]),
     "metal3": (30, [("wide", "M3.e", 0.24, 0.39, 1.0), ("very_wide", "M3.f", 0.6, 10.0, 10.0)]),
     "metal4": (50, [("wide", "M4.e", 0.24, 0.39, 1.0), ("very_wide", "M4.f", 0.6, 10.0, 10.0)]),
@@ -52,9 +50,9 @@ class Report:
         self.violations = []
         self.figures = {}
 
-    def figure(self, name, value):
+    def figure(self, name, value, digits):
         self.figures[name] = value
-        self.lines.append(f"{self.cell} {name} = {value:.2f}")
+        self.lines.append(f"{self.cell} {name} = {value:.{digits}f}")
 
 
 def load(path):
@@ -80,14 +78,13 @@ def read_layers(layout, top, path):
         info = layout.get_info(index)
         if info.layer not in LAYER_NAMES:
             continue
-        shapes = db.Region(top.begin_shapes_rec(index))
         if info.datatype == DRAWING:
-            regions[info.layer] = shapes.merged()
+            regions[info.layer] = db.Region(top.begin_shapes_rec(index)).merged()
         elif info.datatype not in MARKER_DATATYPES:
             if not top.begin_shapes_rec(index).at_end():
                 raise InputError(f"{path}: shapes on {LAYER_NAMES[info.layer]} "
                                  f"{info.layer}/{info.datatype}, a datatype this check does not know")
-    for number in (ACTIV, 8):
+    for number in (ACTIV, METAL1):
         if regions[number].is_empty():
             raise InputError(f"{path}: no drawn {LAYER_NAMES[number]} ({number}/0) in cell {top.name}")
     return regions
@@ -108,8 +105,6 @@ def disk(radius):
 
 
 def uncovered(nplus, ties, reach):
-    if reach == 0:
-        return nplus - ties
     return nplus - ties.minkowski_sum(disk(reach))
 
 
@@ -126,7 +121,8 @@ def check_latchup(report, regions, dbu):
                                      f"{place(polygon.bbox(), dbu)} and no substrate tie in the cell")
         return
 
-    # smallest reach on the 0.01 um grid that covers every N+ area
+    # smallest reach on the 0.01 um grid that covers every N+ area, which never
+    # overlaps a tie, so a reach of zero covers nothing
     step = round(STEP_UM / dbu)
     low, high = 0, math.ceil((nplus + ties).bbox().perimeter() / 2 / step)
     while high - low > 1:
@@ -135,9 +131,7 @@ def check_latchup(report, regions, dbu):
             high = middle
         else:
             low = middle
-    if uncovered(nplus, ties, 0).is_empty():
-        high = 0
-    report.figure("lu_b_worst_um", high * step * dbu)
+    report.figure("lu_b_worst_um", high * step * dbu, 2)
 
     for polygon in uncovered(nplus, ties, round(TIE_REACH_UM / dbu)).each():
         report.violations.append(f"LU.b Activ: N+ area at {place(polygon.bbox(), dbu)} is more than "
@@ -168,7 +162,8 @@ def check_wide_metal(report, regions, dbu):
                 report.lines.append(f"{report.cell} {name} {rule}: no pair within "
                                     f"{space * REACH_FACTOR:g} um of a line wider than {width:g} um")
                 continue
-            report.figure(f"{name}_{label}_space_um", min(pair.distance() for pair in found) * dbu)
+            # whole database units, so a spacing just under the rule never prints as meeting it
+            report.figure(f"{name}_{label}_space_um", min(pair.distance() for pair in found) * dbu, 3)
             for pair in violations:
                 report.violations.append(f"{rule} {name}: {pair.distance() * dbu:.3f} um, under "
                                          f"{space:g} um, at {place(pair.bbox(), dbu)}")

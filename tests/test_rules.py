@@ -49,7 +49,7 @@ def test_worst_tie_distance_in_either_order(cases, name):
 def test_smallest_wide_space_in_either_order(cases, name):
     result = run(cases[name])
     assert result.returncode == 0
-    assert f"{name} metal1_wide_space_um = 0.25" in result.stdout.splitlines()
+    assert f"{name} metal1_wide_space_um = 0.250" in result.stdout.splitlines()
     assert f"{name} lu_b: no N+ area outside an n-well" in result.stdout.splitlines()
 
 

@@ -45,10 +45,11 @@ def clean():
     case.tie(38, 2, 40, 38)
     case.box(ACTIV, 15, 15, 25, 25)
 
-    # n-well tap and PMOS area, neither N+ outside a well nor a tie
-    case.box(NWELL, 60, 0, 80, 20)
-    case.box(ACTIV, 62, 2, 64, 4)
-    case.tie(70, 10, 75, 15)
+    # PMOS area near that N+ and a far n-well tap, neither a tie nor N+ outside a well
+    case.box(NWELL, 16, 27, 24, 31)
+    case.tie(18, 28, 22, 30)
+    case.box(NWELL, 80, 0, 100, 20)
+    case.box(ACTIV, 82, 2, 84, 4)
 
     # Metal1: 0.25 um beside a 0.5 um line over 2 um
     case.box(METAL1, 0, 50, 0.5, 52)
