@@ -40,11 +40,19 @@ layout:
 rules: setup layout
 	python3 layout/rules.py $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 
-# the whole check that CI runs: every configuration, each to its verdict
+# The whole check that CI runs: every configuration, each to its verdict. The configurations run
+# side by side, since the drawn cores' own runs would otherwise follow the harvester's long tail;
+# each writes only its own build/signoff/NAME, and its log is printed whole when all have ended.
 check: test rules
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@mkdir -p build/check && rm -f build/check/*
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/check/$$name.log; \
+		[ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # shunt current at ff_hot, recorded in doc/iq_ff_hot.md
