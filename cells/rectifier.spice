@@ -7,12 +7,12 @@
 * the leakage per um of L = 0.25 um. W = 88 um spends the 21 nA of leakage at ff_hot and 85 C
 * that the switched wells leave free. Wider adds input capacitance faster than it lowers the
 * forward drop.
-XM1 a1 a1 gnd w1 sg13_lv_pmos w=88u l=0.5u ng=4
-XM2 b1 b1 a1 w2 sg13_lv_pmos w=88u l=0.5u ng=4
-XM3 a2 a2 b1 w3 sg13_lv_pmos w=88u l=0.5u ng=4
-XM4 b2 b2 a2 w4 sg13_lv_pmos w=88u l=0.5u ng=4
-XM5 a3 a3 b2 w5 sg13_lv_pmos w=88u l=0.5u ng=4
-XM6 store store a3 w6 sg13_lv_pmos w=88u l=0.5u ng=4
+XM1 a1 a1 gnd w1 sg13_lv_pmos w=88u l=0.5u ng=8
+XM2 b1 b1 a1 w2 sg13_lv_pmos w=88u l=0.5u ng=8
+XM3 a2 a2 b1 w3 sg13_lv_pmos w=88u l=0.5u ng=8
+XM4 b2 b2 a2 w4 sg13_lv_pmos w=88u l=0.5u ng=8
+XM5 a3 a3 b2 w5 sg13_lv_pmos w=88u l=0.5u ng=8
+XM6 store store a3 w6 sg13_lv_pmos w=88u l=0.5u ng=8
 
 * well switches
 * Each well follows the higher of its diode's two terminals: the A switch ties it to the anode

@@ -8,27 +8,24 @@ from kit import Drawing, Frame  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "rectifier.gds")
 
-# Stage: diode, switch pair and n-well tap, in a frame with the cathode row on top. The diode
-# has four 22 um fingers, not eight of 11 um, because every finger is a device of its own in the
-# extracted netlist and the benches' run time goes with their number.
-DIODE = dict(w="88u", l="0.5u", ng=4)
-ACTIVE = 22.0                          # the diode's finger width, so the stage's height
-DIODE_WIDTH = 3.82
-CATHODE_ROW = (ACTIVE + 1.0, ACTIVE + 1.6)
+# stage: diode, switch pair, n-well tap, in a frame with the cathode row on top
+DIODE = dict(w="88u", l="0.5u", ng=8)
+ACTIVE = 11.0                          # the diode's finger width, so the stage's height
+CATHODE_ROW = (12.0, 12.6)
 ANODE_ROW = (-1.6, -1.0)
 ROW_REACH = 0.3                        # strips run this far into their row
 GATE_BAR = (ACTIVE + 0.16, ACTIVE + 0.64)
-SWITCH_X = DIODE_WIDTH + 1.4
-C_LINE_X = DIODE_WIDTH + 0.71          # the A switch's gate to the cathode row, on Metal2
-TAP_X = SWITCH_X + 2.0
-TAP = dict(w="1u", l=f"{ACTIVE - 1.0:g}u")
+SWITCH_X = 8.74
+C_LINE_X = 8.05                        # the A switch's gate to the cathode row, on Metal2
+TAP_X = SWITCH_X + 2.3
+TAP = dict(w="1u", l="10u")
 TAP_Y = 0.5
 WELL = (-0.31, -0.31, TAP_X + 1.24, ACTIVE + 0.31)
 STAGE_RIGHT = TAP_X + 1.0
 
 # w1 alone dips below gnd, so its pair is eight times as wide
-SWITCHES = {1: dict(w="8u", l="0.13u", ng=2, a_y=0.5, c_y=ACTIVE - 4.5, width=4.0)}
-SMALL_SWITCH = dict(w="1u", l="0.13u", ng=1, a_y=2.0, c_y=ACTIVE - 3.0, width=1.0)
+SWITCHES = {1: dict(w="8u", l="0.13u", ng=2, a_y=0.5, c_y=6.5, width=4.0)}
+SMALL_SWITCH = dict(w="1u", l="0.13u", ng=1, a_y=2.0, c_y=8.0, width=1.0)
 
 # Ties sit between the wells. The kit's n-well tap draws nBuLay, which must keep 2.2 um from
 # another net's well (NBL.d), so the gaps are 2.6 um.
@@ -37,9 +34,9 @@ GAP = 2.6
 # capacitors, in the order of the schematic
 COUPLING = [64.0, 60.0, 56.0]
 CAP_GAP = 3.0
-COUPLING_TOP = ACTIVE + 69.1
+COUPLING_TOP = 80.1
 HOLD_TOP = -5.0
-STACK_ABOVE = ACTIVE + 2.8
+STACK_ABOVE = 13.8
 STACK_BELOW = -2.8
 
 
@@ -135,7 +132,7 @@ def stage(drawing, number, x, flip):
 
 def tie(drawing, x):
     """A substrate tie beside a well, stacked up to the Metal4 ground line."""
-    drawing.pcell("ptap1", x - 0.5, TAP_Y, **TAP)
+    drawing.pcell("ptap1", x - 0.5, TAP_Y, w="1u", l="10u")
     drawing.stack("Metal1", "Metal4", x, ACTIVE / 2)
 
 
