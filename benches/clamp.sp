@@ -45,11 +45,20 @@ Bpina2 xdut.xrect.a2 0 I = release() * (v(xdut.xrect.a2) - {vstart / 2})
 Bpinb2 xdut.xrect.b2 0 I = release() * (v(xdut.xrect.b2) - {2 * vstart / 3})
 Bpina3 xdut.xrect.a3 0 I = release() * (v(xdut.xrect.a3) - {5 * vstart / 6})
 
-* rectifier terminals, its wells, and the shunt's channel current read from the device itself
-* so that no source sits between the blocks
+* shunt current from a replica
+* A second shunt cell outside the harvester sees the store and gate voltages of the one inside,
+* and the current into its store terminal is read in series. No source sits between the blocks,
+* and the reading does not depend on device names, which extraction renumbers. Its capacitive
+* part averages out over the 500 ns window that the measurement uses.
+Ereplicastore replica_feed 0 store 0 1
+Vreplica replica_feed replica_store 0
+Ereplicagate replica_gate 0 xdut.gate 0 1
+Xreplica replica_store replica_gate 0 shunt
+
+* rectifier terminals, its wells and the replica's current
 .save v(store) v(xdut.rfin) v(xdut.xrect.a1) v(xdut.xrect.b1) v(xdut.xrect.a2) v(xdut.xrect.b2)
 + v(xdut.xrect.a3) v(xdut.w1) v(xdut.w2) v(xdut.w3) v(xdut.w4) v(xdut.w5) v(xdut.w6) v(pg)
-+ v(xdut.gate) @n.xdut.xshunt.xm1.nsg13_lv_nmos[ids]
++ v(xdut.gate) i(vreplica)
 
 * Trapezoidal steps of 40 ps, half those of the cold start bench, for the rectifier's peaks.
 .option method=trap reltol=1e-3
@@ -99,7 +108,7 @@ foreach run 1 2
       end
     end
   end
-  let ishunt = @n.xdut.xshunt.xm1.nsg13_lv_nmos[ids]
+  let ishunt = i(vreplica)
   wrdata clamp_{$runname}.txt $columns
   meas tran level avg v(store) from=$&window to=$&check
   let next = 0.95 * level

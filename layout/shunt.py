@@ -101,8 +101,8 @@ gate_end = ring_left - RING_WIDTH - 0.6
 box("metal2", gate_end, 2.45 - GATE_WIRE_WIDTH / 2, via_left + VIA + 0.06, 2.45 + GATE_WIRE_WIDTH / 2)
 
 # sources to the ring
-# Each source strip carries at most one finger's current (0.13 mA at 0.78 mA in all), within
-# IMAXM1 on the kit's 0.16 um strip, and runs straight down into the ring's Metal1.
+# An inner source strip carries two fingers' current (0.26 mA of 0.78 mA), within IMAXM1 on
+# the kit's 0.16 um strip, and runs straight down into the ring's Metal1.
 for x in sources:
     box("metal1", x, ring_bottom, x + STRIP_WIDTH, 0)
 
