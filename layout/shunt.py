@@ -21,6 +21,7 @@ LENGTH = "0.13u"
 FINGERS = 6
 FINGER_WIDTH = 2.0
 FINGER_PITCH = 0.51
+GATE_LENGTH = 0.13
 STRIP_WIDTH = 0.16
 STRIP_OFFSET = 0.07
 GATE_OFFSET = 0.34
@@ -87,18 +88,22 @@ ring_top = 3.0
 # drain strips, which end at the diffusion's edge.
 strap_bottom = 2.3
 strap_top = 2.6
-box("poly", gates[0], strap_bottom, gates[-1] + 0.13, strap_top)
+strap_middle = (strap_bottom + strap_top) / 2
+strap_right = gates[-1] + GATE_LENGTH
+box("poly", gates[0], strap_bottom, strap_right, strap_top)
 for x in gates:
-    box("poly", x, FINGER_WIDTH, x + 0.13, strap_bottom)
-contact_row(gates[0] + 0.07, gates[-1] + 0.13 - 0.07, (strap_bottom + strap_top) / 2, CONTACT, CONTACT_SPACE, "contact")
+    box("poly", x, FINGER_WIDTH, x + GATE_LENGTH, strap_bottom)
+contact_row(gates[0] + 0.07, strap_right - 0.07, strap_middle, CONTACT, CONTACT_SPACE, "contact")
 gate_metal_left = ring_left + 0.3
-box("metal1", gate_metal_left, strap_bottom + 0.02, gates[-1] + 0.13 + 0.05, strap_top - 0.02)
+box("metal1", gate_metal_left, strap_bottom + 0.02, strap_right + 0.05, strap_top - 0.02)
 
-# gate exit on Metal2 across the left side of the ring
+# gate exit
+# The gate leaves on Metal2 across the left side of the ring and store across the right, so the
+# two wires never meet and each port lies outside the ring for the level above.
 via_left = gate_metal_left + 0.06
-box("via1", via_left, 2.45 - VIA / 2, via_left + VIA, 2.45 + VIA / 2)
+box("via1", via_left, strap_middle - VIA / 2, via_left + VIA, strap_middle + VIA / 2)
 gate_end = ring_left - RING_WIDTH - 0.6
-box("metal2", gate_end, 2.45 - GATE_WIRE_WIDTH / 2, via_left + VIA + 0.06, 2.45 + GATE_WIRE_WIDTH / 2)
+box("metal2", gate_end, strap_middle - GATE_WIRE_WIDTH / 2, via_left + VIA + 0.06, strap_middle + GATE_WIRE_WIDTH / 2)
 
 # sources to the ring
 # An inner source strip carries two fingers' current (0.26 mA of 0.78 mA), within IMAXM1 on
@@ -108,7 +113,8 @@ for x in sources:
 
 # drains to the Metal2 bus
 # Each drain strip carries two fingers' current (0.26 mA). It is widened to 0.21 um for the
-# Via1 enclosure (V1.c), and two vias take it up to the bus that crosses the device.
+# Via1 enclosure (V1.c), and two vias take it up to a bus that crosses the middle of the device
+# over the source strips, which keeps store's wiring short.
 bus_bottom = (FINGER_WIDTH - DRAIN_BUS_WIDTH) / 2
 bus_top = bus_bottom + DRAIN_BUS_WIDTH
 for x in drains:
@@ -142,9 +148,10 @@ for x_center in (outer.left + middle, outer.right - middle):
         box("contact", x_center - CONTACT / 2, y, x_center + CONTACT / 2, y + CONTACT)
 
 # ports
-# Labels on the pin purpose (8/2, 10/2), which the kit's Magic rules read as ports.
+# Labels on the pin purpose (8/2, 10/2), which the kit's Magic rules read as ports. gnd is
+# labelled on the ring's bottom side, where the sources come in.
 pins = {
-    "gate": ("metal2", pya.DBox(gate_end, 2.45 - GATE_WIRE_WIDTH / 2, gate_end + 0.4, 2.45 + GATE_WIRE_WIDTH / 2)),
+    "gate": ("metal2", pya.DBox(gate_end, strap_middle - GATE_WIRE_WIDTH / 2, gate_end + 0.4, strap_middle + GATE_WIRE_WIDTH / 2)),
     "store": ("metal2", pya.DBox(store_end - 0.6, bus_bottom, store_end, bus_top)),
     "gnd": ("metal1", pya.DBox(outer.left, outer.bottom, outer.right, outer.bottom + RING_WIDTH)),
 }
