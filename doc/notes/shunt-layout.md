@@ -83,12 +83,17 @@ samples.
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
 | shunt_end_ua, device's ids, schematic | 114.5 | 115.5 | 117.6 | CI run of c456f95 (README) |
-| shunt_end_ua, replica, schematic | 114.50 | 115.64 | FF_HARV | `signoff sim signoff/harvester.toml clamp --corner CORNER --samples 0` |
-| shunt_end_ua, replica, extracted shunt | 114.51 | 115.31 | FF_SHUNT | `signoff sim signoff/shunt.toml clamp --corner CORNER --samples 0` |
-| clamp_store (V), extracted shunt | 1.2428 | 1.2574 | FF_STORE | same |
+| shunt_end_ua, replica, schematic | 114.50 | 115.64 | 117.60 | `signoff sim signoff/harvester.toml clamp --corner CORNER --samples 0` |
+| shunt_end_ua, replica, extracted shunt | 114.51 | 115.31 | 117.60 | `signoff sim signoff/shunt.toml clamp --corner CORNER --samples 0` |
+| clamp_store (V), schematic | 1.2428 | 1.2570 | 1.2443 | harvester configuration, as above |
+| clamp_store (V), extracted shunt | 1.2428 | 1.2574 | 1.2444 | shunt configuration, as above |
 
-On the extracted shunt at tt the store peaks at 1.2428 V (clamp_store, 1.243 V on the
-schematic) and the rectifier's devices at 1.091 V. The cold run still settles at 1.016 V, the
+The cells and the bench of commit c456f95 are those used here, apart from the replica. The
+replica reads what the device's own ids read there to the printed digit at tt and ff_hot, and
+0.14 uA higher at ss_cold. We put that down to the replica's extra nodes, which change ngspice's
+time steps, but did not trace it further.
+
+On the extracted shunt at tt the rectifier's devices peak at 1.091 V, as on the schematic. The cold run still settles at 1.016 V, the
 fall after power-good that stands in `signoff/pending` as limiter_release_collapse.
 
 The limiter's own benches (`benches/limiter.sp`, `benches/limstate.sp`) still read
