@@ -96,6 +96,10 @@ time steps, but did not trace it further.
 On the extracted shunt at tt the rectifier's devices peak at 1.091 V, as on the schematic. The cold run still settles at 1.016 V, the
 fall after power-good that stands in `signoff/pending` as limiter_release_collapse.
 
+The whole `signoff run signoff/shunt.toml -j 2` (lock, DRC, LVS, extraction and clamp at the
+three corners, no mismatch) ended SIGNOFF PASS, with clamp_store at 1.2428, 1.2574 and 1.2444 V
+at tt, ss_cold and ff_hot on the extracted shunt and 3.79 fF of wiring in all (pex).
+
 The limiter's own benches (`benches/limiter.sp`, `benches/limstate.sp`) still read
 `@n.xshunt.xm1.nsg13_lv_nmos[ids]`. They run under `extra/harvester.toml`, where the shunt is
 still the schematic.
