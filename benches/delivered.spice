@@ -12,7 +12,8 @@ set settled = 0
 set log_slope = 2
 set last = 0
 
-* short runs to bring the source near its target
+* Short runs bring the source within 0.03 dB of its target, well inside the settled runs' 0.07 dB,
+* because a settled run that misses costs eight short ones.
 repeat 8
   if ($found = 0)
     alterparam vpk=$amplitude
@@ -78,7 +79,7 @@ repeat 8
     set last_amplitude = "$&log_amplitude"
     set last_power = "$&log_power"
     set log_slope = "$&slope"
-    if error < 0.1
+    if error < 0.03
       set found = 1
       set start = "$&level"
     else
