@@ -12,7 +12,7 @@ DRAWN := rectifier shunt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: setup coldstart sim test check iq-ffhot layout rules
+.PHONY: setup coldstart sim test check iq-ffhot layout rules pictures
 
 setup: $(VENV)/ready
 
@@ -35,6 +35,10 @@ test: setup
 # the drawn cores, redrawn every time from their scripts
 layout:
 	@for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
+
+# the pictures of the drawn cores in doc/
+pictures: setup layout
+	@for cell in $(DRAWN); do python3 tools/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # LU.b and the wide-metal spacing on every drawn core
 rules: setup layout
