@@ -72,3 +72,15 @@ from nBuLay to a well of another net) at the tie between wells 3 and 4. The clea
 there, and we did not find out why the deck tells the two cases apart. Wells 3 and 4 are
 different nets in both, so we widened every gap to 2.6 um, which meets the rule whatever nets
 the deck sees.
+
+**Fewer fingers cost pce.** Magic extracts every finger as a device of its own, so the drawn
+rectifier simulates 60 transistors against the schematic's 18, and its benches ran two to three
+times longer (load200k at tt: 20 minutes on the extracted core against 6 on the schematic, with
+five runs sharing the machine). We tried the diodes in four 22 um fingers, which gave 38
+transistors and halved load200k's time at tt, but the taller stage made each well 198 um2 with
+62.8 um of edge (49 fF in the `wells` cell) and pce953 fell to 11.65% at tt and 9.19% at
+ss_cold, under the 10% row (each `signoff sim signoff/harvester.toml pce953 --corner C
+--samples 0`, 49 nH). We went back to eight 11 um fingers. The time was won back in the benches
+instead: the delivered-power search now brings the source within 0.03 dB in its short runs, so
+that the first 12 us settled run of load200k usually holds, and `make check` runs the three
+configurations side by side.
