@@ -94,9 +94,11 @@ The tests, which CI runs as `bash .ci/run`:
 make check
 ```
 
-`make check` runs the Python tests and then `signoff run` on every configuration in `signoff/`:
-the whole harvester (`harvester.toml`, kind models) and the two blocks that will be drawn
-(`rectifier.toml` and `shunt.toml`, kind analog, each with its own locked row). Only a last line
+`make check` draws both cores from their scripts (`make layout`), runs the Python tests and the
+own rule check (`make rules`), and then `signoff run` on every configuration in `signoff/`, side
+by side: the whole harvester (`harvester.toml`, kind models, with both cores extracted) and the
+two drawn blocks (`rectifier.toml` and `shunt.toml`, kind analog, each with its DRC, LVS,
+extraction and its own locked row). Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints first. One bench at one corner runs with
 `make sim BENCH=pce953 CORNER=ss_cold`.
@@ -107,15 +109,18 @@ doc/crossings.md), `make -j3 limiter-benches` (the limiter's output-resistance, 
 second-state benches, doc/notes/limiter.md), `make match-sweep` (the shunt capacitance at rfin,
 doc/notes/rf-efficiency.md) and `make iq-ffhot` (doc/iq_ff_hot.md).
 
-Tools needed: `signoff` (the project's sign-off, installed on the machine), ngspice 45 with the
-kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy and
-pytest (installed into `build/venv` by `make setup`), GNU make and patch.
+Tools needed: `signoff` (the project's sign-off, installed on the machine; only a last line of
+`SIGNOFF PASS` is signed off), ngspice 45 with the kit's OSDI models, KLayout 0.30 (its
+`klayout` command draws the cores with the kit's PCells), Magic and Netgen (which signoff runs
+for LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with
+numpy, pytest and the `klayout` module (installed into `build/venv` by `make setup`), GNU make
+and patch.
 
 ## How it works
 
-The series inductor of the off-core match resonates with the rectifier's own input capacitance
-(0.45 to 0.48 pF) and lifts the antenna's 50 ohm to the rectifier's input resistance of 1.8 to
-2.6 kohm, which makes the network an L-section whose shunt arm is the rectifier itself. The
+The series inductor of the off-core match (49 nH) resonates with the drawn rectifier's own input
+capacitance (0.58 to 0.59 pF, extracted) and lifts the antenna's 50 ohm to the rectifier's input
+resistance of 2.3 to 2.7 kohm, which makes the network an L-section whose shunt arm is the rectifier itself. The
 rectifier is a three-stage Dickson pump of six diode-connected lv PMOS of 88/0.5 um, each in its
 own n-well with two well switches, with coupling capacitors that shrink toward the output and an
 output loop capacitor across the last stage. It charges the 200 pF store, which supplies
@@ -181,13 +186,13 @@ cold start, before the coupling capacitors have charged, the wells of M1, M3 and
 ### What the schematics leave out
 
 The rectifier's n-wells carry their junction capacitance to the substrate in the `wells` cell, as
-the kit's `cparasitic` sized from the estimated drawn well (37 fF each), not as the kit's
+the kit's `cparasitic` sized from the drawn well (39 fF each), not as the kit's
 `ddnwpsub` diode. signoff refuses `ddnwpsub` by name, and ngspice 45 stops on its corner diode
 once a well is forward biased past 0.255 V at tt and 0.18 V at ff and 85 C. The forward current
 that this leaves out is held negligible by the own rows `well_min_pce` and `well_min_clamp` (no
 well below -0.1 V). The reverse current is checked by `tests/test_well_junction.py` (0.023 nA at
-ff and 85 C, against 21.7 nA of leakage). The tool row stands in `signoff/pending`. Every block
-also carries estimated wire loads of 5 fF a node, to be replaced by extraction once it is drawn.
+ff and 85 C, against 21.7 nA of leakage). The tool row stands in `signoff/pending`. The blocks that are not drawn carry estimated wire
+loads of 5 fF a node; the rectifier and the shunt are simulated extracted instead.
 
 ## Ports
 
