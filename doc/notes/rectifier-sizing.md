@@ -14,7 +14,7 @@ taken off its forward drop is worth about a point of efficiency.
 | XCC1, XCC2, XCC3 | 64, 60, 56 um square cap_cmim | coupling, descending, over 30 times the 0.15 pF of a pumped node |
 | XCH1, XCH2 | 64, 60 um square | stage hold, descending |
 | XCL | 20 um square | output loop across the last stage |
-| wells | 37 fF each | 11.8 um x 11.6 um drawn well, kit's ddnwpsub values |
+| wells | 39 fF each | 12.59 um x 11.62 um well as drawn by layout/rectifier.py, kit's ddnwpsub values (37 fF for the 11.8 um x 11.6 um estimate before the core was drawn) |
 
 ## Sizings tried
 
