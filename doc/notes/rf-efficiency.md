@@ -1,6 +1,10 @@
 # RF chain efficiency
 
-The RF chain is an off-core series inductor of 63 nH with Q = 50 at 953 MHz (7.54 ohm in
+Since the rectifier was drawn, the match is 49 nH, tuned on the extracted core, whose input
+carries 0.1 pF more from the coupling capacitors' lower plates (doc/notes/rectifier-layout.md).
+What follows is the design on the schematic, before the core was drawn.
+
+The RF chain was an off-core series inductor of 63 nH with Q = 50 at 953 MHz (7.54 ohm in
 series) into the switched-well rectifier of 88/0.5 um diodes (doc/notes/rectifier-sizing.md).
 The rectifier's own input capacitance, 0.45 to 0.48 pF against 1.8 to 2.6 kohm at -10 dBm, is
 almost the shunt arm of an L-section from its input down to 50 ohm, so the inductor alone
