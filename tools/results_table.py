@@ -40,6 +40,24 @@ def printed(spec_folder, row, corner):
     return []
 
 
+def drawn(spec_folder, row):
+    """The cores that a row's bench simulated extracted, from the cells signoff gave its runs."""
+    bench = row["figure"].split(".")[0]
+    found = set()
+    for cells in (spec_folder / bench).glob("*/cells.spice"):
+        found.update(re.findall(r"^\* (\w+), extracted by Magic$", cells.read_text(), re.M))
+    return sorted(found)
+
+
+def source(netlists, cores):
+    """What a row's figures come from: the schematic, or extracted cores among schematic blocks."""
+    if not netlists:
+        return "not built"
+    if cores:
+        return "extracted " + " and ".join(cores) + ", other blocks schematic"
+    return ", ".join(sorted("extracted" if name == "layout" else name for name in netlists))
+
+
 def main(values_path, *configs):
     configs = configs or ("signoff/harvester.limits.toml", "signoff/harvester.toml")
     rows = [row for config in configs for row in tomllib.loads(Path(config).read_text()).get("spec", [])]
@@ -65,7 +83,8 @@ def main(values_path, *configs):
                 cells.append("")
             else:
                 cells.append("no figure")
-        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(sorted(sources[row['name']])) or 'not built'} |")
+        cores = drawn(Path(values_path).parent, row) if sources[row["name"]] else []
+        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {source(sources[row['name']], cores)} |")
 
 
 if __name__ == "__main__":

@@ -17,67 +17,83 @@ implants, and each diode's n-well is switched to whichever of its terminals is h
 ## Results
 
 Every row of the specification and every own row of the design, from the CI run of `make check`
-on a clean clone of commit c456f95 (8 cores, an empty HOME). All figures come from the schematic.
-No block is drawn yet, so no row is on an extracted layout. The table is typed out by
-`tools/results_table.py` from that run's `build/signoff/harvester/spec/values.csv`. The last
-line of each of the three configurations is `SIGNOFF OPEN`, so the design is not signed off:
-every item that is not met stands in `signoff/pending` with its reason. The rows below the
-locked ones (from shunt_end on) are the design's own.
+on a clean clone of commit 00a033f (8 cores, an empty HOME). The rectifier and the shunt are
+simulated as extracted from their drawn layouts (capacitance only) in every bench that holds
+them, and every other block as its schematic. The table is typed out by
+`tools/results_table.py` from that run's `build/signoff/harvester/spec/values.csv`, and its
+last column names the extracted cores that each row's bench simulated. The harvester's
+configuration ends `SIGNOFF OPEN`, so the design is not signed off: every item that is not met
+stands in `signoff/pending` with its reason. The rows below the locked ones (from shunt_end on)
+are the design's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| pce | ≥ 10 % | 15.34 | 12.37 | 19.7 | schematic |
-| pce_stretch | ≥ 25 % | 15.34 |  |  | schematic |
-| band_880 | ≥ 12 % | 13.3 |  |  | schematic |
-| band_960 | ≥ 12 % | 13.36 |  |  | schematic |
-| vout_200k | ≥ 0.8 V | 1.231 | 1.236 | 1.228 | schematic |
-| clamp_store | ≤ 1.3 V | 1.243 | 1.257 | 1.244 | schematic |
-| clamp_device | ≤ 1.5 V | 1.091 | 1.145 | 1.027 | schematic |
-| leakage | ≤ 50 nA | 5.799 | 1.648 | 21.66 | schematic |
-| pg_rise | ≥ 1 and ≤ 1.2 V | 1.086 to 1.114 (30 samples) | 1.078 to 1.107 (30 samples) | 1.078 to 1.103 (30 samples) | schematic |
-| pg_hysteresis | ≥ 0.1 V | 0.1882 (worst of 30 samples) | 0.1699 (worst of 30 samples) | 0.1731 (worst of 30 samples) | schematic |
-| iq | ≤ 1.5 uA | 1.223 |  |  | schematic |
-| harvest | ≤ 100 us | 10.35 | 12.5 | 8.32 | schematic |
-| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.117 |  |  | schematic |
-| limiter_pm | ≥ 45 deg | 66.3 | 74.55 | 52.2 | schematic |
+| pce | ≥ 10 % | 14.36 | 11.46 | 18.78 | extracted rectifier, other blocks schematic |
+| pce_stretch | ≥ 25 % | 14.36 |  |  | extracted rectifier, other blocks schematic |
+| band_880 | ≥ 12 % | 12.69 |  |  | extracted rectifier, other blocks schematic |
+| band_960 | ≥ 12 % | 12.83 |  |  | extracted rectifier, other blocks schematic |
+| vout_200k | ≥ 0.8 V | 1.231 | 1.236 | 1.228 | extracted rectifier and shunt, other blocks schematic |
+| clamp_store | ≤ 1.3 V | 1.258 | 1.257 | 1.244 | extracted rectifier and shunt, other blocks schematic |
+| clamp_device | ≤ 1.5 V | 1.13 | 1.176 | 1.063 | extracted rectifier and shunt, other blocks schematic |
+| leakage | ≤ 50 nA | 5.795 | 1.647 | 21.64 | extracted rectifier, other blocks schematic |
+| pg_rise | ≥ 1 and ≤ 1.2 V | 1.088 to 1.115 (30 samples) | 1.08 to 1.108 (30 samples) | 1.079 to 1.103 (30 samples) | extracted rectifier and shunt, other blocks schematic |
+| pg_hysteresis | ≥ 0.1 V | 0.1878 (worst of 30 samples) | 0.1693 (worst of 30 samples) | 0.1733 (worst of 30 samples) | extracted rectifier and shunt, other blocks schematic |
+| iq | ≤ 1.5 uA | 1.223 |  |  | extracted shunt, other blocks schematic |
+| harvest | ≤ 100 us | 10.86 | 13.84 | 8.21 | extracted rectifier and shunt, other blocks schematic |
+| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.116 |  |  | extracted rectifier and shunt, other blocks schematic |
+| limiter_pm | ≥ 45 deg | 66.29 | 74.54 | 52.19 | extracted shunt, other blocks schematic |
 | model_agreement | ≤ 1 | no figure |  |  | not built |
-| shunt_end | ≥ 10 uA | 114.5 | 115.5 | 117.6 | schematic |
-| harvest_0dbm | ≤ 100 us | 2.34 | 2.74 | 2.02 | schematic |
-| harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.12 | 1.093 | schematic |
-| well_min_pce | ≥ -0.1 V | -0.05346 | -0.05333 | -0.04868 | schematic |
-| well_min_clamp | ≥ -0.1 V | -0.2596 | -0.2994 | -0.2089 | schematic |
+| shunt_end | ≥ 10 uA | 135.1 | 134.5 | 138.5 | extracted rectifier and shunt, other blocks schematic |
+| harvest_0dbm | ≤ 100 us | 2.17 | 2.57 | 1.88 | extracted rectifier and shunt, other blocks schematic |
+| harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.117 | 1.093 | extracted rectifier and shunt, other blocks schematic |
+| well_min_pce | ≥ -0.1 V | -0.04428 | -0.04173 | -0.04187 | extracted rectifier, other blocks schematic |
+| well_min_clamp | ≥ -0.1 V | -0.259 | -0.2974 | -0.2095 | extracted rectifier and shunt, other blocks schematic |
+
+The drawn cores' own configurations both ended `SIGNOFF PASS` in the same run, with zero DRC
+errors, an LVS match and their rows met on the extracted core:
+
+| Configuration | Row | tt | ss_cold | ff_hot | Area | Wiring capacitance |
+|---|---|---|---|---|---|---|
+| `signoff/rectifier.toml` | pce ≥ 10 % | 14.36 | 11.46 | 18.78 | 28,960 um2 | 301.9 fF |
+| `signoff/shunt.toml` | clamp_store ≤ 1.3 V | 1.258 | 1.259 | 1.278 | 42.0 um2 | 3.8 fF |
+
+The area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. In the
+shunt's configuration the rest of the harvester, the rectifier included, is schematic, which is
+why its clamp figures differ from the harvester's. The lost-strap fault was caught by LVS and the
+wells-to-ground fault, redrawn, by the leakage row.
 
 The misses, in short. model_agreement has no model yet. pce_stretch is a stretch row, printed
 and not gating: it needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the
 kit. well_min_clamp is missed for about ten nanoseconds at the start of the 0 dBm cold run,
 before the coupling capacitors have charged; three attempts are in doc/notes/well-dip.md. The
-pce and clamp_store rows of `signoff/rectifier.toml` and `signoff/shunt.toml` stay open until
-the cores are drawn, and the same run met both there on the schematic. The clamp bench's cold
-run also shows the store falling back from 1.21 V to 1.01 V at tt about 1 us after power-good
-rises, with the shunt on while the OTA's pair has no headroom. The clamp rows are met, but that
-item stands open in `signoff/pending` (doc/notes/limiter.md).
+clamp bench's cold run also shows the store falling back after power-good rises, with the shunt
+on while the OTA's pair has no headroom (its cold run ends at 1.056 V at ff_hot). The clamp rows
+are met on the restart, but that item stands open in `signoff/pending` (doc/notes/limiter.md).
 
-CI took 17 minutes in that run (1028 s, package installs and 101 Python tests included). The
-harvester's configuration took 11 minutes, its spec check 645 s of it, and the rectifier's and
-shunt's configurations, which repeat pce953 and clamp at their three corners, the rest. The run time of each bench in that run, one ngspice thread a run with
-up to eight at once, is:
+CI took 27 minutes in that run (1610 s, package installs, drawing and 122 Python tests
+included), with the three configurations running side by side. The harvester's spec check took
+1554 s. The run time of each bench in that run, one ngspice thread a run, is:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| pce953 | 178 | 213 | 127 |
-| band880 | 91 | | |
-| band960 | 99 | | |
-| load200k | 374 | 376 | 336 |
-| clamp | 154 | 116 | 144 |
+| pce953 | 668 | 696 | 682 |
+| pce953 (rectifier configuration) | 678 | 659 | 641 |
+| band880 | 450 | | |
+| band960 | 456 | | |
+| load200k | 1035 | 1120 | 992 |
+| clamp | 276 | 284 | 265 |
+| clamp (shunt configuration) | 282 | 289 | 328 |
 | leakage | under 1 | under 1 | under 1 |
-| pgood | 15 to 21 a sample, 90 samples, 1508 in all | | |
-| iq | 1 | | |
-| coldstart | 159 | 185 | 123 |
-| coldstart0 | 38 | 46 | 32 |
-| loop | 6 | 19 | 4 |
+| pgood | 26 to 37 a sample, 90 samples, 2745 in all | | |
+| iq | 5 | | |
+| coldstart | 274 | 344 | 225 |
+| coldstart0 | 59 | 70 | 50 |
+| loop | 5 | 22 | 5 |
 
-Most of the CPU goes to the 90 power-good samples and to load200k, whose 12 us settled runs let
-the limiter settle at a few uA of shunt current (doc/notes/bench-runtime.md).
+The extracted rectifier is simulated finger by finger, 60 transistors against the schematic's
+18, which makes every RF bench two to three times slower than on the schematic. load200k, whose
+12 us settled runs let the limiter settle at a few uA of shunt current, is the longest
+(doc/notes/bench-runtime.md, doc/notes/rectifier-layout.md).
 
 ## Running it
 
@@ -182,6 +198,26 @@ diodes. The switches cost little: the rectifier alone converts 14.3% at ss_cold 
 cold start, before the coupling capacitors have charged, the wells of M1, M3 and M5 go 0.21 to
 0.30 V below gnd, against a floor of -0.1 V that stands in for the kit's n-well diode
 (doc/notes/well-dip.md).
+
+### The drawn cores
+
+The rectifier and the shunt are drawn by short klayout.db scripts with the kit's PCells
+(`make layout`, then `make pictures` for the images below), and signoff extracts them with Magic
+for every bench. The rectifier's six stages sit in a row in pairs, under the coupling capacitor
+that drives each pair's shared node, with every second stage upside down so that neighbouring
+rows join without a crossing. The hold and loop capacitors lie below the row, and the coupling
+capacitors' lower plates join a Metal5 bar that carries rfin. The shunt is six 2 um fingers in
+a substrate-tie ring, with its drain and source metal sized for 0.78 mA at the kit's current
+density. `make rules` measures LU.b and the wide-metal spacing on both (`layout/rules.py`).
+
+![rectifier layout](doc/rectifier_layout.png)
+
+![shunt layout](doc/shunt_layout.png)
+
+Drawing added 101 fF from rfin to gnd, most of it the coupling capacitors' lower plates over the
+substrate, so the match went from 63 to 49 nH to keep both band rows. The extracted wiring
+capacitance of every node, and the failures met while drawing, are in
+doc/notes/rectifier-layout.md and doc/notes/shunt-layout.md.
 
 ### What the schematics leave out
 
