@@ -181,20 +181,21 @@ conducts, the other ties it to the cathode while the diode blocks. Nothing in th
 forward biased by more than a few hundred millivolts.
 
 The table compares the first cut (wells on the anodes, 28/0.25 um diodes, 95 nH match) with
-this design. Every figure is from the schematic.
+this design as it stood before its cores were drawn, with a 63 nH match. Every figure is from
+the schematic.
 
 | Figure | Wells on the anodes | Switched wells | Run |
 |---|---|---|---|
 | light-load level, -10 dBm available into 1 Mohm, tt | 1.073 V | 3.393 V | `signoff sim extra/harvester.toml lightload --corner tt` (the first cut's on a copy of the tree with its rectifier and match of commit e20be76) |
-| store at 0 dBm available into 1 Mohm, tt | 0.86 V | 1.240 V, limiter carrying 114 uA | clamp bench, the first cut's CI run and this one (end of the restart) |
-| leakage at 85 C, ff_hot | 40.3 nA | 21.7 nA | leakage bench, the first cut's CI run and this one |
-| pce953 at ss_cold | 10.13 % | 12.37 % | pce953, the first cut's CI run and this one |
+| store at 0 dBm available into 1 Mohm, tt | 0.86 V | 1.240 V, limiter carrying 114 uA | clamp bench, the first cut's CI run and the CI run of c456f95 (end of the restart) |
+| leakage at 85 C, ff_hot | 40.3 nA | 21.7 nA | leakage bench, the first cut's CI run and the CI run of c456f95 |
+| pce953 at ss_cold | 10.13 % | 12.37 % | pce953, the first cut's CI run and the CI run of c456f95 |
 
 The light-load bench holds the match, rectifier and wells with a 10 pF store, which settles to
 the same level twenty times faster than the 200 pF storage. With the ceiling gone the limiter
 carries every strong signal, and the leakage freed by the switches went into longer and wider
-diodes. The switches cost little: the rectifier alone converts 14.3% at ss_cold (pce953's
-`pce_rect_pct`). One row of their own is missed. During the first ten nanoseconds of a 0 dBm
+diodes. The switches cost little: the rectifier alone converts 14.3% at ss_cold on the
+schematic and 13.7% extracted (pce953's `pce_rect_pct`). One row of their own is missed. During the first ten nanoseconds of a 0 dBm
 cold start, before the coupling capacitors have charged, the wells of M1, M3 and M5 go 0.21 to
 0.30 V below gnd, against a floor of -0.1 V that stands in for the kit's n-well diode
 (doc/notes/well-dip.md).

@@ -71,3 +71,12 @@ were faster, but the measurement's linear resampling of so few points a cycle pu
 power 0.18 dB below the deck's own figure at tt, outside the 0.1 dB it accepts. With 40 ps a
 corner takes about 7 minutes (one run at each corner of
 `signoff sim signoff/harvester.toml load200k --corner CORNER --samples 0`, three at once).
+
+## With the cores extracted
+
+The extracted rectifier is simulated finger by finger, 60 transistors against the schematic's
+18. In the CI run of 00a033f every RF bench took two to three times as long as on the schematic
+(load200k 1035 s at tt against 374 s, pce953 668 s against 178 s), and the whole of CI took
+1610 s with the three configurations side by side. The short runs of the delivered-power search
+now stop within 0.03 dB of the target, so that load200k's first 12 us settled run holds in that
+run at every corner (doc/notes/rectifier-layout.md).

@@ -103,3 +103,9 @@ at tt, ss_cold and ff_hot on the extracted shunt and 3.79 fF of wiring in all (p
 The limiter's own benches (`benches/limiter.sp`, `benches/limstate.sp`) still read
 `@n.xshunt.xm1.nsg13_lv_nmos[ids]`. They run under `extra/harvester.toml`, where the shunt is
 still the schematic.
+
+Every run above used the 63 nH match of the design before the rectifier was drawn. In the CI run
+of 00a033f, with the 49 nH match, the shunt's configuration gave clamp_store at 1.258, 1.259 and
+1.278 V at tt, ss_cold and ff_hot (the rest of the harvester schematic), and the harvester's, with
+both cores extracted, 1.258, 1.257 and 1.244 V with 135.1, 134.5 and 138.5 uA in the shunt at
+the end of the run.
