@@ -68,7 +68,8 @@ written here before the revision was built.
        is simulated.
      - serious
      - The same patch moves the well straps in the layout script, and the fault redraws the GDS.
-     - wells-to-ground fault (schematic now; layout part listed in signoff/pending)
+     - wells-to-ground fault in signoff/harvester.toml, with ``build = "make layout"``, caught by
+       spec:leakage in the CI run of d2312aa
    * - R8
      - The benches as planned need about 225 of the 240 CPU-minutes that 8 cores give in
        30 minutes.
@@ -134,7 +135,8 @@ written here before the revision was built.
      - serious
      - A point of reserve on the schematic, from longer diodes paid for by the lower leakage of
        the switched wells.
-     - pce953 at ss_cold; the pce row of signoff/rectifier.toml once the core is drawn
+     - pce953 at ss_cold; the pce row of signoff/rectifier.toml on the extracted core, 11.46% at
+       ss_cold in the CI run of d2312aa
    * - R14
      - A full L-section to 50 ohm at 919 MHz (about 60 nH and 0.33 pF) loses 15% in its inductor
        against 6% for a series L, which takes pce953 below 10% at ss_cold with the trial
@@ -157,8 +159,8 @@ written here before the revision was built.
      - serious
      - The wells are ports of the rectifier, and a ``wells`` cell of cparasitic sized from the
        drawn wells sits beside it in the top cell and every RF bench.
-     - pce953 with the wells cell in place; the extracted netlist, read for well capacitance once
-       the core is drawn
+     - pce953 with the wells cell in place; ``signoff extract signoff/rectifier.toml rectifier``,
+       read in doc/notes/rectifier-layout.md (no well capacitance extracted, so the cell stays)
    * - R17
      - With the limiter acting, the clamp bench's exponential fit through three levels of its
        cold start predicts about 2.2 V, so the restart begins above the clamp and both clamp rows

@@ -78,9 +78,17 @@ rectifier simulates 60 transistors against the schematic's 18, and its benches r
 times longer (load200k at tt: 20 minutes on the extracted core against 6 on the schematic, with
 five runs sharing the machine). We tried the diodes in four 22 um fingers, which gave 38
 transistors and halved load200k's time at tt, but the taller stage made each well 198 um2 with
-62.8 um of edge (49 fF in the `wells` cell) and pce953 fell to 11.65% at tt and 9.19% at
+62.8 um of edge (49 fF in the `wells` cell) and pce953 on the extracted core fell to 11.65% at tt and 9.19% at
 ss_cold, under the 10% row (each `signoff sim signoff/harvester.toml pce953 --corner C
 --samples 0`, 49 nH). We went back to eight 11 um fingers. The time was won back in the benches
 instead: the delivered-power search now brings the source within 0.03 dB in its short runs, so
 that the first 12 us settled run of load200k usually holds, and `make check` runs the three
 configurations side by side.
+
+## Waveforms read
+
+In the CI run of d2312aa (both cores extracted), the clamp bench's restart holds store at 1.24
+to 1.26 V with 134 to 141 uA in the shunt and its gate at 0.42 to 0.61 V over the last half of
+the run at every corner, so the limiter carries the excess (`clamp_restart.txt`). In the
+coldstart bench, pg stays below 26 mV while store is under 1.0 V and rises at 10.86, 13.84 and
+8.21 us with store at 1.116, 1.117 and 1.093 V at tt, ss_cold and ff_hot (`coldstart.txt`).
