@@ -12,7 +12,7 @@ DRAWN := rectifier shunt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: setup coldstart sim test check iq-ffhot layout rules pictures
+.PHONY: setup coldstart sim test check iq-ffhot layout rules pictures model
 
 setup: $(VENV)/ready
 
@@ -36,6 +36,13 @@ test: setup
 layout:
 	@for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
 
+# the Verilog-A model, compiled for ngspice
+model: build/model/harvester.osdi
+
+build/model/harvester.osdi: model/harvester.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # the pictures of the drawn cores in doc/
 pictures: setup layout
 	@for cell in $(DRAWN); do python3 tools/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
@@ -47,7 +54,7 @@ rules: setup layout
 # The whole check that CI runs: every configuration, each to its verdict. The configurations run
 # side by side, since the drawn cores' own runs would otherwise follow the harvester's long tail;
 # each writes only its own build/signoff/NAME, and its log is printed whole when all have ended.
-check: test rules
+check: test rules model
 	@mkdir -p build/check && rm -f build/check/*
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
