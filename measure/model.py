@@ -177,6 +177,30 @@ def settle(early, middle, late, floor=1e-4):
     return late + remaining, abs(remaining)
 
 
+def settle_bounded(early, middle, late, spacing, longest):
+    """Final level of a node that relaxes no slower than the time constant longest, from three
+    averages spacing apart, and the most that the estimate can be off.
+
+    The time constant comes from the three averages, held within 0 to longest; where they do not
+    show a decaying exponential, longest is taken. The bound is what is left at longest.
+    """
+    values = (early, middle, late, spacing, longest)
+    if not all(math.isfinite(x) for x in values) or spacing <= 0 or longest <= 0:
+        raise MeasureError("a window average or time is not finite")
+    step = late - middle
+    tau = longest
+    if middle != early:
+        ratio = step / (middle - early)
+        if 0 < ratio < 1:
+            tau = min(-spacing / math.log(ratio), longest)
+
+    def left(constant):
+        decay = math.exp(-spacing / constant)
+        return step * decay / (1 - decay)
+
+    return late + left(tau), abs(left(longest))
+
+
 def tolerance(volts):
     """What the model may miss by: the larger of 10% and 30 mV."""
     return max(0.1 * abs(volts), 0.03)

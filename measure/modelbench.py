@@ -28,13 +28,17 @@ BAND_DBM = -10
 BAND_LEVEL = 0.1
 
 # The transistor runs start near where a store of 200 pF settles, so that one or two runs reach it.
-# Each run's level is extrapolated from three windows 0.9 us apart, and a run whose extrapolation
-# reaches further than a quarter of the tolerance starts the next one from there.
-START = {-20: 0.07, -15: 0.51, -10: 1.22, -5: 1.23}
+# Each run's level is extrapolated from three windows 0.9 us apart. The 100 kohm load alone sets the
+# slowest that the store can relax (the rectifier, housekeeping and shunt only add conductance), so
+# the time constant is at most 100 kohm times the store's 200 pF and its wiring, and what the last
+# step would leave at that time constant bounds how far the estimate can be off. A run whose bound exceeds half the tolerance
+# starts the next one from its estimate, with the shunt's gate where it ended.
+START = {-20: 0.07, -15: 0.51, -10: 1.23, -5: 1.23}
 LOAD_RUNS = 3
 LOAD_US = 3.0
 SPACING_US = 0.9
-REACH = 0.25
+SLOWEST_US = 22.0
+REACH = 0.5
 
 WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
 
@@ -146,9 +150,11 @@ def fit(folder, includes):
     held = ngspice.run_all(folder, jobs, ["iearly", "imiddle", "ilate"], WORKERS)
     ngspice.run(folder / "house", "house", house_deck(includes), ["house_done"])
 
+    # a held current that stays within 2% is taken as it ends, else extrapolated
     current = {}
     for name, found in held.items():
-        level, reach = model.settle(found["iearly"], found["imiddle"], found["ilate"], floor=1e-9)
+        windows = [found["iearly"], found["imiddle"], found["ilate"]]
+        level, reach = model.settle(*windows, floor=HELD_REACH * abs(windows[-1]))
         if reach > HELD_REACH * abs(level) + 5e-9:
             raise MeasureError(f"{name}: the held current is still moving ({found['iearly']:.4g}, {found['imiddle']:.4g}, {found['ilate']:.4g} A)")
         current[name] = level
@@ -212,12 +218,11 @@ def transistors(folder, includes, dbm):
     for attempt in range(1, LOAD_RUNS + 1):
         name = f"load_{-dbm}dbm_{attempt}"
         found = ngspice.run(folder / name, name, load_deck(includes, dbm, start, gate), ["early", "middle", "late", "gate"])
-        level, distance = model.settle(found["early"], found["middle"], found["late"])
-        print(f"# {name}: start {start:.4f} V, late {found['late']:.4f} V, settling at {level:.4f} V", file=sys.stderr)
-        if distance <= REACH * model.tolerance(level):
-            return level
-        start = level if math.isfinite(distance) else found["late"]
-        gate = found["gate"]
+        level, bound = model.settle_bounded(found["early"], found["middle"], found["late"], SPACING_US * 1e-6, SLOWEST_US * 1e-6)
+        print(f"# {name}: start {start:.4f} V, late {found['late']:.4f} V, settling at {level:.4f} V within {bound * 1e3:.1f} mV", file=sys.stderr)
+        if bound <= REACH * model.tolerance(level):
+            return level, bound
+        start, gate = level, found["gate"]
     raise MeasureError(f"the store at {dbm} dBm has not settled in {LOAD_RUNS} runs of {LOAD_US} us")
 
 
@@ -231,7 +236,8 @@ def main():
     with ThreadPoolExecutor(max_workers=len(COMPARED)) as pool:
         loads = {dbm: pool.submit(transistors, folder, includes, dbm) for dbm in COMPARED}
         parameters, points = fit(folder, includes)
-        measured = {dbm: future.result() for dbm, future in loads.items()}
+        settled = {dbm: future.result() for dbm, future in loads.items()}
+    measured = {dbm: level for dbm, (level, _) in settled.items()}
 
     predicted = {}
     for dbm in COMPARED:
@@ -240,9 +246,10 @@ def main():
 
     with open(folder / "model.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pav_dbm", "model_v", "transistors_v", "tolerance_v"])
+        writer.writerow(["pav_dbm", "model_v", "transistors_v", "settling_bound_v", "tolerance_v"])
         for dbm in COMPARED:
-            writer.writerow([dbm, f"{predicted[dbm]:.5f}", f"{measured[dbm]:.5f}", f"{model.tolerance(measured[dbm]):.5f}"])
+            level, bound = settled[dbm]
+            writer.writerow([dbm, f"{predicted[dbm]:.5f}", f"{level:.5f}", f"{bound:.5f}", f"{model.tolerance(level):.5f}"])
     (folder / "model_card.spice").write_text(model_card(parameters) + "\n")
 
     figures = [("err_ratio", model.err_ratio([(predicted[d], measured[d]) for d in COMPARED]))]

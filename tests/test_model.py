@@ -106,6 +106,28 @@ def test_settle_leaves_a_turning_level_open():
     assert distance == math.inf
 
 
+def test_bounded_settling_takes_the_decay_it_sees():
+    final, start, tau = 0.53, 0.5, 3e-6
+    early, middle, late = (final + (start - final) * math.exp(-t / tau) for t in (1e-6, 2e-6, 3e-6))
+    level, bound = model.settle_bounded(early, middle, late, 1e-6, 20e-6)
+    assert level == pytest.approx(final, abs=1e-6)
+    slowest = math.exp(-1 / 20)
+    assert bound == pytest.approx(abs(late - middle) * slowest / (1 - slowest))
+
+
+def test_bounded_settling_caps_a_slow_creep_at_the_longest_time_constant():
+    level, bound = model.settle_bounded(0.0700, 0.0705, 0.0710, 1e-6, 20e-6)
+    slowest = math.exp(-1 / 20)
+    assert level == pytest.approx(0.0710 + 0.0005 * slowest / (1 - slowest))
+    assert bound == pytest.approx(0.0005 * slowest / (1 - slowest))
+    assert 0.009 < bound < 0.010
+
+
+def test_bounded_settling_refuses_a_garbled_window():
+    with pytest.raises(MeasureError):
+        model.settle_bounded(0.07, float("nan"), 0.071, 1e-6, 20e-6)
+
+
 def test_tolerance_is_the_larger_of_ten_percent_and_30_mv():
     assert model.tolerance(0.2) == pytest.approx(0.03)
     assert model.tolerance(1.0) == pytest.approx(0.1)
