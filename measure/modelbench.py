@@ -31,8 +31,10 @@ BAND_LEVEL = 0.1
 # Each run's level is extrapolated from three windows 0.9 us apart. The 100 kohm load alone sets the
 # slowest that the store can relax (the rectifier, housekeeping and shunt only add conductance), so
 # the time constant is at most 100 kohm times the store's 200 pF and its wiring, and what the last
-# step would leave at that time constant bounds how far the estimate can be off. A run whose bound exceeds half the tolerance
-# starts the next one from its estimate, with the shunt's gate where it ended.
+# step would leave at that time constant bounds how far the estimate can be off. A run whose bound
+# exceeds half the tolerance starts the next one, with the shunt's gate where it ended and the store
+# at the estimate, or where it ended if the estimate lies further than the tolerance from there (the
+# limiter's own settling after its release is no single exponential).
 START = {-20: 0.07, -15: 0.51, -10: 1.23, -5: 1.23}
 LOAD_RUNS = 3
 LOAD_US = 3.0
@@ -222,7 +224,8 @@ def transistors(folder, includes, dbm):
         print(f"# {name}: start {start:.4f} V, late {found['late']:.4f} V, settling at {level:.4f} V within {bound * 1e3:.1f} mV", file=sys.stderr)
         if bound <= REACH * model.tolerance(level):
             return level, bound
-        start, gate = level, found["gate"]
+        gate = found["gate"]
+        start = level if abs(level - found["late"]) <= model.tolerance(level) else found["late"]
     raise MeasureError(f"the store at {dbm} dBm has not settled in {LOAD_RUNS} runs of {LOAD_US} us")
 
 

@@ -1,4 +1,5 @@
-"""Types out the README's table of results from a signoff run's spec/values.csv."""
+"""Types out the README's table of results, or the datasheet's electrical characteristics with
+--datasheet, from a signoff run's spec/values.csv."""
 
 import csv
 import re
@@ -49,16 +50,19 @@ def drawn(spec_folder, row):
     return sorted(found)
 
 
-def source(netlists, cores):
+def source(netlists, cores, bench=""):
     """What a row's figures come from: the schematic, or extracted cores among schematic blocks."""
     if not netlists:
         return "not built"
+    if bench == "model":
+        return "Verilog-A model against " + source(netlists, cores)
     if cores:
         return "extracted " + " and ".join(cores) + ", other blocks schematic"
     return ", ".join(sorted("extracted" if name == "layout" else name for name in netlists))
 
 
-def main(values_path, *configs):
+def gather(values_path, configs):
+    """Rows of the configurations, and each row's values by corner and the netlists they came from."""
     configs = configs or ("signoff/harvester.limits.toml", "signoff/harvester.toml")
     rows = [row for config in configs for row in tomllib.loads(Path(config).read_text()).get("spec", [])]
     found = defaultdict(list)
@@ -67,14 +71,42 @@ def main(values_path, *configs):
         corner = entry["where"].split()[0]
         found[(entry["row"], corner)].append(float(entry["value"]))
         sources[entry["row"]].add(entry["netlist"])
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | From |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows:
         if not any((row["name"], corner) in found for corner in CORNERS):
             for corner in row.get("corners", CORNERS):
                 if values := printed(Path(values_path).parent, row, corner):
                     found[(row["name"], corner)] = values
                     sources[row["name"]].add("schematic")
+    return rows, found, sources
+
+
+def datasheet(values_path, *configs):
+    """Minimum, typical and maximum of every row over the corners and mismatch samples."""
+    rows, found, sources = gather(values_path, configs)
+    print("| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | From |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        corners = [corner for corner in CORNERS if (row["name"], corner) in found]
+        if not corners:
+            continue
+        values = [value for corner in corners for value in found[(row["name"], corner)]]
+        typical = found.get((row["name"], "tt"))
+        typ = f"{sum(typical) / len(typical):.4g}" if typical else ""
+        low, high = (f"{min(values):.4g}", f"{max(values):.4g}") if len(values) > 1 else ("", "")
+        samples = sum(len(found[(row["name"], corner)]) for corner in corners)
+        where = ", ".join(corners) + (f" ({samples} samples)" if samples > len(corners) else "")
+        cores = drawn(Path(values_path).parent, row) if sources[row["name"]] else []
+        print(
+            f"| {row.get('about', row['name'])} | {row['name']} | {low} | {typ} | {high} | {row.get('unit', '')} "
+            f"| {limit(row)} | {where} | {source(sources[row['name']], cores, row['figure'].split('.')[0])} |"
+        )
+
+
+def main(values_path, *configs):
+    rows, found, sources = gather(values_path, configs)
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | From |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for row in rows:
         cells = []
         for corner in CORNERS:
             if (row["name"], corner) in found:
@@ -84,8 +116,11 @@ def main(values_path, *configs):
             else:
                 cells.append("no figure")
         cores = drawn(Path(values_path).parent, row) if sources[row["name"]] else []
-        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {source(sources[row['name']], cores)} |")
+        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {source(sources[row['name']], cores, row['figure'].split('.')[0])} |")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    if sys.argv[1:2] == ["--datasheet"]:
+        datasheet(*sys.argv[2:])
+    else:
+        main(*sys.argv[1:])
