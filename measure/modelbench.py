@@ -19,7 +19,7 @@ LOAD = 100e3
 # nodes take some microseconds to find their levels through sub-microamp diode currents, so those
 # runs are longer and every held current is extrapolated from three windows like the store below.
 HELD = {-20: (0.05, 0.25), -15: (0.1, 0.7), -10: (0.1, 1.0), -5: (0.1, 1.0)}
-HELD_US = {-20: 4.0}
+HELD_US = {-20: 3.0}
 HELD_REACH = 0.02
 
 # Band edges at -10 dBm, held at the lower level, for the match's centre and Q
@@ -34,8 +34,9 @@ BAND_LEVEL = 0.1
 # step would leave at that time constant bounds how far the estimate can be off. A run whose bound
 # exceeds half the tolerance starts the next one, with the shunt's gate where it ended and the store
 # at the estimate, or where it ended if the estimate lies further than the tolerance from there (the
-# limiter's own settling after its release is no single exponential).
-START = {-20: 0.07, -15: 0.51, -10: 1.23, -5: 1.23}
+# limiter's own settling after its release is no single exponential). Where the limiter holds the
+# store, its gate starts near where it regulates, as found in earlier runs of this bench.
+START = {-20: (0.07, 0.0), -15: (0.51, 0.0), -10: (1.228, 0.35), -5: (1.227, 0.44)}
 LOAD_RUNS = 3
 LOAD_US = 3.0
 SPACING_US = 0.9
@@ -63,8 +64,8 @@ def include(name):
 
 
 def rectifier_deck(includes, dbm, hertz, level):
-    stop = HELD_US.get(dbm, 1.6) * 1e-6
-    width = cycles(400, hertz)
+    stop = HELD_US.get(dbm, 1.3) * 1e-6
+    width = cycles(300, hertz)
     windows = window_lines("i(vhold)", ["iearly", "imiddle", "ilate"], stop, width)
     control = [".control", f"tran 40p {stop:.6e} 0 40p", *windows, ".endc"]
     body = "\n".join(
@@ -181,12 +182,13 @@ def fit(folder, includes):
     supply = -table["i(vsupply)"]
     shunt = table["i(vshunt)"]
     rising = slice(0, int(store.argmax()) + 1)
-    # below the clamp, where the shunt's own drive does not add to the OTA's current
-    grid = [0.1 + 0.05 * k for k in range(23)]
+    clamp_grid = [1.0 + 0.005 * k for k in range(65) if 1.0 + 0.005 * k <= store.max()]
+    clamp = model.fit_clamp(clamp_grid, [float(_at(store[rising], shunt[rising], v)) for v in clamp_grid])
+
+    # housekeeping below the clamp, where the shunt's own drive does not add to the OTA's current
+    grid = [0.1 + 0.05 * k for k in range(23) if 0.1 + 0.05 * k <= clamp["vclamp"] - 0.05]
     house_current = [float(_at(store[rising], supply[rising] - shunt[rising], v)) for v in grid]
     housekeeping = model.fit_housekeeping(grid, house_current)
-    clamp_grid = [1.1 + 0.005 * k for k in range(45) if 1.1 + 0.005 * k <= store.max()]
-    clamp = model.fit_clamp(clamp_grid, [float(_at(store[rising], shunt[rising], v)) for v in clamp_grid])
     rise, fall = pgood.thresholds(store, table["v(pg)"])
 
     parameters = {
@@ -216,7 +218,7 @@ def _at(volts, values, level):
 
 def transistors(folder, includes, dbm):
     """The whole harvester's settled store into 100 kohm, restarting from each run's estimate."""
-    start, gate = START[dbm], 0.0
+    start, gate = START[dbm]
     for attempt in range(1, LOAD_RUNS + 1):
         name = f"load_{-dbm}dbm_{attempt}"
         found = ngspice.run(folder / name, name, load_deck(includes, dbm, start, gate), ["early", "middle", "late", "gate"])

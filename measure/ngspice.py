@@ -44,9 +44,17 @@ def figures(log):
     return found
 
 
+# a singular matrix in the first operating point that gmin or source stepping then solves
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+SINGULAR = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE)
+
+
 def check(log, wanted, where):
     """Figures that a run must print, or MeasureError naming the first trouble in its log."""
+    recovered = bool(RECOVERED.search(log))
     for line in log.splitlines():
+        if recovered and SINGULAR.search(line):
+            continue
         if TROUBLE.search(line):
             raise MeasureError(f"{where}: {line.strip()}")
     found = figures(log)

@@ -33,3 +33,13 @@ def test_trouble_in_the_log_fails(line):
 
 def test_a_garbled_value_is_not_a_figure():
     assert "store_v" not in ngspice.figures("store_v = 1.2.5x\n")
+
+
+def test_a_singular_matrix_that_gmin_stepping_solves_is_passed():
+    log = LOG + "Warning: singular matrix:  check nodes a and b\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert ngspice.check(log, ["iend"], "case") == {"iend": 2.520126e-05}
+
+
+def test_a_singular_matrix_left_unsolved_fails():
+    with pytest.raises(MeasureError, match="singular"):
+        ngspice.check(LOG + "Warning: singular matrix:  check nodes a and b\n", ["iend"], "case")
