@@ -1,7 +1,8 @@
 * Model fit: housekeeping, limiter and power-good on a slow store ramp, no RF path.
-* Up from 0 to 1.32 V at 5 mV/us past both thresholds and into the clamp, then down to 0.5 V.
+* Up to 1.1 V at 5 mV/us past power-good's rise, through the clamp at 0.5 mV/us, where the limiter's
+* Miller loop follows the ramp, then down to 0.5 V at 5 mV/us past power-good's fall.
 
-Vsupply supply 0 pwl(0 0 264u 1.32 428u 0.5)
+Vsupply supply 0 pwl(0 0 220u 1.1 620u 1.3 780u 0.5)
 Rsupply supply store 10
 
 * reference and bias

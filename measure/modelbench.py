@@ -84,7 +84,7 @@ def house_deck(includes):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "tran 0.1u 428u 0 0.02u",
+        "tran 0.1u 780u 0 0.02u",
         "wrdata house.txt v(store) v(pg) i(vsupply) i(vshunt)",
         "echo house_done = 1",
         ".endc",
