@@ -1,8 +1,7 @@
-* Model fit: housekeeping, limiter and power-good on a slow store ramp, no RF path.
-* Up to 1.1 V at 5 mV/us past power-good's rise, through the clamp at 0.5 mV/us, where the limiter's
-* Miller loop follows the ramp, then down to 0.5 V at 5 mV/us past power-good's fall.
+* Model fit: housekeeping and power-good on a slow store ramp, no RF path.
+* Up to 1.2 V at 5 mV/us past power-good's rise, below the clamp, then down to 0.5 V past its fall.
 
-Vsupply supply 0 pwl(0 0 220u 1.1 620u 1.3 780u 0.5)
+Vsupply supply 0 pwl(0 0 240u 1.2 380u 0.5)
 Rsupply supply store 10
 
 * reference and bias

@@ -145,8 +145,8 @@ def fit_clamp(volts, amps):
     v = volts[conducting]
     i = amps[conducting]
     best = None
-    for knee in np.arange(0.001, 0.0501, 0.0005):
-        for level in np.arange(v.min() - 0.1, v.max() + 0.0001, 0.0005):
+    for knee in np.geomspace(1e-4, 0.05, 60):
+        for level in np.arange(v.min() - 0.05, v.max() + 0.00005, 0.0001):
             shape = knee * softplus((v - level) / knee)
             slope = np.sum(shape * i / i**2) / np.sum(shape**2 / i**2)
             error = np.sum((slope * shape / i - 1) ** 2)

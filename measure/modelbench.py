@@ -5,7 +5,10 @@ import csv
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from measure import model, ngspice, pgood, waves
 from measure.waves import MeasureError
@@ -84,13 +87,27 @@ def house_deck(includes):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "tran 0.1u 780u 0 0.02u",
+        "tran 0.1u 380u 0 0.02u",
         "wrdata house.txt v(store) v(pg) i(vsupply) i(vshunt)",
         "echo house_done = 1",
         ".endc",
     ]
     body = "\n".join([f".include {ROOT / 'benches' / 'sources.spice'}", include("model_house.spice"), *control])
     return ngspice.deck("model fit: housekeeping, limiter and power-good on a store ramp", body, includes)
+
+
+# ends of the clamp staircase's steps, and the current fed there
+CLAMP_STEPS = ((70e-6, 5e-6), (110e-6, 10e-6), (150e-6, 20e-6), (190e-6, 50e-6), (230e-6, 100e-6), (270e-6, 200e-6), (310e-6, 500e-6), (350e-6, 1e-3))
+
+
+def clamp_deck(includes):
+    lines = [".control", "tran 0.1u 350u 0 0.05u"]
+    for index, (end, _) in enumerate(CLAMP_STEPS):
+        lines.append(f"meas tran vstep{index} avg v(store) from={end - 2e-6:.6e} to={end:.6e}")
+        lines.append(f"meas tran istep{index} avg i(vshunt) from={end - 2e-6:.6e} to={end:.6e}")
+    lines.append(".endc")
+    body = "\n".join([f".include {ROOT / 'benches' / 'sources.spice'}", include("model_clamp.spice"), *lines])
+    return ngspice.deck("model fit: the limiter against a staircase of current", body, includes)
 
 
 def load_deck(includes, dbm, start, gate):
@@ -152,6 +169,8 @@ def fit(folder, includes):
         jobs[held_name(BAND_DBM, hertz, BAND_LEVEL)] = rectifier_deck(includes, BAND_DBM, hertz, BAND_LEVEL)
     held = ngspice.run_all(folder, jobs, ["iearly", "imiddle", "ilate"], WORKERS)
     ngspice.run(folder / "house", "house", house_deck(includes), ["house_done"])
+    names = [f"{kind}step{index}" for index in range(len(CLAMP_STEPS)) for kind in ("v", "i")]
+    steps = ngspice.run(folder / "clamp", "clamp", clamp_deck(includes), names)
 
     # a held current that stays within 2% is taken as it ends, else extrapolated
     current = {}
@@ -182,11 +201,13 @@ def fit(folder, includes):
     supply = -table["i(vsupply)"]
     shunt = table["i(vshunt)"]
     rising = slice(0, int(store.argmax()) + 1)
-    clamp_grid = [1.0 + 0.005 * k for k in range(65) if 1.0 + 0.005 * k <= store.max()]
-    clamp = model.fit_clamp(clamp_grid, [float(_at(store[rising], shunt[rising], v)) for v in clamp_grid])
+    clamp = model.fit_clamp(
+        [steps[f"vstep{index}"] for index in range(len(CLAMP_STEPS))],
+        [steps[f"istep{index}"] for index in range(len(CLAMP_STEPS))],
+    )
 
     # housekeeping below the clamp, where the shunt's own drive does not add to the OTA's current
-    grid = [0.1 + 0.05 * k for k in range(23) if 0.1 + 0.05 * k <= clamp["vclamp"] - 0.05]
+    grid = [0.1 + 0.05 * k for k in range(23) if 0.1 + 0.05 * k <= min(clamp["vclamp"] - 0.05, store.max())]
     house_current = [float(_at(store[rising], supply[rising] - shunt[rising], v)) for v in grid]
     housekeeping = model.fit_housekeeping(grid, house_current)
     rise, fall = pgood.thresholds(store, table["v(pg)"])
@@ -209,11 +230,12 @@ def fit(folder, includes):
 
 
 def _at(volts, values, level):
-    """A rising ramp's value where it passes level."""
-    import numpy as np
-
-    order = np.argsort(volts)
-    return np.interp(level, volts[order], values[order])
+    """A ramp's value where it first reaches level, interpolated within that step."""
+    index = int(np.argmax(volts >= level))
+    if volts[index] < level or index == 0:
+        raise MeasureError(f"the ramp does not pass {level:.3f} V")
+    share = (level - volts[index - 1]) / (volts[index] - volts[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def transistors(folder, includes, dbm):
@@ -234,8 +256,6 @@ def transistors(folder, includes, dbm):
 def main():
     folder = waves.run_folder()
     includes = ngspice.setup()
-
-    from concurrent.futures import ThreadPoolExecutor
 
     # the transistor runs do not depend on the fit, so they run beside it
     with ThreadPoolExecutor(max_workers=len(COMPARED)) as pool:
