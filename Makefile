@@ -43,6 +43,12 @@ build/model/harvester.osdi: model/harvester.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+# the model fitted at tt, and the datasheet's charge times from that fit (doc/charge_time.png)
+.PHONY: datasheet-model
+datasheet-model: setup model
+	signoff sim $(CONFIG) model --corner tt
+	python3 -m tools.charge_time
+
 # the pictures of the drawn cores in doc/
 pictures: setup layout
 	@for cell in $(DRAWN); do python3 tools/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done

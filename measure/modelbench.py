@@ -31,7 +31,7 @@ BAND_DBM = -10
 BAND_LEVEL = 0.1
 
 # The transistor runs start near where a store of 200 pF settles, so that one or two runs reach it.
-# Each run's level is extrapolated from three windows 0.9 us apart. The 100 kohm load alone sets the
+# Each run's level is extrapolated from three windows 0.6 us apart. The 100 kohm load alone sets the
 # slowest that the store can relax (the rectifier, housekeeping and shunt only add conductance), so
 # the time constant is at most 100 kohm times the store's 200 pF and its wiring, and what the last
 # step would leave at that time constant bounds how far the estimate can be off. A run whose bound
@@ -41,8 +41,8 @@ BAND_LEVEL = 0.1
 # store, its gate starts near where it regulates, as found in earlier runs of this bench.
 START = {-20: (0.07, 0.0), -15: (0.51, 0.0), -10: (1.228, 0.35), -5: (1.227, 0.44)}
 LOAD_RUNS = 3
-LOAD_US = 3.0
-SPACING_US = 0.9
+LOAD_US = 2.0
+SPACING_US = 0.6
 SLOWEST_US = 22.0
 REACH = 0.5
 

@@ -1,0 +1,76 @@
+# The Verilog-A model and its bench
+
+`model/harvester.va` is the harvester seen from its store: a current into the store that depends
+on the available power, the carrier's frequency and the store's own voltage, less what the
+housekeeping blocks and the limiter's shunt take, and the 200 pF of on-chip storage. Power-good is
+an output with the fitted rise and fall. OpenVAF compiles it (`make model`, into
+`build/model/harvester.osdi`), and ngspice loads it as an OSDI device.
+
+## Equations
+
+| Part | Relation |
+|---|---|
+| drive at the rectifier | vpeak = gain sqrt(P) / sqrt(1 + q^2 (f/f0 - f0/f)^2) |
+| forward drop of one diode | vd_P = max(vd + vdslope ln(P / 1 mW), 0) |
+| light-load level | voc = 2N (vpeak - vd_P), N = 3 |
+| output resistance | rout = rpump f0/f + rdiode (1 mW / P)^kdiode |
+| rectifier current | irect = vknee / rout softplus((voc - V) / vknee), vknee = 20 mV |
+| housekeeping | ihouse = ghk V + ihk (1 + tanh((V - von) / vhk)) / 2 |
+| shunt | ishunt = gclamp vsoft softplus((V - vclamp) / vsoft) |
+| store | I(store) = ihouse + ishunt - irect + cstore dV/dt |
+
+The rectifier part is the Dickson relation, with a straight line of current against the store's
+level at each power that falls to zero at the light-load level. A fixed forward drop fitted the
+open-circuit level within 2% from -10 to -5 dBm but put it 0.09 V low at -20 dBm and 0.10 V high
+at -15 dBm, where the diodes run in weak inversion. A drop that grows with the log of the power,
+as a diode's drop grows with the log of its current, fits all four powers within 0.07 V.
+
+## The fit
+
+The model bench (`signoff sim signoff/harvester.toml model --corner tt`, a command bench that runs
+`measure/modelbench.py`) fits every parameter at its corner from block runs that it does not
+compare against, through the cells that signoff gives it (rectifier and shunt extracted):
+
+| Run | Deck | Parameters |
+|---|---|---|
+| match, rectifier and wells, store held at two levels at each of -20, -15, -10 and -5 dBm | `benches/model_rectifier.spice` | gain, vd, vdslope, rpump, rdiode, kdiode |
+| the same at 880 and 980 MHz, -10 dBm, one level | `benches/model_rectifier.spice` | f0, q |
+| divider, bias, OTA, shunt and power-good on a store ramp to 1.2 V and back | `benches/model_house.spice` | ghk, ihk, von, vhk, vrise, vfall |
+| the same with the storage, fed a staircase of 5 uA to 1 mA | `benches/model_clamp.spice` | vclamp, gclamp, vsoft |
+
+The held levels (0.05 and 0.25 V at -20 dBm, 0.1 and 0.7 V at -15 dBm, 0.1 and 1.0 V above)
+span the levels that the store reaches at each power. The current is averaged over whole carrier
+cycles: a window of 476.5 cycles read up to 20% off at -20 dBm, from the half cycle of the
+capacitive current through the holding source.
+
+## Agreement
+
+The same bench then runs the whole harvester into 100 kohm at each power, the store starting near
+its level and the shunt's gate near where it regulates, and reads the level from three windows
+0.6 us apart in runs of 2 us. The 100 kohm load alone bounds the store's time constant at 22 us, so what the last
+step would leave at that time constant bounds the estimate. A run whose bound is over half the
+tolerance starts another. The model is run into the same load at its operating point.
+
+RESULTS
+
+## The divider-tap fault
+
+DIVIDER
+
+## Failures met
+
+- The clamp read on a ramp of store at 5 mV/us came out at 1.2515 V, 25 mV above where the
+  limiter holds the store with RF on, since the Miller-compensated loop lags the ramp. A ramp of
+  0.5 mV/us through the clamp, pushed by a source behind 10 ohm, then drove the shunt to 5 mA and
+  the store back down, so the clamp is now read from a staircase of current into the store, as a
+  rectifier feeds it.
+- The housekeeping current had first a form ghk V + ihk (1 - exp(-V / vhk)), which no positive
+  pair fits: the bias branches are off below about 0.2 V and the current rises through zero
+  slope. A tanh turn-on fits.
+- The whole harvester's first run at -10 and -5 dBm started with the limiter at rest; the store
+  rose to 1.25 V before the shunt took over, and the three windows then read a decay toward
+  1.12 V. The runs now start with the shunt's gate near its regulating level, and a restart takes
+  the gate from where the last run left it.
+- ngspice prints 'singular matrix' for the divider's nodes in the first operating point of the
+  pinned start and solves it by gmin stepping. The bench passes that warning only when the log
+  also says that the stepping completed.
