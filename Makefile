@@ -99,3 +99,24 @@ $(addprefix limiter-,$(LIMITER_BENCHES)): limiter-%: setup
 		signoff sim $(EXTRA) $* --corner $$corner --samples 0 > build/extra/$*.$$corner.log 2>&1; \
 		grep -E "^$* $$corner" build/extra/$*.$$corner.log || echo "$* $$corner: no figure (build/extra/$*.$$corner.log)"; \
 	done
+
+# Datasheet curves: the 0 dBm cold start at each corner and power-good over 30 mismatch samples
+# at tt (doc/notes/datasheet-startup.md). Each run takes two cores, so run them one after the
+# other (make datasheet-runs, without -j), then make datasheet-figures.
+DATASHEET := build/datasheet
+DATASHEET_SAMPLES := 30
+
+.PHONY: datasheet-runs datasheet-startup0 datasheet-pgood datasheet-figures
+
+datasheet-runs: datasheet-startup0 datasheet-pgood
+
+datasheet-startup0: setup
+	signoff sim benches/datasheet.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(DATASHEET)/startup0
+
+datasheet-pgood: setup
+	signoff sim $(CONFIG) pgood --corner tt --samples $(DATASHEET_SAMPLES) -j 2 --out $(DATASHEET)/pgood
+
+datasheet-figures: setup
+	python3 tools/coldstart_plot.py $(DATASHEET)/startup0/spec/startup0 doc/coldstart_0dbm.png
+	python3 tools/pgood_plot.py $(DATASHEET)/pgood/spec/pgood tt $(DATASHEET_SAMPLES) doc/pgood_mismatch.png
+	python3 -m measure.startup pgood $(DATASHEET)/pgood/spec/pgood tt $(DATASHEET_SAMPLES)
