@@ -65,9 +65,14 @@ def test_store_that_has_not_settled_fails():
 def test_cold_table_without_shunt_current_fails(tmp_path):
     columns = cold_columns()
     del columns["ishunt"]
-    write_table(tmp_path / "clamp_cold.txt", columns)
+    write_table(tmp_path / "startup0.txt", columns)
     with pytest.raises(waves.MeasureError, match="ishunt"):
         startup.cold_table(tmp_path)
+
+
+def test_clamp_table_is_read_by_name(tmp_path):
+    write_table(tmp_path / "clamp_cold.txt", cold_columns())
+    assert startup.cold_start(startup.cold_table(tmp_path, "clamp_cold.txt"))["v_pg_v"] == pytest.approx(1.1, abs=0.001)
 
 
 def test_missing_cold_table_fails(tmp_path):
@@ -143,3 +148,20 @@ def test_samples_come_in_numeric_order(tmp_path):
     (tmp_path / "ss_cold_sample_3").mkdir()
     folders = startup.sample_folders(tmp_path, "tt", 3)
     assert [folder.name for folder in folders] == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
+
+
+def test_post_prints_the_cold_start(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "startup0.txt", cold_columns(end_v=1.2))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup.main([])
+    printed = capsys.readouterr().out
+    assert "t_pg_us = 2.2" in printed
+    assert "store_end_v = 1.2\n" in printed
+
+
+def test_post_without_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as exit:
+        startup.main([])
+    assert exit.value.code == 1
+    assert "=" not in capsys.readouterr().out
