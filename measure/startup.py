@@ -11,6 +11,7 @@ from measure.coldstart import RELEASE_MIN_V, first_rise
 from measure.pgood import thresholds
 
 COLD_COLUMNS = ["v(store)", "v(pg)", "ishunt"]
+SLOPE_WINDOW_S = 2e-6
 PGOOD_TABLE = "pgood.txt"
 
 
@@ -39,7 +40,7 @@ def cold_table(run_folder, name="startup0.txt"):
 
 
 def cold_start(table):
-    """Power-good's rise, the store's peak and final level, and the shunt's final current."""
+    """Power-good's rise, the store's peak, its level and slope at the end, and the shunt's final current."""
     time, store, pg = table["time"], table["v(store)"], table["v(pg)"]
     index = first_rise(time, store, pg)
     if index is None:
@@ -47,11 +48,14 @@ def cold_start(table):
     if store[index] < RELEASE_MIN_V:
         raise waves.MeasureError(f"pg rises with store at {store[index]:.3f} V, a false start")
     end = clamp.end_window(table)
+    tail = time >= time[-1] - SLOPE_WINDOW_S
+    slope = np.polyfit(time[tail], store[tail], 1)[0]
     return {
         "t_pg_us": float(time[index]) * 1e6,
         "v_pg_v": float(store[index]),
         "store_peak_v": float(np.max(store)),
         "store_end_v": clamp.settled_level(table, "cold"),
+        "store_end_slope_mv_per_us": float(slope) * 1e-3,
         "shunt_end_ua": float(np.mean(table["ishunt"][end])) * 1e6,
     }
 

@@ -33,7 +33,16 @@ def test_cold_start_figures():
     assert found["v_pg_v"] == pytest.approx(1.1, abs=0.001)
     assert found["store_peak_v"] == pytest.approx(1.25, abs=1e-6)
     assert found["store_end_v"] == pytest.approx(1.2, abs=1e-6)
+    assert found["store_end_slope_mv_per_us"] == pytest.approx(0, abs=1e-6)
     assert found["shunt_end_ua"] == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("slope", [4.0, -4.0])
+def test_end_slope_keeps_its_sign(slope):
+    columns = cold_columns(end_v=1.0)
+    late = columns["time"] > 4e-6
+    columns["v(store)"] = columns["v(store)"] + np.where(late, slope * 1e3 * (columns["time"] - 4e-6), 0.0)
+    assert startup.cold_start(columns)["store_end_slope_mv_per_us"] == pytest.approx(slope, rel=1e-3)
 
 
 def test_negative_shunt_current_keeps_its_sign():
