@@ -118,5 +118,9 @@ datasheet-pgood: setup
 
 datasheet-figures: setup
 	python3 tools/coldstart_plot.py $(DATASHEET)/startup0/spec/startup0 doc/coldstart_0dbm.png
+	@for corner in tt ss_cold ff_hot; do \
+		echo "startup0 $$corner:"; \
+		SIGNOFF_DIR=$(DATASHEET)/startup0/spec/startup0/$$corner python3 -m measure.startup || exit 1; \
+	done
 	python3 tools/pgood_plot.py $(DATASHEET)/pgood/spec/pgood tt $(DATASHEET_SAMPLES) doc/pgood_mismatch.png
 	python3 -m measure.startup pgood $(DATASHEET)/pgood/spec/pgood tt $(DATASHEET_SAMPLES)
