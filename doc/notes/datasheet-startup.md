@@ -49,8 +49,8 @@ pg rises between 1.09 and 1.17 V, and the store peaks at 1.18 to 1.23 V. About 1
 falls to 1.005 V at tt (0.982 V at ss_cold, 1.054 V at ff_hot) by 4 to 5 us. pg stays high,
 since its lowest fall level is 0.88 V. The shunt then carries 135 to 141 uA, and the
 store creeps back up at 6 to 10 mV/us. At that rate it would take another
-20 to 40 us to reach the clamp near 1.24 V. That is an estimate from the slope; no run was made
-that long.
+10 us (ff_hot) to 40 us (ss_cold) to reach the level where the clamp bench's restart holds
+(1.24 to 1.26 V). That is an estimate from the slope, since no run was made that long.
 
 The clamp bench's cold run gives the same rise time, rise level and peak at every corner, but it
 stops at 3.1 us at tt and 3.3 us at ss_cold, before the store falls back, and ends at 1.206 and
