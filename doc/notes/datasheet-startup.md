@@ -44,13 +44,15 @@ slope is a straight-line fit over the last 2 us. The plot shows the shunt curren
 | store slope at 12 us (mV/us) | 6.3 | 5.7 | 9.9 |
 | shunt current at 12 us (uA) | 138.5 | 134.9 | 141.3 |
 
-The store climbs at 0.64 to 0.71 V/us early on and at 0.36 to 0.44 V/us just before pg rises,
-pg rises between 1.09 and 1.17 V, and the store peaks at 1.18 to 1.23 V. About 1 us after pg rises the limiter's start-up hold lets go and the store
-falls to 1.005 V at tt (0.982 V at ss_cold, 1.054 V at ff_hot) by 4 to 5 us. pg stays high,
-since its lowest fall level is 0.88 V. The shunt then carries 135 to 141 uA, and the
-store creeps back up at 6 to 10 mV/us. At that rate it would take another
-10 us (ff_hot) to 40 us (ss_cold) to reach the level where the clamp bench's restart holds
-(1.24 to 1.26 V). That is an estimate from the slope, since no run was made that long.
+The store climbs at 0.64 to 0.71 V/us early on and at 0.36 to 0.44 V/us just before pg rises.
+pg rises between 1.09 and 1.17 V, and the store peaks at 1.18 to 1.23 V. About 1 us after pg
+rises the limiter's start-up hold lets go, and the store falls to 1.005 V at tt (0.982 V at
+ss_cold, 1.054 V at ff_hot) by 4 to 5 us. pg stays high, since its lowest fall level is 0.88 V.
+The shunt then carries 135 to 141 uA, and the store creeps back up at 6 to 10 mV/us. At that
+rate it would take another 10 us (ff_hot) to 40 us (ss_cold) to reach the level where the clamp
+bench's restart holds (1.24 to 1.26 V). That is an estimate from the slope, since no run was
+made that long. The slopes before the rise and the lowest levels after it are read from the
+runs' `startup0.txt` tables.
 
 The clamp bench's cold run gives the same rise time, rise level and peak at every corner, but it
 stops at 3.1 us at tt and 3.3 us at ss_cold, before the store falls back, and ends at 1.206 and
@@ -75,7 +77,7 @@ stays below 5 mV until the rise in every sample (read from the samples' `pgood.t
 ## What failed or was left out
 
 The store falls back after power-good in the 0 dBm cold start at every corner, with both cores
-extracted, and is still 0.1 to 0.2 V below the clamp at 12 us. This is the limiter's release
+extracted, and at 12 us it is still 0.11 to 0.23 V below the level of the clamp bench's restart. This is the limiter's release
 collapse described in doc/notes/limiter.md, not mended. The 12 us runs show that it happens at
 tt and ss_cold as well, where the clamp bench's cold run ends before it.
 
