@@ -174,3 +174,17 @@ def test_post_without_table_fails(tmp_path, monkeypatch, capsys):
         startup.main([])
     assert exit.value.code == 1
     assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("levels", [[(1.08, 0.90), (1.12, 0.98)], [(1.12, 0.98), (1.08, 0.90)]])
+def test_smallest_hysteresis_in_either_order(tmp_path, levels):
+    found = dict(startup.pgood_figures(sample_runs(tmp_path, levels), "tt", 2))
+    assert found["hyst_min_v"] == pytest.approx(0.14, abs=0.005)
+    assert found["rise_max_v"] == pytest.approx(1.12, abs=0.003)
+    assert found["fall_min_v"] == pytest.approx(0.90, abs=0.003)
+
+
+def test_garbled_arguments_fail():
+    with pytest.raises(SystemExit) as exit:
+        startup.main(["pgood", "folder", "tt", "thirty"])
+    assert exit.value.code != 0
