@@ -106,7 +106,7 @@ $(addprefix limiter-,$(LIMITER_BENCHES)): limiter-%: setup
 DATASHEET := build/datasheet
 DATASHEET_SAMPLES := 30
 
-.PHONY: datasheet-runs datasheet-startup0 datasheet-pgood datasheet-figures
+.PHONY: datasheet-runs datasheet-startup0 datasheet-pgood datasheet-figures datasheet-long
 
 datasheet-runs: datasheet-startup0 datasheet-pgood
 
@@ -115,6 +115,11 @@ datasheet-startup0: setup
 
 datasheet-pgood: setup
 	signoff sim $(CONFIG) pgood --corner tt --samples $(DATASHEET_SAMPLES) -j 2 --out $(DATASHEET)/pgood
+
+# the same cold start to 50 us at tt, for the note only (about 45 minutes on one core)
+datasheet-long: setup
+	signoff sim benches/datasheet.toml startup0_long --corner tt --samples 0 -j 1 --out $(DATASHEET)/startup0_long
+	SIGNOFF_DIR=$(DATASHEET)/startup0_long/spec/startup0_long/tt python3 -m measure.startup
 
 datasheet-figures: setup
 	python3 tools/coldstart_plot.py $(DATASHEET)/startup0/spec/startup0 doc/coldstart_0dbm.png
