@@ -46,7 +46,7 @@ slope is a straight-line fit over the last 2 us. The plot shows the shunt curren
 
 The store climbs at 0.64 to 0.71 V/us early on and at 0.36 to 0.44 V/us just before pg rises.
 pg rises between 1.09 and 1.17 V, and the store peaks at 1.18 to 1.23 V. About 1 us after pg
-rises the limiter's start-up hold lets go, and the store falls to 1.005 V at tt (0.982 V at
+rises, when the limiter's start-up hold lets go, the store falls to 1.005 V at tt (0.982 V at
 ss_cold, 1.054 V at ff_hot) by 4 to 5 us. pg stays high, since its lowest fall level is 0.88 V.
 The shunt then carries 135 to 141 uA, and the store creeps back up at 6 to 10 mV/us. At that
 rate it would take another 10 us (ff_hot) to 40 us (ss_cold) to reach the level where the clamp
