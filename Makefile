@@ -116,7 +116,7 @@ datasheet-startup0: setup
 datasheet-pgood: setup
 	signoff sim $(CONFIG) pgood --corner tt --samples $(DATASHEET_SAMPLES) -j 2 --out $(DATASHEET)/pgood
 
-# the same cold start to 50 us at tt, for the note only (about 45 minutes on one core)
+# the same cold start to 50 us at tt, for the note only
 datasheet-long: setup
 	signoff sim benches/datasheet.toml startup0_long --corner tt --samples 0 -j 1 --out $(DATASHEET)/startup0_long
 	SIGNOFF_DIR=$(DATASHEET)/startup0_long/spec/startup0_long/tt python3 -m measure.startup

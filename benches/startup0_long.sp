@@ -2,11 +2,13 @@ startup0_long: the datasheet's 0 dBm cold start taken to 50 us, for the store's 
 
 .include benches/startup0_body.spice
 
+* Steps of 80 ps, as in the coldstart benches: at 40 ps the run passed signoff's 30 minutes.
+
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
-tran 40p 50u 0 40p uic
+tran 80p 50u 0 80p uic
 let ishunt = i(vreplica)
 wrdata startup0.txt v(store) v(pg) v(xdut.gate) ishunt
 .endc
