@@ -2,7 +2,8 @@ startup0_long: the datasheet's 0 dBm cold start taken to 50 us, for the store's 
 
 .include benches/startup0_body.spice
 
-* Steps of 80 ps, as in the coldstart benches: at 40 ps the run passed signoff's 30 minutes.
+* Steps of 80 ps as in the coldstart benches, since at 40 ps the run took longer than signoff's
+* 30 minutes.
 
 .control
 set wr_singlescale
