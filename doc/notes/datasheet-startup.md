@@ -48,11 +48,23 @@ The store climbs at 0.64 to 0.71 V/us early on and at 0.36 to 0.44 V/us just bef
 pg rises between 1.09 and 1.17 V, and the store peaks at 1.18 to 1.23 V. About 1 us after pg
 rises, when the limiter's start-up hold lets go, the store falls to 1.005 V at tt (0.982 V at
 ss_cold, 1.054 V at ff_hot) by 4 to 5 us. pg stays high, since its lowest fall level is 0.88 V.
-The shunt then carries 135 to 141 uA, and the store creeps back up at 6 to 10 mV/us. At that
-rate it would take another 10 us (ff_hot) to 40 us (ss_cold) to reach the level where the clamp
-bench's restart holds (1.24 to 1.26 V). That is an estimate from the slope, since no run was
-made that long. The slopes before the rise and the lowest levels after it are read from the
-runs' `startup0.txt` tables.
+The shunt then carries 135 to 141 uA, and the store creeps back up at 6 to 10 mV/us at 12 us.
+
+A run of the same cold start to 50 us at tt shows how slowly it returns. It uses 80 ps steps
+(`benches/startup0_long.sp`), because at 40 ps it took longer than signoff's 30 minutes and was
+stopped. Its store is within 7 mV of the 40 ps run at 4, 8 and 12 us, and pg rises 28 ns later.
+
+| Time (us) | 12 | 20 | 30 | 40 | 50 |
+|---|---|---|---|---|---|
+| store at tt (V) | 1.050 | 1.097 | 1.145 | 1.180 | 1.203 |
+
+At 50 us the store still rises at 1.9 mV/us with 132.7 uA in the shunt, and it has not reached
+the level where the clamp bench's restart holds (1.256 V at tt). It passes 1.1 V again at
+20.1 us and 1.2 V at 47.8 us. The run is `signoff sim benches/datasheet.toml startup0_long
+--corner tt --samples 0 -j 1 --out build/datasheet/startup0_long` (`make datasheet-long`,
+25 min 44 s on one core), and its figures at 50 us are those that the bench prints. The slopes
+before the rise, the lowest levels after it and the levels of the 50 us run in the table (means
+over 500 ns) are read from the runs' `startup0.txt` tables.
 
 The clamp bench's cold run gives the same rise time, rise level and peak at every corner, but it
 stops at 3.1 us at tt and 3.3 us at ss_cold, before the store falls back, and ends at 1.206 and
@@ -77,7 +89,8 @@ stays below 5 mV until the rise in every sample (read from the samples' `pgood.t
 ## What failed or was left out
 
 The store falls back after power-good in the 0 dBm cold start at every corner, with both cores
-extracted, and at 12 us it is still 0.11 to 0.23 V below the level of the clamp bench's restart. This is the limiter's release
+extracted. At 12 us it is still 0.11 to 0.23 V below the level of the clamp bench's restart, and
+at tt it is 53 mV below it after 50 us. This is the limiter's release
 collapse described in doc/notes/limiter.md, not mended. The 12 us runs show that it happens at
 tt and ss_cold as well, where the clamp bench's cold run ends before it.
 
@@ -88,5 +101,5 @@ store does not drop), and then it takes about 45 uA until pg rises. The limiter 
 weak hold between 0.65 and 1.1 V of store as open. These figures are read from the runs'
 `startup0.txt` tables, with the shunt current in 10 ns means as in the plot.
 
-Not run: the cold start with mismatch, at any level other than 0 dBm, or beyond 12 us, and the
-power-good curves at ss_cold and ff_hot.
+Not run: the cold start with mismatch, at any level other than 0 dBm, beyond 12 us at ss_cold
+and ff_hot, or beyond 50 us at tt, and the power-good curves at ss_cold and ff_hot.
