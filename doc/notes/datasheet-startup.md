@@ -90,9 +90,9 @@ stays below 5 mV until the rise in every sample (read from the samples' `pgood.t
 
 The store falls back after power-good in the 0 dBm cold start at every corner, with both cores
 extracted. At 12 us it is still 0.11 to 0.23 V below the level of the clamp bench's restart, and
-at tt it is 53 mV below it after 50 us. This is the limiter's release
-collapse described in doc/notes/limiter.md, not mended. The 12 us runs show that it happens at
-tt and ss_cold as well, where the clamp bench's cold run ends before it.
+at tt it is 53 mV below it after 50 us. This is the limiter's release collapse described in
+doc/notes/limiter.md, not mended. The 12 us runs show that it happens at tt and ss_cold as well,
+where the clamp bench's cold run ends before it.
 
 The shunt also turns on during the rise, well below the clamp: at 0.71 V of store at tt, 0.87 V
 at ss_cold and 0.49 V at ff_hot. For some 50 ns it takes up to 457 uA at tt and 916 uA at
