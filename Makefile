@@ -124,14 +124,14 @@ DATASHEET_SAMPLES := 30
 datasheet-runs: datasheet-startup0 datasheet-pgood
 
 datasheet-startup0: setup
-	signoff sim benches/datasheet.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(DATASHEET)/startup0
+	signoff sim extra/startup.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(DATASHEET)/startup0
 
 datasheet-pgood: setup
 	signoff sim $(CONFIG) pgood --corner tt --samples $(DATASHEET_SAMPLES) -j 2 --out $(DATASHEET)/pgood
 
 # the same cold start to 50 us at tt, for the note only
 datasheet-long: setup
-	signoff sim benches/datasheet.toml startup0_long --corner tt --samples 0 -j 1 --out $(DATASHEET)/startup0_long
+	signoff sim extra/startup.toml startup0_long --corner tt --samples 0 -j 1 --out $(DATASHEET)/startup0_long
 	SIGNOFF_DIR=$(DATASHEET)/startup0_long/spec/startup0_long/tt python3 -m measure.startup
 
 datasheet-figures: setup

@@ -13,7 +13,7 @@ the figures below. The commands, run from the project's root on this tree:
 
 | Run | Command | Wall time |
 |---|---|---|
-| cold start | `signoff sim benches/datasheet.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/startup0` | 20 min 5 s on 2 cores |
+| cold start | `signoff sim extra/startup.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/startup0` | 20 min 5 s on 2 cores |
 | power-good | `signoff sim signoff/harvester.toml pgood --corner tt --samples 30 -j 2 --out build/datasheet/pgood` | 9 min 2 s on 2 cores |
 | figures | `make datasheet-figures` (`tools/coldstart_plot.py`, `tools/pgood_plot.py`, `measure/startup.py`) | a few seconds |
 
@@ -26,7 +26,7 @@ its cold run (`clamp_cold.txt`) with the same measurement.
 `benches/startup0.sp` is the clamp bench's cold run on its own: 0 dBm available behind 50 ohm,
 1 Mohm on the store, every node from 0 V, 40 ps trapezoidal steps, and the shunt current read
 from the same replica shunt. It runs to a fixed 12 us instead of stopping once the store has
-held within 1% for 500 ns. `benches/datasheet.toml` includes the harvester's configuration and
+held within 1% for 500 ns. `extra/startup.toml` includes the harvester's configuration and
 adds this bench, so the runs get the same corners and extracted cores as CI.
 
 `measure/startup.py` takes power-good's rise as `measure/coldstart.py` counts it (pg above half
@@ -60,7 +60,7 @@ stopped. Its store is within 7 mV of the 40 ps run at 4, 8 and 12 us, and pg ris
 
 At 50 us the store still rises at 1.9 mV/us with 132.7 uA in the shunt, and it has not reached
 the level where the clamp bench's restart holds (1.256 V at tt). It passes 1.1 V again at
-20.1 us and 1.2 V at 47.8 us. The run is `signoff sim benches/datasheet.toml startup0_long
+20.1 us and 1.2 V at 47.8 us. The run is `signoff sim extra/startup.toml startup0_long
 --corner tt --samples 0 -j 1 --out build/datasheet/startup0_long` (`make datasheet-long`,
 25 min 44 s on one core), and its figures at 50 us are those that the bench prints. The slopes
 before the rise, the lowest levels after it and the levels of the 50 us run in the table (means

@@ -47,9 +47,10 @@ capacitive current through the holding source.
 
 The same bench then runs the whole harvester into 100 kohm at each power, the store starting near
 its level and the shunt's gate near where it regulates, and reads the level from three windows
-0.6 us apart in runs of 2 us. The 100 kohm load alone bounds the store's time constant at 22 us, so what the last
-step would leave at that time constant bounds the estimate. A run whose bound is over half the
-tolerance starts another. The model is run into the same load at its operating point.
+0.6 us apart in runs of 2 us. The 100 kohm load alone bounds the store's time constant at 22 us,
+so what the last step would leave at that time constant bounds the estimate. A run whose bound
+is over half the tolerance starts another. The model is run into the same load at its operating
+point.
 
 RESULTS
 
