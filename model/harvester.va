@@ -3,6 +3,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// Defaults are the model bench's fit at tt (doc/notes/model.md), so that a bare instance is the
+// typical harvester at -10 dBm and 953 MHz.
 module harvester(store, pg, gnd);
     inout store, pg, gnd;
     electrical store, pg, gnd;
@@ -14,30 +16,30 @@ module harvester(store, pg, gnd);
 
     // rectifier: three Dickson stages behind the L-match
     parameter real stages = 3 from [1:inf);
-    parameter real gain = 70.0 from (0:inf);           // V peak at the rectifier per sqrt(W) available
-    parameter real f0 = 953e6 from (0:inf);
-    parameter real q = 4.0 from [0:inf);
-    parameter real vd = 0.3;                           // forward drop of one diode at 1 mW
-    parameter real vdslope = 0.025 from [0:inf);       // its rise per neper of power
-    parameter real rpump = 80e3 from [0:inf);          // output resistance of the pump at f0
-    parameter real rdiode = 2e3 from [0:inf);          // output resistance of the diodes at 1 mW
-    parameter real kdiode = 1.0 from [0:inf);
+    parameter real gain = 84.15 from (0:inf);          // V peak at the rectifier per sqrt(W) available
+    parameter real f0 = 904.4e6 from (0:inf);
+    parameter real q = 3.347 from [0:inf);
+    parameter real vd = 0.3084;                        // forward drop of one diode at 1 mW
+    parameter real vdslope = 0.02618 from [0:inf);     // its rise per neper of power
+    parameter real rpump = 96.13e3 from [0:inf);       // output resistance of the pump at f0
+    parameter real rdiode = 82.0 from [0:inf);         // output resistance of the diodes at 1 mW
+    parameter real kdiode = 1.83 from [0:inf);
     parameter real vknee = 0.02 from (0:inf);
 
     // housekeeping: divider, bias, limiter's OTA and power-good
-    parameter real ghk = 0.25e-6 from [0:inf);         // the divider
-    parameter real ihk = 0.7e-6 from [0:inf);          // bias branches, once on
-    parameter real von = 0.3;
-    parameter real vhk = 0.1 from (0:inf);
+    parameter real ghk = 0.7735e-6 from [0:inf);       // the divider and the branches' slope
+    parameter real ihk = 0.2102e-6 from [0:inf);       // bias branches, once on
+    parameter real von = 0.24;
+    parameter real vhk = 0.06 from (0:inf);
 
     // limiter
-    parameter real vclamp = 1.25;
-    parameter real gclamp = 1e-3 from [0:inf);
-    parameter real vsoft = 0.005 from (0:inf);
+    parameter real vclamp = 1.2284;
+    parameter real gclamp = 3.336 from [0:inf);
+    parameter real vsoft = 0.354e-3 from (0:inf);
 
     // power-good
-    parameter real vrise = 1.1;
-    parameter real vfall = 0.9;
+    parameter real vrise = 1.1008;
+    parameter real vfall = 0.8985;
     parameter real vwidth = 0.005 from (0:inf);
     parameter real tpg = 50e-9 from (0:inf);
     parameter real rpg = 1e3 from (0:inf);

@@ -17,12 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CARD = ROOT / "build/signoff/harvester.sim.model/spec/model/tt/model_card.spice"
 OSDI = ROOT / "build/model/harvester.osdi"
 OUT = ROOT / "build/datasheet/charge"
-POWERS = [float(p) for p in np.arange(-18, 0.01, 1.0)]
+POWERS = [float(p) for p in np.arange(-20, 0.01, 1.0)]
 CAPACITORS = (1e-6, 10e-6)
 
 
 def deck(card, dbm, farads):
-    # the longest charge, 10 uF at the weakest power that reaches power-good, is some seconds
+    # Steps of a 25000th of a run that lasts 5 s a microfarad, past the longest charge found.
+    stop = 5 * farads / 1e-6
     body = f"""{card.replace(" harvester ", f" harvester pav_dbm={dbm:g} ", 1)}
 N1 store pg 0 hv
 Cext store 0 {farads:g}
@@ -31,7 +32,7 @@ Cext store 0 {farads:g}
 pre_osdi {OSDI}
 set wr_singlescale
 set wr_vecnames
-tran 1m 60 0 10m uic
+tran {stop / 25000:g} {stop:g} 0 {stop / 25000:g} uic
 wrdata charge.txt v(store) v(pg)
 echo charge_done = 1
 .endc"""
