@@ -63,9 +63,9 @@ The run of the model bench at tt on commit dd884a8 (`signoff sim signoff/harvest
 | -5 dBm | 1.2268 V | 0.5 mV | 1.2276 V | 123 mV | 0.01 |
 
 Each transistor level took one run of 2 us. The error at -15 dBm is the open-circuit level's
-misfit there (1.37 V fitted against 1.30 V from its two held levels) and the housekeeping's
-0.6 uA, which the straight line through the held levels does not hold. At -10 and -5 dBm the
-store sits on the limiter, whose fitted level is 1.2284 V.
+misfit there (1.37 V fitted against 1.30 V from its two held levels), which through the divider
+of rout (142 kohm) and the load moves the level by about 29 mV. At -10 and -5 dBm the store sits
+on the limiter, whose fitted level is 1.2284 V.
 
 The fitted parameters of that run, which are also the model's defaults:
 
@@ -91,8 +91,8 @@ time.
 above gnd instead of 12.2). signoff's [[fault]] entry judges it on the iq row alone. In a copy of
 the tree with the patch applied, `signoff sim signoff/harvester.toml iq --corner CORNER` gave
 iq_ua = 3754, 3506 and 3803 at tt, ss_cold and ff_hot against at most 1.5 uA, since the limiter
-now pulls the 1.2 V supply of that bench down through its shunt. The model bench in the same copy
-fitted the clamp at 1.1525 V instead of 1.2284 V, 76 mV lower, and the transistors into 100 kohm
+now pulls the 1.2 V supply of that bench down through its shunt. The model bench in the same copy (as it
+stood one commit earlier, with runs of 3 us into the load) fitted the clamp at 1.1525 V instead of 1.2284 V, 76 mV lower, and the transistors into 100 kohm
 settled at 1.1562 V at -10 and -5 dBm (1.226 V without the patch). Its err_ratio there was
 0.574, so the model follows the slip.
 
