@@ -62,7 +62,9 @@ written here before the revision was built.
      - The divider-tap slip only lowers the clamp, which a 1.3 V maximum cannot catch.
      - serious
      - Aim the slip at iq, where a tap above vref at 1.2 V turns the shunt on.
-     - divider-tap fault (not built yet, listed in signoff/pending)
+     - [[fault]] divider_tap on spec:iq (tests/faults/divider_tap.patch): iq 3754, 3506 and
+       3803 uA at tt, ss_cold and ff_hot with the patch; the model's fitted clamp moves from
+       1.2284 to 1.1525 V (doc/notes/model.md)
    * - R7
      - Once the rectifier is drawn, a schematic-only wells-to-ground patch changes nothing that
        is simulated.
