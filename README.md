@@ -14,6 +14,10 @@ implants, and each diode's n-well is switched to whichever of its terminals is h
  vref (0.6 V) ── ota, pgood            ibias (100 nA) ──[bias]── ota, pgood
 ```
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions,
+electrical characteristics over the corners, the curves, the Verilog-A model of the whole
+harvester and how to use it in a system simulation.
+
 ## Results
 
 Every row of the specification and every own row of the design, from the CI run of `make check`
@@ -111,8 +115,8 @@ make check
 ```
 
 `make check` draws both cores from their scripts (`make layout`), runs the Python tests and the
-own rule check (`make rules`), and then `signoff run` on every configuration in `signoff/`, side
-by side: the whole harvester (`harvester.toml`, kind models, with both cores extracted) and the
+own rule check (`make rules`), compiles the Verilog-A model (`make model`), and then
+`signoff run` on every configuration in `signoff/`, side by side: the whole harvester (`harvester.toml`, kind models, with both cores extracted) and the
 two drawn blocks (`rectifier.toml` and `shunt.toml`, kind analog, each with its DRC, LVS,
 extraction and its own locked row). Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
@@ -123,14 +127,18 @@ Longer runs are make targets outside CI, in their own configuration `extra/harve
 `make -j4 crossings` (each block's bench at the crossings of the specification's ranges,
 doc/crossings.md), `make -j3 limiter-benches` (the limiter's output-resistance, block and
 second-state benches, doc/notes/limiter.md), `make match-sweep` (the shunt capacitance at rfin,
-doc/notes/rf-efficiency.md) and `make iq-ffhot` (doc/iq_ff_hot.md).
+doc/notes/rf-efficiency.md) and `make iq-ffhot` (doc/iq_ff_hot.md). The datasheet's curves
+come from `make datasheet-sweeps` and `make datasheet-plots` (the RF sweeps, in
+`extra/datasheet.toml`), `make datasheet-runs` and `make datasheet-figures` (the cold start and
+power-good, in `extra/startup.toml`) and `make datasheet-model` (the model bench at tt and the
+charge times from its fit), each recorded in doc/datasheet.md.
 
 Tools needed: `signoff` (the project's sign-off, installed on the machine; only a last line of
 `SIGNOFF PASS` is signed off), ngspice 45 with the kit's OSDI models, KLayout 0.30 (its
 `klayout` command draws the cores with the kit's PCells), Magic and Netgen (which signoff runs
-for LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with
-numpy, pytest and the `klayout` module (installed into `build/venv` by `make setup`), GNU make
-and patch.
+for LVS and extraction), OpenVAF (which compiles the model), the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, pytest, matplotlib and the `klayout` module
+(installed into `build/venv` by `make setup`), GNU make and patch.
 
 ## How it works
 

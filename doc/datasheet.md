@@ -58,11 +58,80 @@ CURVES
 
 ## Model
 
-MODEL
+`model/harvester.va` gives the current into the store from the Dickson relation, a straight
+line of current against the store's level at each power that falls to zero at the light-load
+level, less the housekeeping current and the limiter's shunt, with the 200 pF of on-chip
+storage. Power and frequency are instance parameters. Power-good is an output with the fitted
+rise and fall. The equations are in doc/notes/model.md.
+
+The model bench (`signoff sim signoff/harvester.toml model --corner tt`, a command bench in
+every CI run) fits the parameters at tt from block runs with the rectifier and the shunt
+extracted, then compares the model with the whole extracted harvester into 100 kohm. The run of
+commit dd884a8 gave:
+
+| Available power | Transistors (extracted cores) | Model | Tolerance (10% or 30 mV) |
+|---|---|---|---|
+| -20 dBm | 0.0696 V | 0.0630 V | 30 mV |
+| -15 dBm | 0.5130 V | 0.5428 V | 51 mV |
+| -10 dBm | 1.2261 V | 1.2275 V | 123 mV |
+| -5 dBm | 1.2268 V | 1.2276 V | 123 mV |
+
+Its worst error is 0.58 of the tolerance (row model_agreement, at most 1). The fitted values are
+the model's defaults, so a bare instance is the typical harvester. The fit covers -20 to -5 dBm
+and 880 to 980 MHz at tt. Above -5 dBm the model extrapolates the Dickson line, which matters
+little since the limiter holds the store there, and it knows neither the slow and fast corners,
+nor the temperature, nor the ripple and the rectifier's own start-up of about a microsecond.
 
 ## Integration
 
-INTEGRATION
+### The model in ngspice
+
+`make model` compiles `model/harvester.va` with OpenVAF into `build/model/harvester.osdi`.
+ngspice loads it with `pre_osdi` in a `.control` section (or `osdi` in its start-up file), and
+an instance takes the store, pg and gnd nodes:
+
+```
+harvester at -12 dBm and 915 MHz into a 10 uF store with a sensor load
+.model hv harvester pav_dbm=-12 freq=915e6
+N1 store pg 0 hv
+Cext store 0 10u
+Rload store 0 200k
+.ic v(store)=0
+.control
+pre_osdi build/model/harvester.osdi
+tran 1m 2 0 1m uic
+.endc
+.end
+```
+
+Any parameter of the fit can be overridden on the `.model` line; the bench's own card for the
+last run is `build/signoff/harvester.sim.model/spec/model/tt/model_card.spice`.
+
+### Bias and reference
+
+The IP needs a 0.6 V reference at vref and a 100 nA current at ibias, both made elsewhere on the
+same store. vref drives only gates (the limiter's OTA and power-good's comparator), so a
+high-impedance reference serves, but the clamp and power-good levels scale with it. ibias is
+drawn from store into a 2/10 um NMOS diode at 0.15 to 0.28 V, which the bias mirror copies into
+the OTA (100 nA) and the comparator (200 nA). The reference must hold its current from a store
+of about 0.3 V so that power-good is defined during a cold start. In the benches vref is an
+ideal 0.6 V source and ibias a current from store whose compliance takes it to zero as store
+falls toward the mirror's input (`benches/sources.spice`).
+
+### What the schematics leave out
+
+- The rectifier's n-wells carry their junction capacitance to the substrate, not the kit's
+  n-well diode, whose forward current is therefore not simulated. No well goes below -0.1 V in
+  pce953, but in the first 10 ns of a 0 dBm cold start three wells go 0.21 to 0.30 V below gnd
+  (row well_min_clamp, unmet).
+- The match is a 49 nH inductor and 5.87 ohm (Q of 50 at 953 MHz) off the core, with no bond
+  wire, pad or ESD structure at rf.
+- Extraction is capacitance only. The blocks that are not drawn (divider, OTA, power-good,
+  bias, storage) carry estimated wire loads of 5 fF a node.
+- No noise is simulated.
+- After a 0 dBm cold start the store falls back to about 1.0 V when the limiter's start-up hold
+  lets go, and climbs back to the clamp over some 50 us (`doc/coldstart_0dbm.png`, pending item
+  limiter_release_collapse). pg stays high through it.
 
 ## Layout
 
