@@ -12,7 +12,7 @@ hang any load and any external capacitor on the store.
 
 - 11.5 to 18.8% efficiency at -10 dBm delivered into 20 kohm, 953 MHz, over process and
   -20 to 85 C (extracted rectifier)
-- Cold start from an empty store to power-good in 11 to 14 us at -10 dBm available into 1 Mohm
+- Cold start from an empty store to power-good in 8 to 14 us at -10 dBm available into 1 Mohm
 - Shunt limiter holding the store below 1.26 V at 0 dBm available, with 52 deg or more of
   phase margin
 - Power-good with no trim: rise 1.08 to 1.12 V, hysteresis 0.17 V or more, over 30 mismatch
@@ -21,7 +21,7 @@ hang any load and any external capacitor on the store.
 - Under 22 nA of rectifier leakage from a 1.2 V store at 85 C with the RF removed
 - Drawn rectifier core 28,960 um2, shunt 42 um2
 - Verilog-A model (OSDI) of the store's current against power, frequency and store voltage,
-  within 0.7 of its tolerance of the extracted transistors into 100 kohm
+  within 0.58 of its tolerance of the extracted transistors into 100 kohm
 
 ## Ports
 
@@ -50,11 +50,77 @@ bipolars, -20 C) and ff_hot (fast devices, best-case passives, 85 C).
 
 ## Electrical characteristics
 
-TABLE
+Every row of the specification and of the design's own, over the three corners and, where a row
+asks for it, 30 mismatch samples at each. Typ is the tt figure (the mean over its samples), Min
+and Max the extremes over every corner and sample. The figures come from `make check` on commit
+093e7b6 (8 cores, beside other runs), and the table is typed out from its values by
+`tools/results_table.py --datasheet`. In that run load200k timed out at tt and ss_cold beside the
+other jobs, so vout_200k is taken from the CI run of d2312aa, whose circuits are the same. Each
+row's last column says which netlists its figure comes from.
+
+| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | From |
+|---|---|---|---|---|---|---|---|---|
+| PCE at -10 dBm delivered, 953 MHz, 20 kohm, match loss included, extracted rectifier | pce | 11.46 | 14.36 | 18.78 | % | ≥ 10 % | tt, ss_cold, ff_hot | extracted rectifier, other blocks schematic |
+| PCE at -10 dBm delivered, 953 MHz, 20 kohm (stretch, typical) | pce_stretch |  | 14.36 |  | % | ≥ 25 % | tt | extracted rectifier, other blocks schematic |
+| PCE against available power at -10 dBm, 880 MHz, 20 kohm, same match | band_880 |  | 12.69 |  | % | ≥ 12 % | tt | extracted rectifier, other blocks schematic |
+| PCE against available power at -10 dBm, 960 MHz, 20 kohm, same match | band_960 |  | 12.83 |  | % | ≥ 12 % | tt | extracted rectifier, other blocks schematic |
+| Storage node at -12 dBm delivered into 200 kohm, limiter, comparator and bias connected | vout_200k | 1.228 | 1.231 | 1.236 | V | ≥ 0.8 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+| Storage node peak at 0 dBm available into 1 Mohm | clamp_store | 1.244 | 1.258 | 1.258 | V | ≤ 1.3 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+| Largest peak voltage across any two terminals of any rectifier device at 0 dBm available | clamp_device | 1.063 | 1.13 | 1.176 | V | ≤ 1.5 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+| Rectifier reverse leakage from a 1.2 V storage node, RF removed, 85 C | leakage | 1.647 | 5.795 | 21.64 | nA | ≤ 50 nA | tt, ss_cold, ff_hot | extracted rectifier, other blocks schematic |
+| Power-good rising threshold, storage node ramped from 0 V, untrimmed, with mismatch | pg_rise | 1.079 | 1.098 | 1.115 | V | ≥ 1 and ≤ 1.2 V | tt, ss_cold, ff_hot (90 samples) | extracted rectifier and shunt, other blocks schematic |
+| Power-good rising minus falling threshold, with mismatch | pg_hysteresis | 0.1693 | 0.2022 | 0.2149 | V | ≥ 0.1 V | tt, ss_cold, ff_hot (90 samples) | extracted rectifier and shunt, other blocks schematic |
+| Limiter, comparator, divider and bias current from a 1.2 V storage node | iq |  | 1.223 |  | uA | ≤ 1.5 uA | tt | extracted shunt, other blocks schematic |
+| Time from a -10 dBm available 953 MHz tone to power-good, storage from 0 V, 1 Mohm load | harvest | 8.21 | 10.86 | 13.84 | us | ≤ 100 us | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+| Storage node at the first power-good rise of that cold start | harvest_release_tt |  | 1.116 |  | V | ≥ 1 and ≤ 1.2 V | tt | extracted rectifier and shunt, other blocks schematic |
+| Phase margin of the limiter loop, worst over its shunt current range | limiter_pm | 52.19 | 66.29 | 74.54 | deg | ≥ 45 deg | tt, ss_cold, ff_hot | extracted shunt, other blocks schematic |
+| Worst model error into 100 kohm, -20 to -5 dBm available, over the larger of 10% and 30 mV | model_agreement |  | 0.5821 |  |  | ≤ 1 | tt | Verilog-A model against extracted rectifier and shunt, other blocks schematic |
+| Shunt current at the end of the 0 dBm clamp run, so that the limiter and not a weak rectifier meets the clamp rows | shunt_end | 134.5 | 135.1 | 138.5 | uA | ≥ 10 uA | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+| Time from a 0 dBm available tone to power-good, storage from 0 V, 1 Mohm load, counted with store at least 1.0 V at the rise | harvest_0dbm | 1.88 | 2.17 | 2.57 | us | ≤ 100 us | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+| Storage node at the first power-good rise of the -10 dBm cold start | harvest_release | 1.093 |  | 1.117 | V | ≥ 1 and ≤ 1.2 V | ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+| Lowest rectifier well voltage at -10 dBm delivered; stands in for the kit's n-well diode, which the simulations leave out | well_min_pce | -0.04428 | -0.04428 | -0.04173 | V | ≥ -0.1 V | tt, ss_cold, ff_hot | extracted rectifier, other blocks schematic |
+| Lowest rectifier well voltage over the 0 dBm clamp run; stands in for the kit's n-well diode, which the simulations leave out | well_min_clamp | -0.2974 | -0.259 | -0.2095 | V | ≥ -0.1 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
+
+pce_stretch is a stretch row and gates nothing. well_min_clamp is unmet and stands in
+`signoff/pending` with its three attempts (doc/notes/well-dip.md).
 
 ## Typical curves
 
-CURVES
+Each curve names its run. The RF curves and the start-up curves are transistor runs with the
+rectifier and the shunt extracted and every other block on its schematic; the charge times come
+from the model.
+
+SWEEPS
+
+### Cold start at 0 dBm
+
+![cold start at 0 dBm](coldstart_0dbm.png)
+
+0 dBm available, 1 Mohm on the store, every node from 0 V, at each corner
+(`make datasheet-runs`, `signoff sim extra/startup.toml startup0 --corner tt,ss_cold,ff_hot`,
+doc/notes/datasheet-startup.md). Power-good rises after 2.14, 2.54 and 1.86 us at tt, ss_cold
+and ff_hot, with the store at 1.14, 1.17 and 1.09 V. The store peaks at 1.18 to 1.23 V, and
+then falls back to 1.005, 0.982 and 1.054 V when the limiter's start-up hold lets go, with 135
+to 141 uA in the shunt. At tt it is back at 1.2 V after 48 us (a 50 us run with 80 ps steps).
+This fall is an open item of the design (limiter_release_collapse in `signoff/pending`).
+
+### Power-good over mismatch
+
+![power-good over mismatch](pgood_mismatch.png)
+
+The store ramped from 0 to 1.25 V and back at 5 mV/us, 30 mismatch samples at tt
+(`signoff sim signoff/harvester.toml pgood --corner tt --samples 30`). The rise lies between
+1.088 and 1.115 V (mean 1.098 V) and the fall between 0.882 and 0.907 V (mean 0.896 V), with at
+least 0.188 V of hysteresis in every sample.
+
+### Charging an external capacitor
+
+![time to power-good](charge_time.png)
+
+The model with 1 uF or 10 uF on the store, no other load, from 0 V to power-good, at 953 MHz
+(`make datasheet-model`, `tools/charge_time.py`, from the fit of the model bench at tt). At
+-16 dBm and below the store levels off under power-good's rise and pg never rises. At -15 dBm a 10 uF
+store takes 2.8 s, at -10 dBm 0.40 s and at 0 dBm 0.079 s; 1 uF takes a tenth of that.
 
 ## Model
 
