@@ -21,10 +21,12 @@ harvester and how to use it in a system simulation.
 ## Results
 
 Every row of the specification and every own row of the design, from the CI run of `make check`
-on a clean clone of commit 00a033f (8 cores, an empty HOME). The rectifier and the shunt are
+on a clean clone of commit 00a033f (8 cores, an empty HOME), except model_agreement, which comes
+from `make check` on commit 093e7b6, where every other figure came out the same save vout_200k
+at tt and ss_cold, whose runs timed out beside other jobs. The rectifier and the shunt are
 simulated as extracted from their drawn layouts (capacitance only) in every bench that holds
 them, and every other block as its schematic. The table is typed out by
-`tools/results_table.py` from that run's `build/signoff/harvester/spec/values.csv`, and its
+`tools/results_table.py` from the runs' `build/signoff/harvester/spec/values.csv`, and its
 last column names the extracted cores that each row's bench simulated. The harvester's
 configuration ends `SIGNOFF OPEN`, so the design is not signed off: every item that is not met
 stands in `signoff/pending` with its reason. The rows below the locked ones (from shunt_end on)
@@ -46,7 +48,7 @@ are the design's own.
 | harvest | ≤ 100 us | 10.86 | 13.84 | 8.21 | extracted rectifier and shunt, other blocks schematic |
 | harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.116 |  |  | extracted rectifier and shunt, other blocks schematic |
 | limiter_pm | ≥ 45 deg | 66.29 | 74.54 | 52.19 | extracted shunt, other blocks schematic |
-| model_agreement | ≤ 1 | no figure |  |  | not built |
+| model_agreement | ≤ 1 | 0.5821 |  |  | Verilog-A model against extracted rectifier and shunt, other blocks schematic |
 | shunt_end | ≥ 10 uA | 135.1 | 134.5 | 138.5 | extracted rectifier and shunt, other blocks schematic |
 | harvest_0dbm | ≤ 100 us | 2.17 | 2.57 | 1.88 | extracted rectifier and shunt, other blocks schematic |
 | harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.117 | 1.093 | extracted rectifier and shunt, other blocks schematic |
@@ -64,15 +66,19 @@ errors, an LVS match and their rows met on the extracted core:
 The area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. In the
 shunt's configuration the rest of the harvester, the rectifier included, is schematic, which is
 why its clamp figures differ from the harvester's. The lost-strap fault was caught by LVS and the
-wells-to-ground fault, redrawn, by the leakage row.
+wells-to-ground fault, redrawn, by the leakage row. The divider-tap fault, which moves the
+limiter's tap one unit toward store, is caught by the iq row (3754 uA at tt with the patch) and
+moves the model's fitted clamp from 1.228 to 1.153 V (doc/notes/model.md).
 
-The misses, in short. model_agreement has no model yet. pce_stretch is a stretch row, printed
+The misses, in short. pce_stretch is a stretch row, printed
 and not gating: it needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the
 kit. well_min_clamp is missed for about ten nanoseconds at the start of the 0 dBm cold run,
-before the coupling capacitors have charged; three attempts are in doc/notes/well-dip.md. The
-clamp bench's cold run also shows the store falling back after power-good rises, with the shunt
-on while the OTA's pair has no headroom (its cold run ends at 1.056 V at ff_hot). The clamp rows
-are met on the restart, but that item stands open in `signoff/pending` (doc/notes/limiter.md).
+before the coupling capacitors have charged; three attempts are in doc/notes/well-dip.md. In a
+0 dBm cold start the store falls back to about 1.0 V after power-good rises, with the shunt on
+while the OTA's pair has no headroom, and climbs back to the clamp over some 50 us
+(doc/notes/datasheet-startup.md). The clamp bench's cold run stops before that fall and its
+clamp rows are met on the restart, but the item stands open in `signoff/pending`
+(doc/notes/limiter.md).
 
 CI took 27 minutes in that run (1610 s, package installs, drawing and 122 Python tests
 included), with the three configurations running side by side. The harvester's spec check took
@@ -93,6 +99,7 @@ included), with the three configurations running side by side. The harvester's s
 | coldstart | 274 | 344 | 225 |
 | coldstart0 | 59 | 70 | 50 |
 | loop | 5 | 22 | 5 |
+| model (command bench, tt) | 358 in `make check` of 093e7b6, 4 to 8 runs at a time | | |
 
 The extracted rectifier is simulated finger by finger, 60 transistors against the schematic's
 18, which makes every RF bench two to three times slower than on the schematic. load200k, whose
@@ -227,6 +234,16 @@ Drawing added 101 fF from rfin to gnd, most of it the coupling capacitors' lower
 substrate, so the match went from 63 to 49 nH to keep both band rows. The extracted wiring
 capacitance of every node, and the failures met while drawing, are in
 doc/notes/rectifier-layout.md and doc/notes/shunt-layout.md.
+
+### The model
+
+`model/harvester.va` is the harvester seen from its store, for system simulation: the Dickson
+relation of the rectifier with a fitted gain, forward drop and output resistance, the match's
+response, the housekeeping current, the limiter's clamp and power-good. The model bench, one
+command bench at tt in every CI run (`measure/modelbench.py`), fits it from held-store runs of
+the RF path and ramp and staircase runs of the housekeeping blocks, then compares it with the
+whole extracted harvester into 100 kohm at -20, -15, -10 and -5 dBm. Its worst error is 0.58 of
+the tolerance (doc/notes/model.md); its use is in doc/datasheet.md.
 
 ### What the schematics leave out
 
