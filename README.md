@@ -66,9 +66,10 @@ errors, an LVS match and their rows met on the extracted core:
 The area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. In the
 shunt's configuration the rest of the harvester, the rectifier included, is schematic, which is
 why its clamp figures differ from the harvester's. The lost-strap fault was caught by LVS and the
-wells-to-ground fault, redrawn, by the leakage row. The divider-tap fault, which moves the
-limiter's tap one unit toward store, is caught by the iq row (3754 uA at tt with the patch) and
-moves the model's fitted clamp from 1.228 to 1.153 V (doc/notes/model.md).
+wells-to-ground fault, redrawn, by the leakage row. In `make check` of 093e7b6 the divider-tap
+fault, which moves the limiter's tap one unit toward store, was caught by the iq row (3754 uA at
+tt with the patch in a copy), and it moves the model's fitted clamp from 1.228 to 1.153 V
+(doc/notes/model.md).
 
 The misses, in short. pce_stretch is a stretch row, printed
 and not gating: it needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the
