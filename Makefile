@@ -99,3 +99,19 @@ $(addprefix limiter-,$(LIMITER_BENCHES)): limiter-%: setup
 		signoff sim $(EXTRA) $* --corner $$corner --samples 0 > build/extra/$*.$$corner.log 2>&1; \
 		grep -E "^$* $$corner" build/extra/$*.$$corner.log || echo "$* $$corner: no figure (build/extra/$*.$$corner.log)"; \
 	done
+
+# datasheet sweeps on the extracted cores, recorded in doc/notes/datasheet-sweeps.md, and their plots
+DATASHEET := extra/datasheet.toml
+
+.PHONY: datasheet-sweeps datasheet-plots
+
+datasheet-sweeps: setup layout
+	@mkdir -p build/datasheet
+	@for run in pce_power:tt pce_power:ss_cold pce_power:ff_hot pce_frequency:tt store_power:tt; do \
+		bench=$${run%%:*}; corner=$${run##*:}; \
+		signoff sim $(DATASHEET) $$bench --corner $$corner > build/datasheet/$$bench.$$corner.log 2>&1; \
+		grep -E "^$$bench $$corner" build/datasheet/$$bench.$$corner.log || echo "$$bench $$corner: no figure (build/datasheet/$$bench.$$corner.log)"; \
+	done
+
+datasheet-plots: setup
+	python3 tools/datasheet_plots.py

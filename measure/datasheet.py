@@ -1,0 +1,307 @@
+"""Datasheet sweeps of the whole harvester: held-store runs, load-line operating points, and one
+plain transient into a resistor that checks them."""
+
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+from measure import loadline, ngspice, waves
+
+ROOT = Path.cwd()
+WORKERS = 3
+LOWEST = 0.02
+HIGHEST = 1.32
+ROUNDS = 10
+
+POWERS = [-20 + 2.5 * step for step in range(9)]
+FREQUENCIES = [860e6, 880e6, 900e6, 915e6, 930e6, 953e6, 960e6, 980e6]
+LOADS = [20e3, 100e3, 200e3, 1e6]
+
+# Bench, sweep and cross-check point (available dBm, frequency, load)
+SWEEPS = {
+    "power": {
+        "curves": [(953e6, power) for power in POWERS],
+        "loads": [20e3],
+        "check": (-10, 953e6, 20e3),
+    },
+    "frequency": {
+        "curves": [(frequency, -10) for frequency in FREQUENCIES],
+        "loads": [20e3],
+        "check": (-10, 880e6, 20e3),
+    },
+    "store": {
+        "curves": [(953e6, power) for power in POWERS],
+        "loads": LOADS[1:],
+        "check": (-15, 953e6, 100e3),
+    },
+}
+
+
+def run_us(power):
+    """Held runs below -17 dBm settle slowest, so they run longer."""
+    return 2.5 if power < -17 else 1.2
+
+
+def held_deck(includes, level, power, frequency, stop_us):
+    window = 2 * loadline.WINDOW_CYCLES / frequency
+    record_from = max(0.0, stop_us * 1e-6 - window - 20e-9)
+    body = f"""
+.include {ROOT}/benches/sources.spice
+.include {ROOT}/cells/harvester.spice
+.param vpk={loadline.source_peak(power):.6g} frequency={frequency:.6g} level={level:.6g}
+.include {ROOT}/benches/held.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 40p {stop_us:.4g}u {record_from:.6g} 40p
+wrdata held.txt v(rf) i(v.xsource.vport) i(vhold)
+.endc
+"""
+    return ngspice.deck(f"store held at {level:.4g} V, {power:g} dBm available at {frequency / 1e6:g} MHz", body, includes)
+
+
+def check_deck(includes, start, power, frequency, load, stop_us):
+    body = f"""
+.include {ROOT}/benches/sources.spice
+.include {ROOT}/cells/harvester.spice
+.param vpk={loadline.source_peak(power):.6g} frequency={frequency:.6g} load={load:.6g} vstart={start:.6g}
+.include {ROOT}/benches/loadcheck.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 40p {stop_us:.4g}u 0 40p
+wrdata check.txt v(rf) i(v.xsource.vport) v(store)
+.endc
+"""
+    return ngspice.deck(f"{power:g} dBm available at {frequency / 1e6:g} MHz into {load:g} ohm", body, includes)
+
+
+def run_name(frequency, power, level, stop_us):
+    return f"f{frequency / 1e6:g}_p{power:g}_v{level:.4f}_t{stop_us:g}"
+
+
+def width(store):
+    """Widest bracket of held levels that a straight line between them may bridge."""
+    return min(max(0.02 * store, 0.01), 0.015)
+
+
+def next_level(points, load, guess):
+    """The next held level for one load, or None once its operating point is bracketed closely."""
+    if not points:
+        return guess
+    low, high = loadline.bracket(points, load)
+    if low is None:
+        return max(LOWEST, 0.6 * high.level) if high.level > LOWEST else None
+    if high is None:
+        # surplus left at the top: step by the surplus over the load's and a like output conductance
+        step = 0.6 * (low.current - low.level / load) * load
+        return min(HIGHEST, low.level + max(step, 0.05)) if low.level < HIGHEST else None
+    point = loadline.crossing(low, high, load)
+    if high.level - low.level <= width(point.store):
+        return None
+    span = high.level - low.level
+    inside = lambda level: low.level + 0.1 * span < level < high.level - 0.1 * span
+
+    # Below the clamp the surplus is nearly straight, so the lower run and the one below it
+    # extrapolate best. The shunt makes it fall steeply above the clamp, where a straight line
+    # between the bracketing runs lands next to the lower one. Halve the bracket when neither
+    # estimate falls well inside it.
+    candidates = []
+    lower = [other for other in points if other.level < low.level]
+    if lower:
+        below = max(lower, key=lambda other: other.level)
+        slope = ((low.current - low.level / load) - (below.current - below.level / load)) / (low.level - below.level)
+        if slope < 0:
+            candidates.append(low.level - (low.current - low.level / load) / slope)
+    candidates.append(point.store)
+    estimate = next((level for level in candidates if inside(level)), low.level + 0.5 * span)
+
+    # Aim a little past the estimate toward the far end, so that the next run closes the bracket
+    # from that side rather than creeping in from the near one.
+    toward_high = high.level - estimate > estimate - low.level
+    level = estimate + (0.4 if toward_high else -0.4) * width(estimate)
+    return min(max(level, low.level + 0.1 * span), high.level - 0.1 * span)
+
+
+def search(folder, includes, curves, loads):
+    """Held runs for every curve until each load's operating point is bracketed closely; their
+    figures go to held.csv in folder and their decks and tables under folder/runs."""
+    held = {curve: {} for curve in curves}
+    length = {curve: run_us(curve[1]) for curve in curves}
+    unsettled = {curve: set() for curve in curves}
+    for _ in range(ROUNDS):
+        jobs = {}
+        for curve in curves:
+            frequency, power = curve
+            points = list(held[curve].values())
+            wanted = []
+
+            # Rerun once, twice as long, any bracketing run that had not settled.
+            for load in loads:
+                if not points:
+                    wanted.append(guess(power, load))
+                    continue
+                low, high = loadline.bracket(points, load)
+                for point in (low, high):
+                    if point is not None and not point.settled and point.level not in unsettled[curve]:
+                        unsettled[curve].add(point.level)
+                        jobs[run_name(frequency, power, point.level, 2 * length[curve])] = (curve, point.level, 2 * length[curve])
+                level = next_level(points, load, None)
+                if level is not None:
+                    wanted.append(level)
+
+            for level in wanted:
+                taken = [point.level for point in points] + [job[1] for job in jobs.values() if job[0] == curve]
+                if all(abs(level - other) > 0.002 for other in taken):
+                    jobs[run_name(frequency, power, level, length[curve])] = (curve, level, length[curve])
+        if not jobs:
+            break
+
+        decks = {name: held_deck(includes, level, curve[1], curve[0], stop) for name, (curve, level, stop) in jobs.items()}
+        ngspice.run_all(folder / "runs", decks, [], workers=WORKERS)
+        for name, (curve, level, stop) in jobs.items():
+            table = waves.read(folder / "runs" / name / "held.txt", loadline.HELD_COLUMNS)
+            result = loadline.held(table, level, curve[0])
+            held[curve][level] = result
+            record(folder, curve, result, stop)
+    return held
+
+
+def guess(power, load):
+    """A first held level from 10% efficiency, below the clamp."""
+    return min(1.2, max(0.05, math.sqrt(0.1 * loadline.available_watts(power) * load)))
+
+
+def record(folder, curve, result, stop):
+    path = folder / "held.csv"
+    new = not path.exists()
+    with path.open("a", newline="") as handle:
+        writer = csv.writer(handle)
+        if new:
+            writer.writerow(["frequency_mhz", "available_dbm", "store_v", "run_us", "current_ua", "early_ua",
+                             "delivered_dbm", "port_re_ohm", "port_im_ohm", "settled"])
+        writer.writerow([f"{curve[0] / 1e6:g}", f"{curve[1]:g}", f"{result.level:.5g}", f"{stop:g}",
+                         f"{result.current * 1e6:.6g}", f"{result.early * 1e6:.6g}",
+                         f"{loadline.dbm(result.delivered):.5g}", f"{result.impedance.real:.5g}",
+                         f"{result.impedance.imag:.5g}", int(result.settled)])
+
+
+def operating_points(held, curves, loads):
+    rows = []
+    for curve in curves:
+        frequency, power = curve
+        for load in loads:
+            row = {"frequency_mhz": f"{frequency / 1e6:g}", "available_dbm": f"{power:g}", "load_kohm": f"{load / 1e3:g}"}
+            low, high = loadline.bracket(list(held[curve].values()), load)
+            if low is None or high is None:
+                row["status"] = "not bracketed"
+                rows.append(row)
+                continue
+            point = loadline.crossing(low, high, load)
+            if point.settled:
+                status = "settled" if high.level - low.level <= width(point.store) else "wide bracket"
+            else:
+                status = "unsettled"
+            row.update({
+                "store_v": f"{point.store:.5g}",
+                "delivered_dbm": f"{loadline.dbm(point.delivered):.5g}",
+                "pce_available_pct": f"{loadline.efficiency_pct(point.store, load, loadline.available_watts(power)):.4g}",
+                "pce_delivered_pct": f"{loadline.efficiency_pct(point.store, load, point.delivered):.4g}",
+                "s11_db": f"{loadline.reflection_db(point.impedance):.4g}",
+                "held_low_v": f"{point.low:.5g}",
+                "held_high_v": f"{point.high:.5g}",
+                "status": status,
+            })
+            rows.append(row)
+    return rows
+
+
+COLUMNS = ["frequency_mhz", "available_dbm", "load_kohm", "store_v", "delivered_dbm", "pce_available_pct",
+           "pce_delivered_pct", "s11_db", "held_low_v", "held_high_v", "status"]
+
+
+def write_rows(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({column: row.get(column, "") for column in COLUMNS})
+
+
+def cross_check(folder, includes, rows, point):
+    """A plain run into the resistor from the swept store level, against the swept figures."""
+    power, frequency, load = point
+    swept = next(row for row in rows if float(row["available_dbm"]) == power
+                 and float(row["frequency_mhz"]) == frequency / 1e6 and float(row["load_kohm"]) == load / 1e3)
+    if swept.get("status") != "settled":
+        (folder / "check.csv").write_text(f"no cross-check: the swept point is {swept.get('status')}\n")
+        return {}
+    start = float(swept["store_v"])
+    ngspice.run_all(folder / "runs", {"check": check_deck(includes, start, power, frequency, load, 4)}, [], workers=1)
+    table = waves.read(folder / "runs" / "check" / "check.txt", ["v(rf)", "i(v.xsource.vport)", "v(store)"])
+    plain = loadline.transient(table, frequency, load)
+    result = {
+        "check_store_v": plain["store"],
+        "check_store_diff_mv": 1e3 * (plain["store"] - start),
+        "check_pce_delivered_pct": loadline.efficiency_pct(plain["store"], load, plain["delivered"]),
+        "check_pce_diff_pct": loadline.efficiency_pct(plain["store"], load, plain["delivered"]) - float(swept["pce_delivered_pct"]),
+        "check_delivered_diff_db": loadline.dbm(plain["delivered"]) - float(swept["delivered_dbm"]),
+        "check_s11_db": loadline.reflection_db(plain["impedance"]),
+        "check_drift_pct_per_us": 100 * plain["drift_per_us"],
+    }
+    with (folder / "check.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["available_dbm", "frequency_mhz", "load_kohm", "swept_store_v", "swept_pce_delivered_pct",
+                         "swept_s11_db", *result])
+        writer.writerow([f"{power:g}", f"{frequency / 1e6:g}", f"{load / 1e3:g}", swept["store_v"],
+                         swept["pce_delivered_pct"], swept["s11_db"], *(f"{value:.5g}" for value in result.values())])
+    return result
+
+
+def figures(name, rows):
+    settled = [row for row in rows if row.get("status") == "settled"]
+    yield "points_settled", len(settled)
+    yield "points_open", len(rows) - len(settled)
+    if name == "power":
+        at_minus10 = [row for row in settled if float(row["available_dbm"]) == -10]
+        if at_minus10:
+            yield "pce_available_m10dbm_pct", float(at_minus10[0]["pce_available_pct"])
+        if settled:
+            yield "pce_delivered_max_pct", max(float(row["pce_delivered_pct"]) for row in settled)
+    elif name == "frequency":
+        if settled:
+            yield "pce_available_min_pct", min(float(row["pce_available_pct"]) for row in settled)
+            yield "s11_max_db", max(float(row["s11_db"]) for row in settled)
+    else:
+        at_top = [row for row in settled if float(row["available_dbm"]) == 0]
+        if at_top:
+            yield "store_0dbm_max_v", max(float(row["store_v"]) for row in at_top)
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in SWEEPS:
+        print(f"usage: datasheet.py {{{','.join(SWEEPS)}}}", file=sys.stderr)
+        sys.exit(2)
+    name = arguments[0]
+    sweep = SWEEPS[name]
+    try:
+        folder = waves.run_folder()
+        includes = ngspice.setup()
+        held = search(folder, includes, sweep["curves"], sweep["loads"])
+        rows = operating_points(held, sweep["curves"], sweep["loads"])
+        write_rows(folder / f"{name}.csv", rows)
+        check = cross_check(folder, includes, rows, sweep["check"])
+        found = list(figures(name, rows)) + list(check.items())
+    except waves.MeasureError as error:
+        print(f"sweep failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for figure, value in found:
+        waves.emit(figure, value)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
