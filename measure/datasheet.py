@@ -3,8 +3,9 @@ plain transient into a resistor that checks them."""
 
 import csv
 import math
-import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import loadline, ngspice, waves
@@ -89,17 +90,35 @@ def width(store):
     return min(max(0.02 * store, 0.01), 0.015)
 
 
+def beyond(points, load, lowest):
+    """A level past the end of the held runs, where a line through the last two of them meets the
+    load line, overshot by a third so that it brackets; without two runs, a step of the surplus
+    over the load's conductance and a like output conductance."""
+    ordered = sorted(points, key=lambda point: point.level)
+    edge, inner = (ordered[0], ordered[1:2]) if lowest else (ordered[-1], ordered[-2:-1])
+    surplus = edge.current - edge.level / load
+    slope = -2 / load
+    if inner:
+        other = inner[0]
+        measured = (surplus - (other.current - other.level / load)) / (edge.level - other.level)
+        if measured < 0:
+            slope = measured
+    return edge.level - 1.33 * surplus / slope
+
+
 def next_level(points, load, guess):
     """The next held level for one load, or None once its operating point is bracketed closely."""
     if not points:
         return guess
     low, high = loadline.bracket(points, load)
     if low is None:
-        return max(LOWEST, 0.6 * high.level) if high.level > LOWEST else None
+        if high.level <= LOWEST:
+            return None
+        return max(LOWEST, 0.5 * high.level, min(0.8 * high.level, beyond(points, load, lowest=True)))
     if high is None:
-        # surplus left at the top: step by the surplus over the load's and a like output conductance
-        step = 0.6 * (low.current - low.level / load) * load
-        return min(HIGHEST, low.level + max(step, 0.05)) if low.level < HIGHEST else None
+        if low.level >= HIGHEST:
+            return None
+        return min(HIGHEST, 2 * low.level, max(low.level + 0.05, beyond(points, load, lowest=False)))
     point = loadline.crossing(low, high, load)
     if high.level - low.level <= width(point.store):
         return None
@@ -128,46 +147,48 @@ def next_level(points, load, guess):
 
 
 def search(folder, includes, curves, loads):
-    """Held runs for every curve until each load's operating point is bracketed closely; their
-    figures go to held.csv in folder and their decks and tables under folder/runs."""
-    held = {curve: {} for curve in curves}
-    length = {curve: run_us(curve[1]) for curve in curves}
-    unsettled = {curve: set() for curve in curves}
+    """Held runs for every curve, a few curves side by side; their figures go to held.csv in
+    folder and their decks and tables under folder/runs."""
+    lock = threading.Lock()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {curve: pool.submit(search_curve, folder, includes, curve, loads, lock) for curve in curves}
+        return {curve: future.result() for curve, future in futures.items()}
+
+
+def search_curve(folder, includes, curve, loads, lock):
+    """Held runs at one frequency and power until each load's operating point is bracketed closely."""
+    frequency, power = curve
+    held = {}
+    retried = set()
+    length = run_us(power)
     for _ in range(ROUNDS):
-        jobs = {}
-        for curve in curves:
-            frequency, power = curve
-            points = list(held[curve].values())
-            wanted = []
+        points = list(held.values())
+        jobs = []
 
-            # Rerun once, twice as long, any bracketing run that had not settled.
-            for load in loads:
-                if not points:
-                    wanted.append(guess(power, load))
-                    continue
-                low, high = loadline.bracket(points, load)
-                for point in (low, high):
-                    if point is not None and not point.settled and point.level not in unsettled[curve]:
-                        unsettled[curve].add(point.level)
-                        jobs[run_name(frequency, power, point.level, 2 * length[curve])] = (curve, point.level, 2 * length[curve])
-                level = next_level(points, load, None)
-                if level is not None:
-                    wanted.append(level)
-
-            for level in wanted:
-                taken = [point.level for point in points] + [job[1] for job in jobs.values() if job[0] == curve]
-                if all(abs(level - other) > 0.002 for other in taken):
-                    jobs[run_name(frequency, power, level, length[curve])] = (curve, level, length[curve])
+        # Rerun once, twice as long, any bracketing run that had not settled.
+        for load in loads:
+            if not points:
+                level = guess(power, load)
+                if all(abs(level - job[0]) > 0.001 for job in jobs):
+                    jobs.append((level, length))
+                continue
+            for point in loadline.bracket(points, load):
+                if point is not None and not point.settled and point.level not in retried:
+                    retried.add(point.level)
+                    jobs.append((point.level, 2 * length))
+            level = next_level(points, load, None)
+            if level is not None and all(abs(level - other) > 0.001 for other in [*held, *(job[0] for job in jobs)]):
+                jobs.append((level, length))
         if not jobs:
             break
 
-        decks = {name: held_deck(includes, level, curve[1], curve[0], stop) for name, (curve, level, stop) in jobs.items()}
-        ngspice.run_all(folder / "runs", decks, [], workers=WORKERS)
-        for name, (curve, level, stop) in jobs.items():
+        for level, stop in jobs:
+            name = run_name(frequency, power, level, stop)
+            ngspice.run(folder / "runs" / name, name, held_deck(includes, level, power, frequency, stop), [])
             table = waves.read(folder / "runs" / name / "held.txt", loadline.HELD_COLUMNS)
-            result = loadline.held(table, level, curve[0])
-            held[curve][level] = result
-            record(folder, curve, result, stop)
+            held[level] = loadline.held(table, level, frequency)
+            with lock:
+                record(folder, curve, held[level], stop)
     return held
 
 
