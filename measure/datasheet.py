@@ -12,9 +12,10 @@ from measure import loadline, ngspice, waves
 
 ROOT = Path.cwd()
 WORKERS = 3
-LOWEST = 0.02
+LOWEST = 0.01
 HIGHEST = 1.32
 ROUNDS = 10
+CHECK_US = 4
 
 POWERS = [-20 + 2.5 * step for step in range(9)]
 FREQUENCIES = [860e6, 880e6, 900e6, 915e6, 930e6, 953e6, 960e6, 980e6]
@@ -41,8 +42,10 @@ SWEEPS = {
 
 
 def run_us(power):
-    """Held runs below -17 dBm settle slowest, so they run longer."""
-    return 2.5 if power < -17 else 1.2
+    """Held runs settle slowest at the weakest inputs, so they run longer there."""
+    if power < -18:
+        return 2.5
+    return 1.6 if power < -16 else 1.2
 
 
 def held_deck(includes, level, power, frequency, stop_us):
@@ -146,13 +149,28 @@ def next_level(points, load, guess):
     return min(max(level, low.level + 0.1 * span), high.level - 0.1 * span)
 
 
-def search(folder, includes, curves, loads):
-    """Held runs for every curve, a few curves side by side; their figures go to held.csv in
-    folder and their decks and tables under folder/runs."""
+def search(folder, includes, curves, loads, check):
+    """Held runs for every curve, a few curves side by side, and the cross-check as soon as its
+    curve is done. The held runs' figures go to held.csv in folder, and every deck and table goes
+    under folder/runs."""
+    power, frequency, load = check
+    first = (frequency, power)
     lock = threading.Lock()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {curve: pool.submit(search_curve, folder, includes, curve, loads, lock) for curve in curves}
-        return {curve: future.result() for curve, future in futures.items()}
+        checked = pool.submit(search_and_check, folder, includes, first, loads, lock, load)
+        futures = {curve: pool.submit(search_curve, folder, includes, curve, loads, lock) for curve in curves if curve != first}
+        held = {curve: future.result() for curve, future in futures.items()}
+        held[first], outcome = checked.result()
+    return held, outcome
+
+
+def search_and_check(folder, includes, curve, loads, lock, load):
+    held = search_curve(folder, includes, curve, loads, lock)
+    try:
+        return held, cross_check(folder, includes, held, curve, load)
+    except waves.MeasureError as error:
+        (folder / "check.csv").write_text(f"cross-check failed: {error}\n")
+        return held, error
 
 
 def search_curve(folder, includes, curve, loads, lock):
@@ -193,8 +211,9 @@ def search_curve(folder, includes, curve, loads, lock):
 
 
 def guess(power, load):
-    """A first held level from 10% efficiency, below the clamp."""
-    return min(1.2, max(0.05, math.sqrt(0.1 * loadline.available_watts(power) * load)))
+    """A first held level from 10% efficiency, 2% below -15 dBm, and below the clamp."""
+    efficiency = 0.1 if power >= -15 else 0.02
+    return min(1.2, max(0.02, math.sqrt(efficiency * loadline.available_watts(power) * load)))
 
 
 def record(folder, curve, result, stop):
@@ -211,34 +230,33 @@ def record(folder, curve, result, stop):
                          f"{result.impedance.imag:.5g}", int(result.settled)])
 
 
+def operating_row(held, curve, load):
+    frequency, power = curve
+    row = {"frequency_mhz": f"{frequency / 1e6:g}", "available_dbm": f"{power:g}", "load_kohm": f"{load / 1e3:g}"}
+    low, high = loadline.bracket(list(held.values()), load)
+    if low is None or high is None:
+        row["status"] = "not bracketed"
+        return row
+    point = loadline.crossing(low, high, load)
+    if point.settled:
+        status = "settled" if high.level - low.level <= width(point.store) else "wide bracket"
+    else:
+        status = "unsettled"
+    row.update({
+        "store_v": f"{point.store:.5g}",
+        "delivered_dbm": f"{loadline.dbm(point.delivered):.5g}",
+        "pce_available_pct": f"{loadline.efficiency_pct(point.store, load, loadline.available_watts(power)):.4g}",
+        "pce_delivered_pct": f"{loadline.efficiency_pct(point.store, load, point.delivered):.4g}",
+        "s11_db": f"{loadline.reflection_db(point.impedance):.4g}",
+        "held_low_v": f"{point.low:.5g}",
+        "held_high_v": f"{point.high:.5g}",
+        "status": status,
+    })
+    return row
+
+
 def operating_points(held, curves, loads):
-    rows = []
-    for curve in curves:
-        frequency, power = curve
-        for load in loads:
-            row = {"frequency_mhz": f"{frequency / 1e6:g}", "available_dbm": f"{power:g}", "load_kohm": f"{load / 1e3:g}"}
-            low, high = loadline.bracket(list(held[curve].values()), load)
-            if low is None or high is None:
-                row["status"] = "not bracketed"
-                rows.append(row)
-                continue
-            point = loadline.crossing(low, high, load)
-            if point.settled:
-                status = "settled" if high.level - low.level <= width(point.store) else "wide bracket"
-            else:
-                status = "unsettled"
-            row.update({
-                "store_v": f"{point.store:.5g}",
-                "delivered_dbm": f"{loadline.dbm(point.delivered):.5g}",
-                "pce_available_pct": f"{loadline.efficiency_pct(point.store, load, loadline.available_watts(power)):.4g}",
-                "pce_delivered_pct": f"{loadline.efficiency_pct(point.store, load, point.delivered):.4g}",
-                "s11_db": f"{loadline.reflection_db(point.impedance):.4g}",
-                "held_low_v": f"{point.low:.5g}",
-                "held_high_v": f"{point.high:.5g}",
-                "status": status,
-            })
-            rows.append(row)
-    return rows
+    return [operating_row(held[curve], curve, load) for curve in curves for load in loads]
 
 
 COLUMNS = ["frequency_mhz", "available_dbm", "load_kohm", "store_v", "delivered_dbm", "pce_available_pct",
@@ -253,23 +271,23 @@ def write_rows(path, rows):
             writer.writerow({column: row.get(column, "") for column in COLUMNS})
 
 
-def cross_check(folder, includes, rows, point):
+def cross_check(folder, includes, held, curve, load):
     """A plain run into the resistor from the swept store level, against the swept figures."""
-    power, frequency, load = point
-    swept = next(row for row in rows if float(row["available_dbm"]) == power
-                 and float(row["frequency_mhz"]) == frequency / 1e6 and float(row["load_kohm"]) == load / 1e3)
-    if swept.get("status") != "settled":
-        (folder / "check.csv").write_text(f"no cross-check: the swept point is {swept.get('status')}\n")
+    frequency, power = curve
+    swept = operating_row(held, curve, load)
+    if swept["status"] != "settled":
+        (folder / "check.csv").write_text(f"no cross-check: the swept point is {swept['status']}\n")
         return {}
     start = float(swept["store_v"])
-    ngspice.run_all(folder / "runs", {"check": check_deck(includes, start, power, frequency, load, 4)}, [], workers=1)
+    ngspice.run(folder / "runs" / "check", "check", check_deck(includes, start, power, frequency, load, CHECK_US), [])
     table = waves.read(folder / "runs" / "check" / "check.txt", ["v(rf)", "i(v.xsource.vport)", "v(store)"])
     plain = loadline.transient(table, frequency, load)
+    pce_delivered = loadline.efficiency_pct(plain["store"], load, plain["delivered"])
     result = {
         "check_store_v": plain["store"],
         "check_store_diff_mv": 1e3 * (plain["store"] - start),
-        "check_pce_delivered_pct": loadline.efficiency_pct(plain["store"], load, plain["delivered"]),
-        "check_pce_diff_pct": loadline.efficiency_pct(plain["store"], load, plain["delivered"]) - float(swept["pce_delivered_pct"]),
+        "check_pce_delivered_pct": pce_delivered,
+        "check_pce_diff_pct": pce_delivered - float(swept["pce_delivered_pct"]),
         "check_delivered_diff_db": loadline.dbm(plain["delivered"]) - float(swept["delivered_dbm"]),
         "check_s11_db": loadline.reflection_db(plain["impedance"]),
         "check_drift_pct_per_us": 100 * plain["drift_per_us"],
@@ -277,9 +295,10 @@ def cross_check(folder, includes, rows, point):
     with (folder / "check.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["available_dbm", "frequency_mhz", "load_kohm", "swept_store_v", "swept_pce_delivered_pct",
-                         "swept_s11_db", *result])
+                         "swept_s11_db", "check_start_v", *result])
         writer.writerow([f"{power:g}", f"{frequency / 1e6:g}", f"{load / 1e3:g}", swept["store_v"],
-                         swept["pce_delivered_pct"], swept["s11_db"], *(f"{value:.5g}" for value in result.values())])
+                         swept["pce_delivered_pct"], swept["s11_db"], f"{plain['start']:.5g}",
+                         *(f"{value:.5g}" for value in result.values())])
     return result
 
 
@@ -312,10 +331,11 @@ def main(arguments):
     try:
         folder = waves.run_folder()
         includes = ngspice.setup()
-        held = search(folder, includes, sweep["curves"], sweep["loads"])
+        held, check = search(folder, includes, sweep["curves"], sweep["loads"], sweep["check"])
         rows = operating_points(held, sweep["curves"], sweep["loads"])
         write_rows(folder / f"{name}.csv", rows)
-        check = cross_check(folder, includes, rows, sweep["check"])
+        if isinstance(check, Exception):
+            raise check
         found = list(figures(name, rows)) + list(check.items())
     except waves.MeasureError as error:
         print(f"sweep failed: {error}", file=sys.stderr)

@@ -44,9 +44,18 @@ def figures(log):
     return found
 
 
+# A singular matrix or a failed gmin stepping on the way to the operating point is harmless once
+# a later stepping method has converged; ngspice then goes on to the analysis.
+RECOVERED = re.compile(r"^warning: (singular matrix:\s+check node|dynamic gmin stepping failed)", re.IGNORECASE)
+CONVERGED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
 def check(log, wanted, where):
     """Figures that a run must print, or MeasureError naming the first trouble in its log."""
-    for line in log.splitlines():
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        if RECOVERED.search(line.strip()) and any(CONVERGED.search(later) for later in lines[number + 1 :]):
+            continue
         if TROUBLE.search(line):
             raise MeasureError(f"{where}: {line.strip()}")
     found = figures(log)

@@ -142,3 +142,10 @@ def test_search_closes_on_a_clamp():
         low, high = (middle, high) if clamped(middle) > middle / 1e6 else (low, middle)
     point = loadline.crossing(*loadline.bracket(points, 1e6), 1e6)
     assert point.store == pytest.approx(low, abs=datasheet.width(low))
+
+
+@pytest.mark.parametrize("levels, lowest", [((0.5, 0.6), False), ((1.5, 1.4), True)])
+def test_step_past_the_held_runs_overshoots_the_crossing(levels, lowest):
+    points = [run(level, straight(level)) for level in levels]
+    edge = 0.6 if not lowest else 1.4
+    assert datasheet.beyond(points, 50e3, lowest) == pytest.approx(edge + 1.33 * (1.0 - edge), abs=1e-9)

@@ -33,3 +33,29 @@ def test_trouble_in_the_log_fails(line):
 
 def test_a_garbled_value_is_not_a_figure():
     assert "store_v" not in ngspice.figures("store_v = 1.2.5x\n")
+
+
+RECOVERED = """Warning: singular matrix:  check node xchip.xdiv.nbot2
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_fixed_by_gmin_stepping_passes():
+    assert ngspice.check(RECOVERED + LOG, ["iend"], "case") == {"iend": 2.520126e-05}
+
+
+def test_singular_matrix_without_gmin_stepping_fails():
+    with pytest.raises(MeasureError, match="singular"):
+        ngspice.check("Warning: singular matrix:  check node x1\n" + LOG, ["iend"], "case")
+
+
+def test_failed_gmin_stepping_then_true_gmin_stepping_passes():
+    log = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert ngspice.check(log + LOG, ["iend"], "case") == {"iend": 2.520126e-05}
+
+
+def test_failed_gmin_stepping_with_no_recovery_fails():
+    log = "Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+    with pytest.raises(MeasureError, match="stepping failed"):
+        ngspice.check(log + LOG, ["iend"], "case")
