@@ -1,0 +1,93 @@
+# Datasheet sweeps
+
+The datasheet's RF curves come from transistor runs of the whole harvester (`cells/harvester.spice`
+with vref and ibias fed as in `benches/load200k.sp`), with the rectifier and the shunt extracted
+from their drawn layouts (capacitance only) and every other block as its schematic. They take
+about an hour and a half of one corner's CPU each, so they are make targets outside CI:
+
+```
+make datasheet-sweeps    # signoff sim extra/datasheet.toml BENCH --corner CORNER, five runs
+make datasheet-plots     # python3 tools/datasheet_plots.py, the three PNGs in doc/
+```
+
+| Bench | Corners | Sweep | Results in `build/signoff/datasheet.sim.BENCH/spec/BENCH/CORNER/` |
+|---|---|---|---|
+| pce_power | tt, ss_cold, ff_hot | 953 MHz, -20 to 0 dBm available in 2.5 dB steps, 20 kohm | power.csv |
+| pce_frequency | tt | 860 to 980 MHz (eight points), -10 dBm available, 20 kohm | frequency.csv |
+| store_power | tt | 953 MHz, -20 to 0 dBm available, 100 kohm, 200 kohm and 1 Mohm | store.csv |
+
+Each bench also leaves `held.csv` (every held run) and `check.csv` (its transient cross-check).
+The 20 kohm curve of the store plot is taken from pce_power at tt.
+
+## Method
+
+A run of the whole harvester settles in 2 to 20 us behind the 200 pF store, so we do not run
+each load to its end. Instead, each run holds `store` with a voltage source at one level, drives
+`rf` from `rfsource` at one available power (vpk²/400), and starts the pumped nodes at their
+share of the held level, as `benches/rout.sp` does. After 1.2 us (1.6 us at -17.5 dBm and 2.5 us
+at -20 dBm, where the pump settles slowest) the current into the source, averaged over the last
+200 carrier cycles, is what the harvester would give a load at that level, after the divider,
+OTA, power-good, bias, reference and the shunt have taken theirs. The same window gives the
+power delivered into the port and the carrier fundamentals of the port voltage and current. A
+run counts as settled when the 200 cycles before give the same current within 1% or 20 nA; one
+that does not is rerun once at twice the length.
+
+For a load R the operating point is where the held current equals store/R. The search
+(`measure/datasheet.py`) brackets it between two held levels, steps from the slope of the last
+two runs, and stops once the bracket is narrower than 2% of the level (at least 10 mV, at most
+15 mV). The level, the delivered power and the port impedance are then interpolated on a
+straight line between the two runs (`measure/loadline.py`). PCE is store²/R over the available
+or the delivered power, and the large-signal s11 is that interpolated impedance against 50 ohm.
+The held runs of one power serve every load at once, which is what makes the store sweep
+affordable. A point is marked "unsettled" when either of its two runs has not settled after the
+rerun, and "wide bracket" or "not bracketed" when the search ran out of its ten rounds. Neither
+is drawn.
+
+Near the clamp the held current falls by milliamps within tens of millivolts, because the
+shunt's gate follows the held store with no loop around it. The straight line between two runs
+there is poor, but both lie within 15 mV of each other, so the level is still good to about
+that.
+
+## Results
+
+### PCE against power
+
+From `signoff sim extra/datasheet.toml pce_power --corner tt` (extracted rectifier and shunt,
+other blocks schematic), 953 MHz into 20 kohm:
+
+| Available (dBm) | Delivered (dBm) | Store (V) | PCE, available (%) | PCE, delivered (%) | s11 (dB) |
+|---|---|---|---|---|---|
+| -20 | -23.28 | 0.017 | 0.14 | 0.30 | -2.8 |
+| -17.5 | -19.20 | 0.068 | 1.30 | 1.92 | -5.0 |
+| -15 | -15.76 | 0.163 | 4.20 | 5.00 | -8.2 |
+| -12.5 | -12.85 | 0.304 | 8.24 | 8.93 | -11.7 |
+| -10 | -10.23 | 0.509 | 12.98 | 13.69 | -13.7 |
+| -7.5 | -7.78 | 0.796 | 17.80 | 18.97 | -12.8 |
+| -5 | -5.41 | 1.186 | 22.24 | 24.45 | -10.9 |
+| -2.5 | -3.35 | 1.218 | 13.20 | 16.04 | -7.7 |
+| 0 | -1.43 | 1.216 | 7.40 | 10.27 | -5.6 |
+
+The ss_cold and ff_hot runs had not been made when this note was written.
+
+
+## Cross-checks against plain transients
+
+| Point | Run | Swept store (V) | Transient store (V) | Swept PCE, delivered (%) | Transient PCE, delivered (%) | Delivered power difference (dB) |
+|---|---|---|---|---|---|---|
+| -10 dBm available, 953 MHz, 20 kohm | pce_power, tt | 0.50945 | 0.50865 | 13.69 | 13.645 | +0.0002 |
+
+## What failed while building the sweeps
+
+The first search stepped toward the operating point by regula falsi between the two bracketing
+runs. Once a run lay above the clamp, where the shunt draws milliamps, the straight line landed
+next to the lower run every time, and a mock of the search with an exponential clamp took ten
+rounds for a point. The search now extrapolates from the two runs below the operating point,
+where the curve is nearly straight, and halves the bracket when neither estimate falls well
+inside it.
+
+Two runs of pce_power at tt stopped with no table. ngspice printed "Warning: singular matrix:
+check node xchip.xdiv.nbot2" at -12.5 dBm and 0.31 V, and "Warning: Dynamic gmin stepping
+failed" at -5 dBm and 1.12 V, both while finding the operating point, and then converged by
+gmin stepping and ran the transient to its end. `measure/ngspice.py` read each line as a failed
+simulation. It now passes these two warnings only when a later line of the same log says that a
+gmin or source stepping completed, and fails them otherwise (`tests/test_ngspice.py`).
