@@ -46,7 +46,10 @@ def figures(log):
 
 # A singular matrix or a failed gmin stepping on the way to the operating point is harmless once
 # a later stepping method has converged; ngspice then goes on to the analysis.
-RECOVERED = re.compile(r"^warning: (singular matrix:\s+check node|dynamic gmin stepping failed)", re.IGNORECASE)
+RECOVERED = re.compile(
+    r"^warning: (singular matrix:\s+check node|dynamic gmin stepping failed|spfactor\.c, \d+, pivot for step = \d+ not found)",
+    re.IGNORECASE,
+)
 CONVERGED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 

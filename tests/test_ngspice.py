@@ -45,6 +45,21 @@ def test_singular_matrix_fixed_by_gmin_stepping_passes():
     assert ngspice.check(RECOVERED + LOG, ["iend"], "case") == {"iend": 2.520126e-05}
 
 
+def test_missing_pivot_during_gmin_stepping_passes():
+    log = """Warning: singular matrix:  check nodes xchip.xdiv.npg1 and xchip.xdiv.npg6
+Note: Starting dynamic gmin stepping
+Warning: spfactor.c, 230, Pivot for step = 588 not found
+Note: Dynamic gmin stepping completed
+"""
+    assert ngspice.check(log + LOG, ["iend"], "case") == {"iend": 2.520126e-05}
+
+
+def test_missing_pivot_in_the_transient_fails():
+    log = "Note: Dynamic gmin stepping completed\nWarning: spfactor.c, 230, Pivot for step = 588 not found\n"
+    with pytest.raises(MeasureError, match="not found"):
+        ngspice.check(log + LOG, ["iend"], "case")
+
+
 def test_singular_matrix_without_gmin_stepping_fails():
     with pytest.raises(MeasureError, match="singular"):
         ngspice.check("Warning: singular matrix:  check node x1\n" + LOG, ["iend"], "case")
