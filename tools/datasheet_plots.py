@@ -67,7 +67,8 @@ def pce_frequency():
     reflection.plot(frequency, column(found, "s11_db"), "^-", color="C1", label="s11")
     reflection.set_ylabel("large-signal s11 (dB)")
     lines = axes.get_lines() + reflection.get_lines()
-    axes.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="lower center")
+    axes.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="upper center",
+                bbox_to_anchor=(0.5, -0.14), ncol=3)
     axes.set_title("-10 dBm available into 20 kohm, tt, extracted cores")
     axes.grid(True, alpha=0.3)
     save(figure, "pce_frequency")

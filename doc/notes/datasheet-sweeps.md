@@ -69,12 +69,41 @@ other blocks schematic), 953 MHz into 20 kohm:
 
 The ss_cold and ff_hot runs had not been made when this note was written.
 
+### PCE and s11 against frequency
+
+From `signoff sim extra/datasheet.toml pce_frequency --corner tt` (extracted rectifier and shunt,
+other blocks schematic), -10 dBm available into 20 kohm:
+
+| Frequency (MHz) | Delivered (dBm) | Store (V) | PCE, available (%) | PCE, delivered (%) | s11 (dB) |
+|---|---|---|---|---|---|
+| 860 | -10.87 | 0.461 | 10.62 | 12.99 | -7.6 |
+| 880 | -10.44 | 0.498 | 12.41 | 13.73 | -10.5 |
+| 900 | -10.17 | 0.522 | 13.60 | 14.15 | -15.2 |
+| 915 | -10.08 | 0.529 | 13.99 | 14.24 | -20.5 |
+| 930 | -10.07 | 0.528 | 13.92 | 14.16 | -21.3 |
+| 953 | -10.23 | 0.509 | 12.98 | 13.69 | -13.7 |
+| 960 | -10.32 | 0.500 | 12.50 | 13.45 | -12.1 |
+| 980 | -10.66 | 0.466 | 10.86 | 12.65 | -8.8 |
+
+The match is centred near 920 MHz, between the two band rows. At 880 and 960 MHz the whole
+harvester gives 12.41% and 12.50% of the available power, against 12.69% and 12.83% in the
+band880 and band960 rows of the README's CI run, which hold only the match, rectifier, wells and
+storage. The difference is about what the housekeeping draws from the store (some 0.4 uA of the
+25 uA that the load takes at 0.5 V).
+
+This run exited with 1. Its sweep table was written, but the log of its cross-check held
+"Warning: spfactor.c, 230, Pivot for step = 588 not found" during the gmin stepping of the
+operating point, which the reader then took for a failure (see below). The transient itself ran
+to its end, and its figures in the cross-check table were measured from its `check.txt` with
+`measure.loadline.transient`, the function that the bench calls.
+
 
 ## Cross-checks against plain transients
 
 | Point | Run | Swept store (V) | Transient store (V) | Swept PCE, delivered (%) | Transient PCE, delivered (%) | Delivered power difference (dB) |
 |---|---|---|---|---|---|---|
 | -10 dBm available, 953 MHz, 20 kohm | pce_power, tt | 0.50945 | 0.50865 | 13.69 | 13.645 | +0.0002 |
+| -10 dBm available, 880 MHz, 20 kohm | pce_frequency, tt | 0.49815 | 0.49731 | 13.73 | 13.68 | +0.0001 |
 
 ## What failed while building the sweeps
 
