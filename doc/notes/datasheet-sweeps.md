@@ -88,8 +88,8 @@ other blocks schematic), -10 dBm available into 20 kohm:
 The match is centred near 920 MHz, between the two band rows. At 880 and 960 MHz the whole
 harvester gives 12.41% and 12.50% of the available power, against 12.69% and 12.83% in the
 band880 and band960 rows of the README's CI run, which hold only the match, rectifier, wells and
-storage. The difference is about what the housekeeping draws from the store (some 0.4 uA of the
-25 uA that the load takes at 0.5 V).
+storage. Here the divider, OTA, power-good, bias and reference draw from the store as well, which
+those rows leave out. We have not separated the two effects.
 
 This run exited with 1. Its sweep table was written, but the log of its cross-check held
 "Warning: spfactor.c, 230, Pivot for step = 588 not found" during the gmin stepping of the
