@@ -105,12 +105,14 @@ DATASHEET := extra/datasheet.toml
 
 .PHONY: datasheet-sweeps datasheet-plots
 
+# One signoff run a bench, its corners one after another (-j 1): a run empties the bench's
+# folder first, so a corner run on its own would remove the corners before it.
 datasheet-sweeps: setup layout
 	@mkdir -p build/datasheet
-	@for run in pce_power:tt pce_power:ss_cold pce_power:ff_hot pce_frequency:tt store_power:tt; do \
-		bench=$${run%%:*}; corner=$${run##*:}; \
-		signoff sim $(DATASHEET) $$bench --corner $$corner > build/datasheet/$$bench.$$corner.log 2>&1; \
-		grep -E "^$$bench $$corner" build/datasheet/$$bench.$$corner.log || echo "$$bench $$corner: no figure (build/datasheet/$$bench.$$corner.log)"; \
+	@for run in pce_power:tt,ss_cold,ff_hot pce_frequency:tt store_power:tt; do \
+		bench=$${run%%:*}; corners=$${run##*:}; \
+		signoff sim $(DATASHEET) $$bench --corner $$corners -j 1 > build/datasheet/$$bench.log 2>&1; \
+		grep -E "^$$bench " build/datasheet/$$bench.log || echo "$$bench: no figure (build/datasheet/$$bench.log)"; \
 	done
 
 datasheet-plots: setup

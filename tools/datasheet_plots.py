@@ -16,14 +16,20 @@ DPI = 100
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
+MISSING = []
+
+
 def rows(bench, sweep, corner):
+    """Settled points of one run, or None (noted, and the script fails at the end) without any."""
     path = RESULTS / f"datasheet.sim.{bench}" / "spec" / bench / corner / f"{sweep}.csv"
     if not path.is_file():
-        sys.exit(f"{path}: no such file (run make datasheet-sweeps first)")
+        MISSING.append(f"{path}: no such file (run make datasheet-sweeps first)")
+        return None
     with path.open() as handle:
         found = [row for row in csv.DictReader(handle) if row["status"] == "settled"]
     if not found:
-        sys.exit(f"{path}: no settled point")
+        MISSING.append(f"{path}: no settled point")
+        return None
     return found
 
 
@@ -42,6 +48,8 @@ def pce_power():
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, colour in zip(CORNERS, ["C0", "C3", "C2"]):
         found = rows("pce_power", "power", corner)
+        if found is None:
+            continue
         axes.plot(column(found, "available_dbm"), column(found, "pce_available_pct"), "o-", color=colour,
                   label=f"{corner}, available")
         axes.plot(column(found, "delivered_dbm"), column(found, "pce_delivered_pct"), "s--", color=colour,
@@ -56,6 +64,8 @@ def pce_power():
 
 def pce_frequency():
     found = rows("pce_frequency", "frequency", "tt")
+    if found is None:
+        return
     figure, axes = plt.subplots(figsize=SIZE)
     frequency = column(found, "frequency_mhz")
     axes.plot(frequency, column(found, "pce_available_pct"), "o-", color="C0", label="PCE, available")
@@ -77,8 +87,9 @@ def pce_frequency():
 def store_power():
     figure, axes = plt.subplots(figsize=SIZE)
     found = rows("pce_power", "power", "tt")
-    axes.plot(column(found, "available_dbm"), column(found, "store_v"), "o-", label="20 kohm")
-    found = rows("store_power", "store", "tt")
+    if found is not None:
+        axes.plot(column(found, "available_dbm"), column(found, "store_v"), "o-", label="20 kohm")
+    found = rows("store_power", "store", "tt") or []
     for load in sorted({row["load_kohm"] for row in found}, key=float):
         chosen = [row for row in found if row["load_kohm"] == load]
         label = "1 Mohm" if float(load) == 1000 else f"{float(load):g} kohm"
@@ -96,6 +107,8 @@ def main():
     pce_power()
     pce_frequency()
     store_power()
+    if MISSING:
+        sys.exit("\n".join(MISSING))
 
 
 if __name__ == "__main__":

@@ -67,6 +67,14 @@ other blocks schematic), 953 MHz into 20 kohm:
 | -2.5 | -3.35 | 1.218 | 13.20 | 16.04 | -7.7 |
 | 0 | -1.43 | 1.216 | 7.40 | 10.27 | -5.6 |
 
+At -10 dBm available the port takes -10.23 dBm, and the whole harvester converts 13.69% of it.
+The pce953 row of the README's CI run gives 14.36% at -10 dBm delivered with only the match,
+rectifier, wells and storage. PCE peaks near -5 dBm, where the store reaches the limiter. From
+-2.5 dBm on the shunt takes the surplus and PCE falls. These two points lie between held runs
+at 1.2182 and 1.2292 V (-2.5 dBm) and at 1.2157 and 1.2304 V (0 dBm), across which the held
+current falls from +92 uA to -2 mA. The straight line puts the store at the lower run, so their
+PCE may be up to 2.4% (relative) higher than listed.
+
 The ss_cold and ff_hot runs had not been made when this note was written.
 
 ### PCE and s11 against frequency
@@ -98,12 +106,44 @@ to its end, and its figures in the cross-check table were measured from its `che
 `measure.loadline.transient`, the function that the bench calls.
 
 
+### Store against power
+
+From `signoff sim extra/datasheet.toml store_power --corner tt` (extracted rectifier and shunt,
+other blocks schematic), store in volts at 953 MHz:
+
+| Available (dBm) | 100 kohm | 200 kohm | 1 Mohm |
+|---|---|---|---|
+| -20 | 0.069 | 0.113 | 0.226 |
+| -17.5 | 0.235 | 0.331 | 0.536 |
+| -15 | 0.514 | 0.711 | 1.055 |
+| -12.5 | 0.932 | 1.220 | 1.220 |
+| -10 | 1.216 | 1.216 | 1.216 |
+| -7.5 | 1.216 | 1.216 | 1.216 |
+| -5 | 1.216 | 1.216 | 1.216 |
+| -2.5 | 1.216 | 1.216 | 1.216 |
+| 0 | 1.216 | 1.216 | 1.216 |
+
+The 20 kohm column is the store of the PCE table above. Once the limiter takes over, every point
+lies between the held runs at 1.2157 and 1.2304 V (1.2202 and 1.2351 V at -12.5 dBm), across
+which the shunt goes from off to about 2.5 mA, and the straight line puts it at the lower run.
+The clamp is therefore somewhere in that 15 mV window at tt, under the 1.3 V of the
+specification's clamp row at 0 dBm into 1 Mohm. The held store has no loop around the limiter,
+so this is the static clamp, not the turn-on peak that the clamp bench judges.
+
 ## Cross-checks against plain transients
 
 | Point | Run | Swept store (V) | Transient store (V) | Swept PCE, delivered (%) | Transient PCE, delivered (%) | Delivered power difference (dB) |
 |---|---|---|---|---|---|---|
 | -10 dBm available, 953 MHz, 20 kohm | pce_power, tt | 0.50945 | 0.50865 | 13.69 | 13.645 | +0.0002 |
 | -10 dBm available, 880 MHz, 20 kohm | pce_frequency, tt | 0.49815 | 0.49731 | 13.73 | 13.68 | +0.0001 |
+| -15 dBm available, 953 MHz, 100 kohm | store_power, tt | 0.51384 | 0.51379 | 11.33 | 11.33 | -0.0008 |
+
+Each check runs the whole harvester for 4 us into the resistor, with the store, the limiter's
+gate and the pumped nodes pinned at the swept level for the first nanosecond as load200k starts,
+and measures it over the window where the store moves less than 0.2% per microsecond. The store
+then moved 0.048, 0.055 and 0.0055% per microsecond, and the swept and plain figures agree within
+1 mV of store and 0.05 points of PCE. None of the checks lies on the clamp, where the limiter
+needs some 10 us to settle in a plain run.
 
 ## What failed while building the sweeps
 
