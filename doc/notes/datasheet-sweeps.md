@@ -2,8 +2,8 @@
 
 The datasheet's RF curves come from transistor runs of the whole harvester (`cells/harvester.spice`
 with vref and ibias fed as in `benches/load200k.sp`), with the rectifier and the shunt extracted
-from their drawn layouts (capacitance only) and every other block as its schematic. They take
-about an hour and a half of one corner's CPU each, so they are make targets outside CI:
+from their drawn layouts (capacitance only) and every other block as its schematic. They are
+too long for CI, so they are make targets whose results are recorded here:
 
 ```
 make datasheet-sweeps    # signoff sim extra/datasheet.toml BENCH --corner CORNER, five runs
@@ -160,3 +160,29 @@ failed" at -5 dBm and 1.12 V, both while finding the operating point, and then c
 gmin stepping and ran the transient to its end. `measure/ngspice.py` read each line as a failed
 simulation. It now passes these two warnings only when a later line of the same log says that a
 gmin or source stepping completed, and fails them otherwise (`tests/test_ngspice.py`).
+
+The first pce_power run at tt was made with `signoff sim extra/datasheet.toml pce_power --corner
+tt`, and the ss_cold run was then started the same way. signoff empties the bench's folder before
+a run, so that removed the tt results (`power.csv` and `held.csv`), and the figures in the tt
+table above are those that the tt run printed and wrote before. `make datasheet-sweeps` now runs
+all corners of a bench in one `signoff sim ... --corner tt,ss_cold,ff_hot -j 1`. With tt gone,
+`make datasheet-plots` drew `doc/pce_power.png` without tt and `doc/store_power.png` without the
+20 kohm curve, and exits with 1 naming the missing tables.
+
+## Unsettled points
+
+Two held runs of store_power had not settled after 1.2 us: -15 dBm at 1.061 V (0.174 uA against
+-0.051 uA over the window before) and -12.5 dBm at 0.939 V (8.95 against 8.74 uA). Both lie in
+power-good's hysteresis window, where the operating point can start the comparator in the state
+that it then leaves. Their reruns of 2.4 us settled, and every point in the tables is settled,
+with no point left "unsettled", "wide bracket" or "not bracketed".
+
+## Runs and run times
+
+Wall-clock times with three ngspice runs at a time on a shared machine:
+
+| Run | Held runs | Seconds | Exit |
+|---|---|---|---|
+| pce_power, tt | about 40 | 1158 | 0 |
+| pce_frequency, tt | 38 | 822 | 1 (the cross-check's log, see above) |
+| store_power, tt | 87 | 2340 | 0 |
