@@ -163,8 +163,8 @@ gmin or source stepping completed, and fails them otherwise (`tests/test_ngspice
 
 The first pce_power run at tt was made with `signoff sim extra/datasheet.toml pce_power --corner
 tt`, and the ss_cold run was then started the same way. signoff empties the bench's folder before
-a run, so that removed the tt results (`power.csv` and `held.csv`), and the figures in the tt
-table above are those that the tt run printed and wrote before. `make datasheet-sweeps` now runs
+a run, so that removed the tt results (`power.csv` and `held.csv`). The tt table above was
+copied from that `power.csv` before, and its cross-check from the run's printed figures. `make datasheet-sweeps` now runs
 all corners of a bench in one `signoff sim ... --corner tt,ss_cold,ff_hot -j 1`. With tt gone,
 `make datasheet-plots` drew `doc/pce_power.png` without tt and `doc/store_power.png` without the
 20 kohm curve, and exits with 1 naming the missing tables.
