@@ -6,7 +6,7 @@ from their drawn layouts (capacitance only) and every other block as its schemat
 too long for CI, so they are make targets whose results are recorded here:
 
 ```
-make datasheet-sweeps    # signoff sim extra/datasheet.toml BENCH --corner CORNER, five runs
+make datasheet-sweeps    # signoff sim extra/datasheet.toml BENCH --corner CORNERS -j 1, a run a bench
 make datasheet-plots     # python3 tools/datasheet_plots.py, the three PNGs in doc/
 ```
 
@@ -103,8 +103,7 @@ This run exited with 1. Its sweep table was written, but the log of its cross-ch
 "Warning: spfactor.c, 230, Pivot for step = 588 not found" during the gmin stepping of the
 operating point, which the reader then took for a failure (see below). The transient itself ran
 to its end, and its figures in the cross-check table were measured from its `check.txt` with
-`measure.loadline.transient`, the function that the bench calls.
-
+`measure.loadline.transient`, the function that the bench calls. The bench was not rerun.
 
 ### Store against power
 
@@ -149,10 +148,10 @@ needs some 10 us to settle in a plain run.
 
 The first search stepped toward the operating point by regula falsi between the two bracketing
 runs. Once a run lay above the clamp, where the shunt draws milliamps, the straight line landed
-next to the lower run every time, and a mock of the search with an exponential clamp took ten
-rounds for a point. The search now extrapolates from the two runs below the operating point,
-where the curve is nearly straight, and halves the bracket when neither estimate falls well
-inside it.
+next to the lower run every time, so the bracket closed from one side only, a run at a time. The
+search now extrapolates from the two runs below the operating point, where the curve is nearly
+straight, aims a little past its estimate, and halves the bracket when neither estimate falls
+well inside it. It was stopped and restarted before any result was kept.
 
 Two runs of pce_power at tt stopped with no table. ngspice printed "Warning: singular matrix:
 check node xchip.xdiv.nbot2" at -12.5 dBm and 0.31 V, and "Warning: Dynamic gmin stepping
@@ -164,8 +163,9 @@ gmin or source stepping completed, and fails them otherwise (`tests/test_ngspice
 The first pce_power run at tt was made with `signoff sim extra/datasheet.toml pce_power --corner
 tt`, and the ss_cold run was then started the same way. signoff empties the bench's folder before
 a run, so that removed the tt results (`power.csv` and `held.csv`). The tt table above was
-copied from that `power.csv` before, and its cross-check from the run's printed figures. `make datasheet-sweeps` now runs
-all corners of a bench in one `signoff sim ... --corner tt,ss_cold,ff_hot -j 1`. With tt gone,
+copied from that `power.csv` before, and its cross-check from the run's printed figures.
+`make datasheet-sweeps` now runs all corners of a bench in one `signoff sim ... --corner
+tt,ss_cold,ff_hot -j 1`. With tt gone,
 `make datasheet-plots` drew `doc/pce_power.png` without tt and `doc/store_power.png` without the
 20 kohm curve, and exits with 1 naming the missing tables.
 
@@ -173,8 +173,8 @@ all corners of a bench in one `signoff sim ... --corner tt,ss_cold,ff_hot -j 1`.
 
 Two held runs of store_power had not settled after 1.2 us: -15 dBm at 1.061 V (0.174 uA against
 -0.051 uA over the window before) and -12.5 dBm at 0.939 V (8.95 against 8.74 uA). Both lie in
-power-good's hysteresis window, where the operating point can start the comparator in the state
-that it then leaves. Their reruns of 2.4 us settled, and every point in the tables is settled,
+power-good's hysteresis window (0.9 to 1.1 V). We take it that the comparator left the state in
+which the operating point had started it, but have not checked that. Their reruns of 2.4 us settled, and every point in the tables is settled,
 with no point left "unsettled", "wide bracket" or "not bracketed".
 
 ## Runs and run times
