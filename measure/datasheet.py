@@ -1,5 +1,4 @@
-"""Datasheet sweeps of the whole harvester: held-store runs, load-line operating points, and one
-plain transient into a resistor that checks them."""
+"""Datasheet sweeps of the whole harvester from held-store runs, checked by a plain transient."""
 
 import csv
 import math
