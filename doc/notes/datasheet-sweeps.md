@@ -75,7 +75,15 @@ at 1.2182 and 1.2292 V (-2.5 dBm) and at 1.2157 and 1.2304 V (0 dBm), across whi
 current falls from +92 uA to -2 mA. The straight line puts the store at the lower run, so their
 PCE may be up to 2.4% (relative) higher than listed.
 
-The ss_cold and ff_hot runs had not been made when this note was written.
+The ss_cold run (`signoff sim extra/datasheet.toml pce_power --corner ss_cold`, 1.6 to 2.5 us
+held runs as at tt) failed after 42 held runs and its cross-check. At -20 dBm the search stepped
+down to the lowest held level, 10 mV, because the harvester gives only 0.15 uA into a store held
+at 16 mV, less than 20 kohm takes. That run found no operating point: dynamic gmin stepping,
+true gmin stepping and source stepping all failed, so the bench exited with 1 and wrote no
+`power.csv`. Its cross-check had finished: at -10 dBm available the swept store was 0.45382 V
+and PCE 10.89% of the delivered power, against 0.45324 V and 10.86% in the plain transient
+(0.58 mV and 0.03 points). The ff_hot run has not been made. PCE against power therefore stands
+at tt alone, and `doc/pce_power.png` has not been drawn.
 
 ### PCE and s11 against frequency
 
@@ -134,6 +142,7 @@ so this is the static clamp, not the turn-on peak that the clamp bench judges.
 | Point | Run | Swept store (V) | Transient store (V) | Swept PCE, delivered (%) | Transient PCE, delivered (%) | Delivered power difference (dB) |
 |---|---|---|---|---|---|---|
 | -10 dBm available, 953 MHz, 20 kohm | pce_power, tt | 0.50945 | 0.50865 | 13.69 | 13.645 | +0.0002 |
+| -10 dBm available, 953 MHz, 20 kohm | pce_power, ss_cold (run failed later) | 0.45382 | 0.45324 | 10.89 | 10.86 | +0.0001 |
 | -10 dBm available, 880 MHz, 20 kohm | pce_frequency, tt | 0.49815 | 0.49731 | 13.73 | 13.68 | +0.0001 |
 | -15 dBm available, 953 MHz, 100 kohm | store_power, tt | 0.51384 | 0.51379 | 11.33 | 11.33 | -0.0008 |
 
@@ -166,8 +175,8 @@ a run, so that removed the tt results (`power.csv` and `held.csv`). The tt table
 copied from that `power.csv` before, and its cross-check from the run's printed figures.
 `make datasheet-sweeps` now runs all corners of a bench in one `signoff sim ... --corner
 tt,ss_cold,ff_hot -j 1`. With tt gone,
-`make datasheet-plots` drew `doc/pce_power.png` without tt and `doc/store_power.png` without the
-20 kohm curve, and exits with 1 naming the missing tables.
+`make datasheet-plots` drew `doc/store_power.png` without the 20 kohm curve and no
+`doc/pce_power.png`, and exits with 1 naming the missing tables.
 
 ## Unsettled points
 
@@ -186,3 +195,4 @@ Wall-clock times with three ngspice runs at a time on a shared machine:
 | pce_power, tt | about 40 | 1158 | 0 |
 | pce_frequency, tt | 38 | 822 | 1 (the cross-check's log, see above) |
 | store_power, tt | 87 | 2340 | 0 |
+| pce_power, ss_cold | 42 | about 1650 | 1 (no operating point at -20 dBm, 10 mV) |
