@@ -142,3 +142,21 @@ datasheet-figures: setup
 	done
 	python3 tools/pgood_plot.py $(DATASHEET)/pgood/spec/pgood tt $(DATASHEET_SAMPLES) doc/pgood_mismatch.png
 	python3 -m measure.startup pgood $(DATASHEET)/pgood/spec/pgood tt $(DATASHEET_SAMPLES)
+
+# datasheet sweeps on the extracted cores, recorded in doc/notes/datasheet-sweeps.md, and their plots
+SWEEPS := extra/datasheet.toml
+
+.PHONY: datasheet-sweeps datasheet-plots
+
+# One signoff run a bench, its corners one after another (-j 1): a run empties the bench's
+# folder first, so a corner run on its own would remove the corners before it.
+datasheet-sweeps: setup layout
+	@mkdir -p build/datasheet
+	@for run in pce_power:tt,ss_cold,ff_hot pce_frequency:tt store_power:tt; do \
+		bench=$${run%%:*}; corners=$${run##*:}; \
+		signoff sim $(SWEEPS) $$bench --corner $$corners -j 1 > build/datasheet/$$bench.log 2>&1; \
+		grep -E "^$$bench " build/datasheet/$$bench.log || echo "$$bench: no figure (build/datasheet/$$bench.log)"; \
+	done
+
+datasheet-plots: setup
+	python3 tools/datasheet_plots.py

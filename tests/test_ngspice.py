@@ -35,11 +35,42 @@ def test_a_garbled_value_is_not_a_figure():
     assert "store_v" not in ngspice.figures("store_v = 1.2.5x\n")
 
 
-def test_a_singular_matrix_that_gmin_stepping_solves_is_passed():
-    log = LOG + "Warning: singular matrix:  check nodes a and b\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    assert ngspice.check(log, ["iend"], "case") == {"iend": 2.520126e-05}
+RECOVERED = """Warning: singular matrix:  check node xchip.xdiv.nbot2
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
 
 
-def test_a_singular_matrix_left_unsolved_fails():
+def test_singular_matrix_fixed_by_gmin_stepping_passes():
+    assert ngspice.check(RECOVERED + LOG, ["iend"], "case") == {"iend": 2.520126e-05}
+
+
+def test_missing_pivot_during_gmin_stepping_passes():
+    log = """Warning: singular matrix:  check nodes xchip.xdiv.npg1 and xchip.xdiv.npg6
+Note: Starting dynamic gmin stepping
+Warning: spfactor.c, 230, Pivot for step = 588 not found
+Note: Dynamic gmin stepping completed
+"""
+    assert ngspice.check(log + LOG, ["iend"], "case") == {"iend": 2.520126e-05}
+
+
+def test_missing_pivot_in_the_transient_fails():
+    log = "Note: Dynamic gmin stepping completed\nWarning: spfactor.c, 230, Pivot for step = 588 not found\n"
+    with pytest.raises(MeasureError, match="not found"):
+        ngspice.check(log + LOG, ["iend"], "case")
+
+
+def test_singular_matrix_without_gmin_stepping_fails():
     with pytest.raises(MeasureError, match="singular"):
-        ngspice.check(LOG + "Warning: singular matrix:  check nodes a and b\n", ["iend"], "case")
+        ngspice.check("Warning: singular matrix:  check node x1\n" + LOG, ["iend"], "case")
+
+
+def test_failed_gmin_stepping_then_true_gmin_stepping_passes():
+    log = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert ngspice.check(log + LOG, ["iend"], "case") == {"iend": 2.520126e-05}
+
+
+def test_failed_gmin_stepping_with_no_recovery_fails():
+    log = "Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+    with pytest.raises(MeasureError, match="stepping failed"):
+        ngspice.check(log + LOG, ["iend"], "case")
