@@ -201,7 +201,15 @@ def search_curve(folder, includes, curve, loads, lock):
 
         for level, stop in jobs:
             name = run_name(frequency, power, level, stop)
-            ngspice.run(folder / "runs" / name, name, held_deck(includes, level, power, frequency, stop), [])
+            try:
+                ngspice.run(folder / "runs" / name, name, held_deck(includes, level, power, frequency, stop), [])
+            except waves.MeasureError as error:
+                # The curve stops here and its open points are written as not bracketed; the
+                # failed run is listed in failed.txt.
+                with lock:
+                    with open(folder / "failed.txt", "a") as failures:
+                        failures.write(f"{name}: {error}\n")
+                return held
             table = waves.read(folder / "runs" / name / "held.txt", loadline.HELD_COLUMNS)
             held[level] = loadline.held(table, level, frequency)
             with lock:
@@ -232,6 +240,9 @@ def record(folder, curve, result, stop):
 def operating_row(held, curve, load):
     frequency, power = curve
     row = {"frequency_mhz": f"{frequency / 1e6:g}", "available_dbm": f"{power:g}", "load_kohm": f"{load / 1e3:g}"}
+    if not held:
+        row["status"] = "no held run"
+        return row
     low, high = loadline.bracket(list(held.values()), load)
     if low is None or high is None:
         row["status"] = "not bracketed"

@@ -149,3 +149,11 @@ def test_step_past_the_held_runs_overshoots_the_crossing(levels, lowest):
     points = [run(level, straight(level)) for level in levels]
     edge = 0.6 if not lowest else 1.4
     assert datasheet.beyond(points, 50e3, lowest) == pytest.approx(edge + 1.33 * (1.0 - edge), abs=1e-9)
+
+
+def test_a_curve_whose_first_run_failed_is_written_as_such():
+    from measure import datasheet
+
+    row = datasheet.operating_row({}, (953e6, -20.0), 20e3)
+    assert row["status"] == "no held run"
+    assert "store_v" not in row
