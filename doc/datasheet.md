@@ -90,7 +90,46 @@ Each curve names its run. The RF curves and the start-up curves are transistor r
 rectifier and the shunt extracted and every other block on its schematic; the charge times come
 from the model.
 
-SWEEPS
+The RF curves come from held-store runs of the whole harvester, each load's operating point
+where the harvester's current meets its load line (`make datasheet-sweeps`, configuration
+`extra/datasheet.toml`, method and every point in doc/notes/datasheet-sweeps.md). Four points
+were checked against plain transients into the resistor and agree within 1 mV of store and
+0.05 points of PCE.
+
+### PCE against power
+
+At tt, 953 MHz into 20 kohm (`signoff sim extra/datasheet.toml pce_power --corner tt`):
+
+| Available (dBm) | -20 | -17.5 | -15 | -12.5 | -10 | -7.5 | -5 | -2.5 | 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| Delivered (dBm) | -23.28 | -19.20 | -15.76 | -12.85 | -10.23 | -7.78 | -5.41 | -3.35 | -1.43 |
+| Store (V) | 0.017 | 0.068 | 0.163 | 0.304 | 0.509 | 0.796 | 1.186 | 1.218 | 1.216 |
+| PCE of available (%) | 0.14 | 1.30 | 4.20 | 8.24 | 12.98 | 17.80 | 22.24 | 13.20 | 7.40 |
+| PCE of delivered (%) | 0.30 | 1.92 | 5.00 | 8.93 | 13.69 | 18.97 | 24.45 | 16.04 | 10.27 |
+
+PCE peaks near -5 dBm, where the store reaches the limiter, which takes the surplus from there
+on. PCE_CORNERS
+
+### PCE and s11 against frequency
+
+![PCE and s11 against frequency](pce_frequency.png)
+
+At tt, -10 dBm available into 20 kohm (`signoff sim extra/datasheet.toml pce_frequency --corner
+tt`). PCE of the available power is 10.6% at 860 MHz, 12.4% at 880 MHz, 14.0% at 915 MHz, 13.0%
+at 953 MHz, 12.5% at 960 MHz and 10.9% at 980 MHz. The match is centred near 920 MHz, with s11
+at -21.3 dB at 930 MHz and -7.6 and -8.8 dB at the band's ends. The bench exited with 1 on a
+warning in its cross-check's log that the reader of that run did not yet pass; the sweep's table
+was written and the cross-check was measured from its waveform afterwards.
+
+### Store against power
+
+![store against available power](store_power.png)
+
+At tt, 953 MHz (`signoff sim extra/datasheet.toml store_power --corner tt`). Into 1 Mohm the
+store passes power-good's rise near -15 dBm (1.055 V), and from -12.5 dBm on every load of
+200 kohm or more sits on the clamp. With the store held, the clamp lies between 1.216 and
+1.230 V at tt; the 20 kohm curve of this plot was not drawn, since it reads the pce_power table
+of the same run.
 
 ### Cold start at 0 dBm
 
