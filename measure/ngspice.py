@@ -17,6 +17,11 @@ TROUBLE = re.compile(
 )
 
 
+# A command bench runs beside signoff's own decks in CI; its runs yield to them, so that the
+# longest corner run still ends first.
+NICENESS = 10
+
+
 def setup():
     """The corner header and the cells that signoff wrote for this run."""
     paths = []
@@ -76,7 +81,7 @@ def run(folder, name, text, wanted, minutes=30):
     path.write_text(text)
     try:
         done = subprocess.run(
-            ["ngspice", "-b", path.name],
+            ["nice", "-n", str(NICENESS), "ngspice", "-b", path.name],
             cwd=folder,
             capture_output=True,
             text=True,
