@@ -43,6 +43,18 @@ class Held:
         return abs(self.early - self.current) <= SETTLED_SHARE * abs(self.current) + SETTLED_AMPS
 
 
+def port_load(data, grid, window, frequency):
+    """Power into the port and its impedance at the carrier, over a window of whole cycles."""
+    delivered = float(np.mean(data["v(rf)"][window] * data["i(v.xsource.vport)"][window]))
+    if delivered <= 0:
+        raise waves.MeasureError("no power is delivered into the port")
+    voltage = pce.fundamental(data["v(rf)"][window], frequency, grid[window])
+    current = pce.fundamental(data["i(v.xsource.vport)"][window], frequency, grid[window])
+    if abs(current) == 0:
+        raise waves.MeasureError("no carrier current flows into the port")
+    return delivered, complex(voltage / current)
+
+
 def held(table, level, frequency):
     """Current into the held store over the last whole cycles, and over as many before them."""
     grid, data, points = pce.resample(table, frequency)
@@ -53,14 +65,8 @@ def held(table, level, frequency):
     early = slice((cycles - 2 * WINDOW_CYCLES) * points, (cycles - WINDOW_CYCLES) * points)
 
     current = data["i(vhold)"]
-    delivered = float(np.mean(data["v(rf)"][late] * data["i(v.xsource.vport)"][late]))
-    if delivered <= 0:
-        raise waves.MeasureError("no power is delivered into the port")
-    voltage = pce.fundamental(data["v(rf)"][late], frequency, grid[late])
-    port = pce.fundamental(data["i(v.xsource.vport)"][late], frequency, grid[late])
-    if abs(port) == 0:
-        raise waves.MeasureError("no carrier current flows into the port")
-    return Held(level, float(np.mean(current[late])), float(np.mean(current[early])), delivered, complex(voltage / port))
+    delivered, impedance = port_load(data, grid, late, frequency)
+    return Held(level, float(np.mean(current[late])), float(np.mean(current[early])), delivered, impedance)
 
 
 @dataclass(frozen=True)
@@ -135,18 +141,12 @@ def transient(table, frequency, load):
     means = store.reshape(-1, points).mean(axis=1)
     first = pce.settle_start(means, frequency)
     window = slice(first * points, None)
-    delivered = float(np.mean(data["v(rf)"][window] * data["i(v.xsource.vport)"][window]))
-    if delivered <= 0:
-        raise waves.MeasureError("no power is delivered into the port")
-    voltage = pce.fundamental(data["v(rf)"][window], frequency, grid[window])
-    port = pce.fundamental(data["i(v.xsource.vport)"][window], frequency, grid[window])
-    if abs(port) == 0:
-        raise waves.MeasureError("no carrier current flows into the port")
+    delivered, impedance = port_load(data, grid, window, frequency)
     level = math.sqrt(float(np.mean(store[window] ** 2)))
     return {
         "start": float(store[0]),
         "store": level,
         "delivered": delivered,
-        "impedance": complex(voltage / port),
+        "impedance": impedance,
         "drift_per_us": float(abs(means[-1] - means[first]) / means[-1] / ((len(means) - 1 - first) / frequency * 1e6)),
     }
