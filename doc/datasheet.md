@@ -108,7 +108,11 @@ At tt, 953 MHz into 20 kohm (`signoff sim extra/datasheet.toml pce_power --corne
 | PCE of delivered (%) | 0.30 | 1.92 | 5.00 | 8.93 | 13.69 | 18.97 | 24.45 | 16.04 | 10.27 |
 
 PCE peaks near -5 dBm, where the store reaches the limiter, which takes the surplus from there
-on. PCE_CORNERS
+on. The same sweep at ss_cold and ff_hot, and so the plot of PCE against power over the
+corners, has not been made: the one run at ss_cold stopped at -20 dBm, where a held run at 10 mV
+found no operating point (the bench now ends such a curve and lists the run), and ff_hot was not
+run. At -10 dBm available the ss_cold run's cross-check gave 10.86% of the delivered power in a
+plain transient. These stand open in `signoff/pending`.
 
 ### PCE and s11 against frequency
 

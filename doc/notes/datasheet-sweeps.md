@@ -196,3 +196,8 @@ Wall-clock times with three ngspice runs at a time on a shared machine:
 | pce_frequency, tt | 38 | 822 | 1 (the cross-check's log, see above) |
 | store_power, tt | 87 | 2340 | 0 |
 | pce_power, ss_cold | 42 | about 1650 | 1 (no operating point at -20 dBm, 10 mV) |
+
+After the ss_cold failure, a held run that ngspice cannot solve no longer stops the bench: its
+curve ends there, its open points are written as "not bracketed" (or "no held run"), and the run
+is listed in `failed.txt` beside the tables. The pce_power sweep has not been rerun since, so the
+ss_cold and ff_hot curves and `doc/pce_power.png` are still missing.
