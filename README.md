@@ -81,7 +81,10 @@ while the OTA's pair has no headroom, and climbs back to the clamp over some 50 
 clamp rows are met on the restart, but the item stands open in `signoff/pending`
 (doc/notes/limiter.md).
 
-CI took 27 minutes in that run (1610 s, package installs, drawing and 122 Python tests
+The CI run of `.ci/run` on a clean clone of commit fa46b77, with the model bench and the
+divider-tap fault, took 27 min 40 s (201 Python tests, harvester spec check 1595 s) and gave
+every figure above to the last digit, model_agreement 0.5821 included. CI took 27 minutes in the
+run of 00a033f (1610 s, package installs, drawing and 122 Python tests
 included), with the three configurations running side by side. The harvester's spec check took
 1554 s. The run time of each bench in that run, one ngspice thread a run, is:
 
@@ -100,7 +103,7 @@ included), with the three configurations running side by side. The harvester's s
 | coldstart | 274 | 344 | 225 |
 | coldstart0 | 59 | 70 | 50 |
 | loop | 5 | 22 | 5 |
-| model (command bench, tt) | 358 in `make check` of 093e7b6, 4 to 8 runs at a time | | |
+| model (command bench, tt) | 231, 4 to 8 runs at a time (CI run of fa46b77) | | |
 
 The extracted rectifier is simulated finger by finger, 60 transistors against the schematic's
 18, which makes every RF bench two to three times slower than on the schematic. load200k, whose

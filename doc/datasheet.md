@@ -55,7 +55,8 @@ asks for it, 30 mismatch samples at each. Typ is the tt figure (the mean over it
 and Max the extremes over every corner and sample. The figures come from `make check` on commit
 093e7b6 (8 cores, beside other runs), and the table is typed out from its values by
 `tools/results_table.py --datasheet`. In that run load200k timed out at tt and ss_cold beside the
-other jobs, so vout_200k is taken from the CI run of d2312aa, whose circuits are the same. Each
+other jobs, so vout_200k is taken from the CI run of d2312aa, whose circuits are the same. The
+CI run of `.ci/run` on a clean clone of commit fa46b77 gave the same table to the last digit. Each
 row's last column says which netlists its figure comes from.
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | From |
