@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import pce, waves
+from measure.model import source_peak, watts as available_watts
 
 SOURCE_OHM = 50
 WINDOW_CYCLES = 200
@@ -13,15 +14,6 @@ SETTLED_SHARE = 0.01
 SETTLED_AMPS = 20e-9
 
 HELD_COLUMNS = ["v(rf)", "i(v.xsource.vport)", "i(vhold)"]
-
-
-def available_watts(dbm):
-    return 1e-3 * 10 ** (dbm / 10)
-
-
-def source_peak(dbm):
-    """Open-circuit peak of the 50 ohm source for an available power."""
-    return math.sqrt(8 * SOURCE_OHM * available_watts(dbm))
 
 
 def dbm(watts):
