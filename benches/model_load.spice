@@ -1,13 +1,14 @@
-* Model comparison: the whole harvester into 100 kohm.
+* The whole harvester into a resistor, for the model comparison and the sweeps' cross-checks.
+* The deck sets vpk, frequency, load, vstart and gstart ahead of this include.
 * The store starts pinned at vstart, the pumped nodes at their share and the shunt's gate at gstart
-* (0 V, the limiter at rest, in the first run; where the last run left it in the next), each
-* through 1 ohm that lets go over the first nanosecond, as in load200k.
+* (near where the limiter regulates, or where the last run left it; 0 V, at rest, in the sweeps'
+* checks), each through 1 ohm that lets go over the first nanosecond, as in load200k.
 
-Xsource rf 0 rfsource vpk={vpk} freq=953e6 ramp=20n
+Xsource rf 0 rfsource vpk={vpk} freq={frequency} ramp=20n
 Xchip rf store pg vref ibias 0 harvester
 Vref vref 0 {vref}
 Xref store ibias refbias i0={ibias}
-Rload store 0 100k
+Rload store 0 {load}
 
 .func release() max(0, 1 - time / 1n)
 Bpinstore store 0 I = release() * (v(store) - {vstart})
@@ -19,4 +20,4 @@ Bpinb2 xchip.xrect.b2 0 I = release() * (v(xchip.xrect.b2) - {2 * vstart / 3})
 Bpina3 xchip.xrect.a3 0 I = release() * (v(xchip.xrect.a3) - {5 * vstart / 6})
 
 .option method=trap reltol=1e-3
-.save v(store) v(xchip.gate)
+.save v(rf) i(v.xsource.vport) v(store) v(xchip.gate)

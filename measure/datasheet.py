@@ -70,8 +70,9 @@ def check_deck(includes, start, power, frequency, load, stop_us):
     body = f"""
 .include {ROOT}/benches/sources.spice
 .include {ROOT}/cells/harvester.spice
-.param vpk={loadline.source_peak(power):.6g} frequency={frequency:.6g} load={load:.6g} vstart={start:.6g}
-.include {ROOT}/benches/loadcheck.spice
+.param vpk={loadline.source_peak(power):.6g} frequency={frequency:.6g} load={load:.6g}
+.param vstart={start:.6g} gstart=0
+.include {ROOT}/benches/model_load.spice
 
 .control
 set wr_singlescale

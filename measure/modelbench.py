@@ -123,7 +123,8 @@ def load_deck(includes, dbm, start, gate):
         [
             f".include {ROOT / 'benches' / 'sources.spice'}",
             f".include {ROOT / 'cells' / 'harvester.spice'}",
-            f".param vpk={model.source_peak(dbm):.6g} vstart={start:.6g} gstart={gate:.6g}",
+            f".param vpk={model.source_peak(dbm):.6g} frequency={CARRIER:.6g} load={LOAD:.6g}",
+            f".param vstart={start:.6g} gstart={gate:.6g}",
             include("model_load.spice"),
             *lines,
         ]
