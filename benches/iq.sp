@@ -17,7 +17,7 @@ Xref store ibias refbias i0={ibias}
 Xstore store 0 storage
 Xdiv store tap_pg tap_lim 0 divider
 Xbias store ibias nb_ota nb_pg 0 bias
-Xota store tap_lim vref gate nb_ota pg_n 0 ota
+Xota store tap_lim vref gate nb_ota 0 ota
 Vshunt store shunt_drain 0
 Xshunt shunt_drain gate 0 shunt
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
@@ -30,9 +30,9 @@ Xload pg_load pg store 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps of at most 0.1 us: with 1 us steps the power-good latch flip stopped ngspice
-* on 'timestep too small' at some temperatures.
-tran 1u 600u 0 0.1u
+* Steps of at most 0.05 us: with 1 us steps, and at ss_cold with 0.1 us, the power-good latch
+* flip stopped ngspice on 'timestep too small'.
+tran 1u 600u 0 0.05u
 wrdata iq.txt i(vsupply) i(vshunt)
 .endc
 

@@ -20,11 +20,8 @@ Rref vrefs vref 10k
 Xref store ibias refbias i0={ibias}
 Xbias store ibias nb_ota nb_pg 0 bias
 
-* limiter, shunt current read in series
-* The hold input is tied to gnd, power-good released. Driven from pg_n, the operating point at
-* 30 uA, 62 Mohm and ss_cold left the power-good latch half way with pg_n near 1.07 V.
-Xota store tap_lim vref gate nb_ota hold 0 ota
-Rhold hold 0 1
+* limiter, with its start-up hold live, shunt current read in series
+Xota store tap_lim vref gate nb_ota 0 ota
 Vshunt store drain 0
 Xshunt drain gate 0 shunt
 
@@ -36,7 +33,7 @@ Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 * solution at ss_cold, store at 0.94 V with the shunt on at 30 uA and 62 Mohm, where the pair
 * has little headroom (doc/notes/limiter.md).
 .param gateguess=0.5
-.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess} v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43 v(xpg.n)=0
+.nodeset v(pg)=1.24 v(pg_n)=0 v(store)=1.24 v(gate)={gateguess} v(xota.ncc)={gateguess} v(xota.h)=0 v(xota.cs)=1.0 v(xota.d1)=0.3 v(xpg.a)=0.75 v(xpg.b)=1.24 v(xpg.c)=0.43 v(xpg.n)=0
 
 * 1 Tohm from every node to gnd. Without it the operating point at ss_cold failed at one of the
 * six points, since a few nodes of power-good's slope kick carry no current at rest.
@@ -80,7 +77,7 @@ foreach point 1u 30u 1m
   op
   let shunt_dc = i(vshunt)
   let store_dc = v(store)
-  let hold_dc = v(hold)
+  let hold_dc = v(xota.h)
   set shunt_value = "$&shunt_dc"
   set store_value = "$&store_dc"
   set hold_value = "$&hold_dc"

@@ -1,5 +1,5 @@
 * UHF harvester top level
-* The substrate is gnd. The limiter's start-up hold is power-good's pg_n.
+* The substrate is gnd.
 
 .subckt harvester rf store pg vref ibias gnd
 
@@ -14,7 +14,7 @@ Xdiv store tap_pg tap_lim gnd divider
 Xbias store ibias nb_ota nb_pg gnd bias
 
 * limiter
-Xota store tap_lim vref gate nb_ota pg_n gnd ota
+Xota store tap_lim vref gate nb_ota gnd ota
 Xshunt store gate gnd shunt
 
 * power-good

@@ -39,7 +39,7 @@ def point(folder, name, target):
     if abs(shunt - target) > CURRENT_TOLERANCE * target:
         raise waves.MeasureError(f"loop_{name}: shunt current {shunt:.3g} A, not {target:.3g} A")
     if table["hold"][0] > HOLD_OFF_V:
-        raise waves.MeasureError(f"loop_{name}: hold is at {table['hold'][0]:.3g} V, power-good is not released")
+        raise waves.MeasureError(f"loop_{name}: the start-up hold is at {table['hold'][0]:.3g} V, still on")
     margin, crossover = phase_margin(table["frequency"], table["gain_re"], table["gain_im"])
     return margin, crossover, table["level"][0]
 

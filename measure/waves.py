@@ -28,7 +28,7 @@ def read(path, names=()):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows")
     header = lines[0].split()
-    if header[0] != "time" and header[0] != "frequency":
+    if header[0] not in ("time", "frequency", "v-sweep"):
         raise MeasureError(f"{path}: header starts with {header[0]!r}, not a scale")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
