@@ -1,6 +1,9 @@
 startup0_long: the datasheet's 0 dBm cold start taken to 50 us, for the store's return to the clamp
 
-.include benches/startup0_body.spice
+* 1 mW available into 50 ohm
+.param vpk=0.6325
+
+.include benches/coldstart_body.spice
 
 * Steps of 80 ps as in the coldstart benches, since at 40 ps the run took longer than signoff's
 * 30 minutes.
