@@ -4,6 +4,7 @@ coldstart0: 0 dBm available from an empty store into 1 Mohm, until 10 us after p
 .param vpk=0.6325
 
 .include benches/coldstart_body.spice
+.include benches/replica_shunt.spice
 
 * The run stops at the first pg rise and resumes for 10 us from there, or ends unrisen at 110 us,
 * which measure/coldstart.py fails. It goes 1 ns further, since the stop command takes its time

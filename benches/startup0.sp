@@ -4,6 +4,7 @@ startup0: 0 dBm available from an empty store into 1 Mohm, 12 us, for the datash
 .param vpk=0.6325
 
 .include benches/coldstart_body.spice
+.include benches/replica_shunt.spice
 
 * The clamp bench's cold run, taken to its 12 us cap instead of stopping once store has held for
 * 500 ns, so the limiter's hold release is in the run.

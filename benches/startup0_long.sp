@@ -4,6 +4,7 @@ startup0_long: the datasheet's 0 dBm cold start taken to 50 us, for the store's 
 .param vpk=0.6325
 
 .include benches/coldstart_body.spice
+.include benches/replica_shunt.spice
 
 * Steps of 80 ps as in the coldstart benches, since at 40 ps the run took longer than signoff's
 * 30 minutes.

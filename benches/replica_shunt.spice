@@ -1,0 +1,9 @@
+* Shunt current of a cold start from a replica, as in the clamp bench
+* Kept out of coldstart_body.spice, since its charges move the steps of the -10 dBm cold start.
+
+Ereplicastore replica_feed 0 store 0 1
+Vreplica replica_feed replica_store 0
+Ereplicagate replica_gate 0 xdut.gate 0 1
+Xreplica replica_store replica_gate 0 shunt
+
+.save v(xdut.gate) i(vreplica)
