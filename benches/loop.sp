@@ -44,8 +44,10 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 
-* Each point sets the feed in six steps from the shunt current that the operating point
-* reports, then sweeps the loop. Every operating point starts afresh from the nodeset.
+* Each point sets the feed from the shunt current that the operating point reports until it is
+* within 1% of the target, in at most twelve steps, then sweeps the loop from that same operating
+* point. Every operating point starts afresh from the nodeset. At ss_cold a step now and then
+* lands on the dead-pair state (store near 0.47 V with the hold on), which the next step leaves.
 foreach side 1 2
 if $side = 1
   set resistance = 134.8k
@@ -64,17 +66,24 @@ foreach point 1u 30u 1m
   let feed = target + 1.24 / $resistance + 1e-6
   set feed_value = "$&feed"
   let count = 0
-  while count < 6
+  let found = 0
+  while found = 0
     reset
     alter ifeed dc = $feed_value
     op
-    let feed = $feed_value + $point - i(vshunt)
-    set feed_value = "$&feed"
-    let count = count + 1
+    let error = abs(i(vshunt) - target)
+    if error < 0.01 * target
+      let found = 1
+    else
+      let count = count + 1
+      if count > 11
+        let found = 2
+      else
+        let feed = $feed_value + $point - i(vshunt)
+        set feed_value = "$&feed"
+      end
+    end
   end
-  reset
-  alter ifeed dc = $feed_value
-  op
   let shunt_dc = i(vshunt)
   let store_dc = v(store)
   let hold_dc = v(xota.h)

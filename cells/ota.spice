@@ -1,22 +1,60 @@
 * Limiter amplifier: five-transistor OTA with a start-up hold and a turn-on
+*
+* A PMOS pair, since its output falls to gnd: an NMOS pair would work from about 0.8 V of store
+* but leave the shunt gate at its common source, vref - Vgs, 0.1 to 0.25 V, where the drawn shunt
+* passes 0.24 to 2.5 uA at 1.2 V and ff_hot, against the 1.5 uA iq row. The PMOS pair has no
+* headroom below about 0.9 V of store (1.1 V on the vref side), which the hold covers.
 
 .subckt ota store inp inn out nb gnd
+
+* bias leg and tail, 100 nA each
 XMbias nb nb store store sg13_lv_pmos w=2u l=4u
 XMtail cs nb store store sg13_lv_pmos w=2u l=4u
+
+* input pair
+* Wide for weak inversion, so the turn-on current below is steered sharply. M2 is 10% wider than
+* M1, which puts the balance 3.5 mV below vref at tap_lim and centres the onset and the 100 uA
+* clamp in their rows (onset 1.221 to 1.225 V, clamp at 100 uA 1.229 to 1.231 V, schematic).
 XM1 d1 inp cs store sg13_lv_pmos w=8u l=2u
 XM2 out inn cs store sg13_lv_pmos w=8.8u l=2u
+
+* mirror
+* 8 um long for gain: the clamp at 100 uA sits 6 to 11 mV above the onset. A 16 um mirror
+* halved that but raised the 0 dBm cold-start peak by 10 to 20 mV.
 XM3 d1 d1 gnd gnd sg13_lv_nmos w=1u l=8u
 XM4 out d1 gnd gnd sg13_lv_nmos w=1u l=8u
+
+* Miller compensation, 1 pF and 2 Mohm
+* 1 pF keeps 55 to 75 degrees at 1 uA of shunt current; with 0.5 pF ff_hot fell to 45.
 XRz out ncc gnd rhigh w=0.5u l=680u
 XCc ncc store cap_cmim w=25.8u l=25.8u
+
+* start-up hold
+* Below the pair's headroom nothing drives the gate, and a rise of store pushes Cc times its slope
+* into ncc (0.6 uA at 0 dBm). Cx carries h up with store, so Mh holds ncc and Mg the gate near
+* gnd from about 0.3 V of store. Mhn empties h once the pair conducts, so the hold lets go on
+* headroom alone and is off at rest. Mh and Mg are short for the high threshold: at the onset
+* and ff_hot they leak 0.3 to 1.0 nA of the 120 nA tail, where 1 um and 0.5 um leaked 1.2 nA.
 XCx h store cap_cmim w=8u l=8u
 XMhn h d1 gnd gnd sg13_lv_nmos w=2u l=8u
 XMh ncc h gnd gnd sg13_lv_nmos w=0.6u l=0.13u
 XMg out h gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+
+* turn-on
+* Ck feeds the pair's common source with its share of a rise of store, which the pair steers:
+* into the mirror below the onset, where it cancels what Cc pushes into the gate, and into the
+* gate above it (0.25 uA through Rz lifts the gate by 0.5 V within tens of ns). It draws nothing at
+* rest. Cl leads the divider's tap by its own capacitance, which trailed store by about 30 mV on
+* a 0 dBm rise. With Ck alone and a 4/4 um pair the restart of the clamp bench peaked at
+* 1.324 V at tt, with this pair and Cl at 1.293 V.
 XCk cs store cap_cmim w=115u l=115u
+XCl inp store cap_cmim w=8u l=8u
+
+* estimated wire loads, to be removed once the block is drawn
 XCW1 cs gnd cparasitic c=5f
 XCW2 d1 gnd cparasitic c=5f
 XCW3 out gnd cparasitic c=5f
 XCW4 ncc gnd cparasitic c=5f
 XCW5 h gnd cparasitic c=5f
+
 .ends ota
