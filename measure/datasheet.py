@@ -11,7 +11,7 @@ from measure import loadline, ngspice, waves
 
 ROOT = Path.cwd()
 WORKERS = 3
-LOWEST = 0.01
+LOWEST = 0.001
 HIGHEST = 1.32
 ROUNDS = 10
 CHECK_US = 4
@@ -47,7 +47,7 @@ def run_us(power):
     return 1.6 if power < -16 else 1.2
 
 
-def held_deck(includes, level, power, frequency, stop_us):
+def held_deck(includes, level, power, frequency, stop_us, uic=False):
     window = 2 * loadline.WINDOW_CYCLES / frequency
     record_from = max(0.0, stop_us * 1e-6 - window - 20e-9)
     body = f"""
@@ -59,7 +59,7 @@ def held_deck(includes, level, power, frequency, stop_us):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40p {stop_us:.4g}u {record_from:.6g} 40p
+tran 40p {stop_us:.4g}u {record_from:.6g} 40p{" uic" if uic else ""}
 wrdata held.txt v(rf) i(v.xsource.vport) i(vhold)
 .endc
 """
@@ -84,8 +84,8 @@ wrdata check.txt v(rf) i(v.xsource.vport) v(store)
     return ngspice.deck(f"{power:g} dBm available at {frequency / 1e6:g} MHz into {load:g} ohm", body, includes)
 
 
-def run_name(frequency, power, level, stop_us):
-    return f"f{frequency / 1e6:g}_p{power:g}_v{level:.4f}_t{stop_us:g}"
+def run_name(frequency, power, level, stop_us, uic=False):
+    return f"f{frequency / 1e6:g}_p{power:g}_v{level:.4f}_t{stop_us:g}" + ("_uic" if uic else "")
 
 
 def width(store):
@@ -152,70 +152,100 @@ def next_level(points, load, guess):
 def search(folder, includes, curves, loads, check):
     """Held runs for every curve, a few curves side by side, and the cross-check as soon as its
     curve is done. The held runs' figures go to held.csv in folder, and every deck and table goes
-    under folder/runs."""
+    under folder/runs. Returns each curve's held runs, the failed run that ended the search of each
+    load (by curve, then load), and the cross-check."""
     power, frequency, load = check
     first = (frequency, power)
     lock = threading.Lock()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         checked = pool.submit(search_and_check, folder, includes, first, loads, lock, load)
         futures = {curve: pool.submit(search_curve, folder, includes, curve, loads, lock) for curve in curves if curve != first}
-        held = {curve: future.result() for curve, future in futures.items()}
-        held[first], outcome = checked.result()
-    return held, outcome
+        searched = {curve: future.result() for curve, future in futures.items()}
+        searched[first], outcome = checked.result()
+    held = {curve: found[0] for curve, found in searched.items()}
+    failures = {curve: found[1] for curve, found in searched.items()}
+    return held, failures, outcome
 
 
 def search_and_check(folder, includes, curve, loads, lock, load):
-    held = search_curve(folder, includes, curve, loads, lock)
+    held, failure = search_curve(folder, includes, curve, loads, lock)
     try:
-        return held, cross_check(folder, includes, held, curve, load)
+        return (held, failure), cross_check(folder, includes, held, curve, load)
     except waves.MeasureError as error:
         (folder / "check.csv").write_text(f"cross-check failed: {error}\n")
-        return held, error
+        return (held, failure), error
 
 
 def search_curve(folder, includes, curve, loads, lock):
-    """Held runs at one frequency and power until each load's operating point is bracketed closely."""
+    """Held runs at one frequency and power until each load's operating point is bracketed closely.
+    Also returns, for each load whose search next needed a level at which no run found an operating
+    point, the name of that run."""
     frequency, power = curve
     held = {}
+    failed = {}
+    blocked = {}
     retried = set()
     length = run_us(power)
+    near = lambda level, others: any(abs(level - other) <= 0.001 for other in others)
     for _ in range(ROUNDS):
         points = list(held.values())
         jobs = []
 
         # Rerun once, twice as long, any bracketing run that had not settled.
         for load in loads:
-            if not points:
-                level = guess(power, load)
-                if all(abs(level - job[0]) > 0.001 for job in jobs):
-                    jobs.append((level, length))
+            if load in blocked:
                 continue
-            for point in loadline.bracket(points, load):
-                if point is not None and not point.settled and point.level not in retried:
-                    retried.add(point.level)
-                    jobs.append((point.level, 2 * length))
-            level = next_level(points, load, None)
-            if level is not None and all(abs(level - other) > 0.001 for other in [*held, *(job[0] for job in jobs)]):
+            if points:
+                for point in loadline.bracket(points, load):
+                    if point is not None and not point.settled and point.level not in retried:
+                        retried.add(point.level)
+                        jobs.append((point.level, 2 * length))
+                level = next_level(points, load, None)
+            else:
+                level = guess(power, load)
+            if level is None:
+                continue
+            dead = [other for other in failed if abs(level - other) <= 0.001]
+            if dead:
+                blocked[load] = failed[dead[0]]
+            elif not near(level, [*held, *(job[0] for job in jobs)]):
                 jobs.append((level, length))
         if not jobs:
             break
 
+        # A level with no operating point from either start ends the search of every load that
+        # asks for it again; the others go on.
         for level, stop in jobs:
-            name = run_name(frequency, power, level, stop)
-            try:
-                ngspice.run(folder / "runs" / name, name, held_deck(includes, level, power, frequency, stop), [])
-            except waves.MeasureError as error:
-                # The curve stops here and its open points are written as not bracketed; the
-                # failed run is listed in failed.txt.
-                with lock:
-                    with open(folder / "failed.txt", "a") as failures:
-                        failures.write(f"{name}: {error}\n")
-                return held
-            table = waves.read(folder / "runs" / name / "held.txt", loadline.HELD_COLUMNS)
-            held[level] = loadline.held(table, level, frequency)
+            result, start, failure = held_run(folder, includes, curve, level, stop, lock)
+            if result is None:
+                failed.setdefault(level, failure)
+                continue
+            held[level] = result
             with lock:
-                record(folder, curve, held[level], stop)
-    return held
+                record(folder, curve, result, stop, start)
+    return held, blocked
+
+
+def held_run(folder, includes, curve, level, stop, lock):
+    """One held run from its operating point, or, where ngspice finds none, the same run from the
+    pumped nodes' shares and every other node at 0 V (uic). Returns the run's figures, how it
+    started and the name of the last run that failed; a failed run is listed in failed.txt."""
+    frequency, power = curve
+    failure = None
+    for uic in (False, True):
+        name = run_name(frequency, power, level, stop, uic)
+        try:
+            ngspice.run(folder / "runs" / name, name, held_deck(includes, level, power, frequency, stop, uic), [])
+        except waves.MeasureError as error:
+            failure = name
+            outcome = "no operating point" if uic else "rerun with uic"
+            with lock:
+                with open(folder / "failed.txt", "a") as failures:
+                    failures.write(f"{name}: {error} ({outcome})\n")
+            continue
+        table = waves.read(folder / "runs" / name / "held.txt", loadline.HELD_COLUMNS)
+        return loadline.held(table, level, frequency), "uic" if uic else "op", failure
+    return None, None, failure
 
 
 def guess(power, load):
@@ -224,33 +254,37 @@ def guess(power, load):
     return min(1.2, max(0.02, math.sqrt(efficiency * loadline.available_watts(power) * load)))
 
 
-def record(folder, curve, result, stop):
+def record(folder, curve, result, stop, start):
     path = folder / "held.csv"
     new = not path.exists()
     with path.open("a", newline="") as handle:
         writer = csv.writer(handle)
         if new:
             writer.writerow(["frequency_mhz", "available_dbm", "store_v", "run_us", "current_ua", "early_ua",
-                             "delivered_dbm", "port_re_ohm", "port_im_ohm", "settled"])
+                             "delivered_dbm", "port_re_ohm", "port_im_ohm", "settled", "start"])
         writer.writerow([f"{curve[0] / 1e6:g}", f"{curve[1]:g}", f"{result.level:.5g}", f"{stop:g}",
                          f"{result.current * 1e6:.6g}", f"{result.early * 1e6:.6g}",
                          f"{loadline.dbm(result.delivered):.5g}", f"{result.impedance.real:.5g}",
-                         f"{result.impedance.imag:.5g}", int(result.settled)])
+                         f"{result.impedance.imag:.5g}", int(result.settled), start])
 
 
-def operating_row(held, curve, load):
+def operating_row(held, curve, load, failure=None):
+    """One load's operating point on a curve. Where its search was ended by a run that found no
+    operating point (failure), the row says so and names that run."""
     frequency, power = curve
     row = {"frequency_mhz": f"{frequency / 1e6:g}", "available_dbm": f"{power:g}", "load_kohm": f"{load / 1e3:g}"}
-    if not held:
-        row["status"] = "no held run"
-        return row
-    low, high = loadline.bracket(list(held.values()), load)
+    low, high = loadline.bracket(list(held.values()), load) if held else (None, None)
     if low is None or high is None:
-        row["status"] = "not bracketed"
+        if failure is not None:
+            row.update(status="no operating point", failed_run=failure)
+        else:
+            row["status"] = "not bracketed" if held else "no held run"
         return row
     point = loadline.crossing(low, high, load)
     if point.settled:
         status = "settled" if high.level - low.level <= width(point.store) else "wide bracket"
+        if status == "wide bracket" and failure is not None:
+            row["failed_run"] = failure
     else:
         status = "unsettled"
     row.update({
@@ -266,12 +300,12 @@ def operating_row(held, curve, load):
     return row
 
 
-def operating_points(held, curves, loads):
-    return [operating_row(held[curve], curve, load) for curve in curves for load in loads]
+def operating_points(held, failures, curves, loads):
+    return [operating_row(held[curve], curve, load, failures.get(curve, {}).get(load)) for curve in curves for load in loads]
 
 
 COLUMNS = ["frequency_mhz", "available_dbm", "load_kohm", "store_v", "delivered_dbm", "pce_available_pct",
-           "pce_delivered_pct", "s11_db", "held_low_v", "held_high_v", "status"]
+           "pce_delivered_pct", "s11_db", "held_low_v", "held_high_v", "status", "failed_run"]
 
 
 def write_rows(path, rows):
@@ -342,8 +376,8 @@ def main(arguments):
     try:
         folder = waves.run_folder()
         includes = ngspice.setup()
-        held, check = search(folder, includes, sweep["curves"], sweep["loads"], sweep["check"])
-        rows = operating_points(held, sweep["curves"], sweep["loads"])
+        held, failures, check = search(folder, includes, sweep["curves"], sweep["loads"], sweep["check"])
+        rows = operating_points(held, failures, sweep["curves"], sweep["loads"])
         write_rows(folder / f"{name}.csv", rows)
         if isinstance(check, Exception):
             raise check
