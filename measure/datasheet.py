@@ -283,10 +283,10 @@ def operating_row(held, curve, load, failure=None):
     point = loadline.crossing(low, high, load)
     if point.settled:
         status = "settled" if high.level - low.level <= width(point.store) else "wide bracket"
-        if status == "wide bracket" and failure is not None:
-            row["failed_run"] = failure
     else:
         status = "unsettled"
+    if status != "settled" and failure is not None:
+        row["failed_run"] = failure
     row.update({
         "store_v": f"{point.store:.5g}",
         "delivered_dbm": f"{loadline.dbm(point.delivered):.5g}",

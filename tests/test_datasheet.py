@@ -146,3 +146,12 @@ def test_curve_without_failure_and_without_bracket_is_not_called_failed():
     row = datasheet.operating_row(points, CURVE, 50e3, None)
     assert row["status"] == "not bracketed"
     assert "failed_run" not in row
+
+
+def test_wide_bracket_left_by_a_failed_run_names_it():
+    points = {level: loadline.Held(level, straight(level), straight(level), 1e-4, 100 + 0j) for level in (0.9, 1.2)}
+    row = datasheet.operating_row(points, CURVE, 50e3, "f953_p-20_v1.0500_t2.5_uic")
+    assert row["status"] == "wide bracket"
+    assert float(row["store_v"]) == pytest.approx(1.0, abs=1e-9)
+    assert row["failed_run"] == "f953_p-20_v1.0500_t2.5_uic"
+    assert "failed_run" not in datasheet.operating_row(points, CURVE, 50e3)
