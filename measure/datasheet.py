@@ -50,11 +50,17 @@ def run_us(power):
 def held_deck(includes, level, power, frequency, stop_us, uic=False):
     window = 2 * loadline.WINDOW_CYCLES / frequency
     record_from = max(0.0, stop_us * 1e-6 - window - 20e-9)
+
+    # Without an operating point the store must start at its level too: a step from 0 V at the
+    # first time point would lift the shunt's gate through the limiter's 10 pF Miller capacitor
+    # and hold the shunt on for far longer than the run.
+    start = f".ic v(store)={level:.6g}" if uic else ""
     body = f"""
 .include {ROOT}/benches/sources.spice
 .include {ROOT}/cells/harvester.spice
 .param vpk={loadline.source_peak(power):.6g} frequency={frequency:.6g} level={level:.6g}
 .include {ROOT}/benches/held.spice
+{start}
 
 .control
 set wr_singlescale
@@ -86,6 +92,11 @@ wrdata check.txt v(rf) i(v.xsource.vport) v(store)
 
 def run_name(frequency, power, level, stop_us, uic=False):
     return f"f{frequency / 1e6:g}_p{power:g}_v{level:.4f}_t{stop_us:g}" + ("_uic" if uic else "")
+
+
+def near(level, others):
+    """Whether a held level is as good as one of others: within 1 mV, or 5% at a few millivolts."""
+    return any(abs(level - other) <= min(0.001, 0.05 * level) for other in others)
 
 
 def width(store):
@@ -186,7 +197,6 @@ def search_curve(folder, includes, curve, loads, lock):
     blocked = {}
     retried = set()
     length = run_us(power)
-    near = lambda level, others: any(abs(level - other) <= 0.001 for other in others)
     for _ in range(ROUNDS):
         points = list(held.values())
         jobs = []
@@ -205,7 +215,7 @@ def search_curve(folder, includes, curve, loads, lock):
                 level = guess(power, load)
             if level is None:
                 continue
-            dead = [other for other in failed if abs(level - other) <= 0.001]
+            dead = [other for other in failed if near(level, [other])]
             if dead:
                 blocked[load] = failed[dead[0]]
             elif not near(level, [*held, *(job[0] for job in jobs)]):
@@ -216,23 +226,24 @@ def search_curve(folder, includes, curve, loads, lock):
         # A level with no operating point from either start ends the search of every load that
         # asks for it again; the others go on.
         for level, stop in jobs:
-            result, start, failure = held_run(folder, includes, curve, level, stop, lock)
+            result, failure = held_run(folder, includes, curve, level, stop, lock)
             if result is None:
                 failed.setdefault(level, failure)
-                continue
-            held[level] = result
-            with lock:
-                record(folder, curve, result, stop, start)
+            else:
+                held[level] = result
     return held, blocked
 
 
 def held_run(folder, includes, curve, level, stop, lock):
-    """One held run from its operating point, or, where ngspice finds none, the same run from the
-    pumped nodes' shares and every other node at 0 V (uic). Returns the run's figures, how it
-    started and the name of the last run that failed; a failed run is listed in failed.txt."""
+    """One held run from its operating point, or, where ngspice finds none, the same run twice as
+    long from the store at its level, the pumped nodes at their shares and every other node at
+    0 V (uic). Returns the run's figures (None if both failed) and the name of the last run that
+    failed. Each run is recorded in held.csv, or in failed.txt if it failed."""
     frequency, power = curve
     failure = None
     for uic in (False, True):
+        if uic:
+            stop *= 2
         name = run_name(frequency, power, level, stop, uic)
         try:
             ngspice.run(folder / "runs" / name, name, held_deck(includes, level, power, frequency, stop, uic), [])
@@ -244,8 +255,11 @@ def held_run(folder, includes, curve, level, stop, lock):
                     failures.write(f"{name}: {error} ({outcome})\n")
             continue
         table = waves.read(folder / "runs" / name / "held.txt", loadline.HELD_COLUMNS)
-        return loadline.held(table, level, frequency), "uic" if uic else "op", failure
-    return None, None, failure
+        result = loadline.held(table, level, frequency)
+        with lock:
+            record(folder, curve, result, stop, "uic" if uic else "op")
+        return result, failure
+    return None, failure
 
 
 def guess(power, load):

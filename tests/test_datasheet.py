@@ -55,38 +55,43 @@ def held_rows(folder):
 def test_held_deck_starts_from_uic_only_when_asked():
     plain = datasheet.held_deck([], 0.5, -10, 953e6, 1.2)
     rested = datasheet.held_deck([], 0.5, -10, 953e6, 1.2, uic=True)
-    assert " uic" not in plain
+    assert " uic" not in plain and ".ic v(store)" not in plain
     assert re.search(r"^tran 40p 1\.2u \S+ 40p uic$", rested, re.MULTILINE)
-    assert plain.replace(" 40p\n", " 40p uic\n") == rested
+    assert re.search(r"^\.ic v\(store\)=0\.5$", rested, re.MULTILINE)
     assert datasheet.run_name(953e6, -20, 0.01, 2.5, uic=True) == "f953_p-20_v0.0100_t2.5_uic"
 
 
 def test_held_run_without_operating_point_reruns_from_uic(tmp_path, monkeypatch):
     started = fake_ngspice(monkeypatch, source_of(1.6e-7), fails_from_op=lambda level: True)
-    result, start, failure = datasheet.held_run(tmp_path, [], CURVE, 0.01, 2.5, threading.Lock())
+    result, failure = datasheet.held_run(tmp_path, [], CURVE, 0.01, 2.5, threading.Lock())
     assert started == [(0.01, False), (0.01, True)]
-    assert start == "uic"
     assert result.current == pytest.approx(1.6e-7, rel=1e-6)
     assert failure == "f953_p-20_v0.0100_t2.5"
+    (row,) = held_rows(tmp_path)
+    assert (row["start"], row["run_us"]) == ("uic", "5")
     assert (tmp_path / "failed.txt").read_text().count("rerun with uic") == 1
 
 
 def test_held_run_with_operating_point_is_not_rerun(tmp_path, monkeypatch):
     started = fake_ngspice(monkeypatch, source_of(1.6e-7), fails_from_uic=lambda level: True)
-    result, start, failure = datasheet.held_run(tmp_path, [], CURVE, 0.01, 2.5, threading.Lock())
+    result, failure = datasheet.held_run(tmp_path, [], CURVE, 0.01, 2.5, threading.Lock())
     assert started == [(0.01, False)]
-    assert (start, failure) == ("op", None)
+    assert failure is None
+    (row,) = held_rows(tmp_path)
+    assert (row["start"], row["run_us"]) == ("op", "2.5")
     assert not (tmp_path / "failed.txt").exists()
 
 
 def test_held_run_failing_both_ways_names_the_run(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, source_of(1.6e-7), fails_from_op=lambda level: True, fails_from_uic=lambda level: True)
-    result, start, failure = datasheet.held_run(tmp_path, [], CURVE, 0.01, 2.5, threading.Lock())
-    assert result is None and start is None
-    assert failure == "f953_p-20_v0.0100_t2.5_uic"
+    result, failure = datasheet.held_run(tmp_path, [], CURVE, 0.01, 2.5, threading.Lock())
+    assert result is None
+    assert failure == "f953_p-20_v0.0100_t5_uic"
     lines = (tmp_path / "failed.txt").read_text().splitlines()
     assert len(lines) == 2
-    assert lines[1].startswith("f953_p-20_v0.0100_t2.5_uic:") and lines[1].endswith("(no operating point)")
+    assert lines[0].startswith("f953_p-20_v0.0100_t2.5:") and lines[0].endswith("(rerun with uic)")
+    assert lines[1].startswith("f953_p-20_v0.0100_t5_uic:") and lines[1].endswith("(no operating point)")
+    assert not (tmp_path / "held.csv").exists()
 
 
 def test_garbled_table_of_a_uic_run_fails(tmp_path, monkeypatch):
@@ -105,6 +110,7 @@ def test_search_closes_below_ten_millivolts_through_uic_runs(tmp_path, monkeypat
     assert float(row["store_v"]) == pytest.approx(3.2e-3, abs=1e-6)
     assert float(row["pce_available_pct"]) == pytest.approx(100 * 3.2e-3**2 / 20e3 / 1e-5, rel=1e-3)
     starts = {float(row["store_v"]): row["start"] for row in held_rows(tmp_path)}
+    assert len(starts) == len(held_rows(tmp_path))
     assert min(starts) < 0.0032 < max(starts)
     assert all(start == ("uic" if level < 0.012 else "op") for level, start in starts.items())
     assert "uic" in starts.values() and "op" in starts.values()
@@ -118,7 +124,7 @@ def test_curve_ended_by_a_failed_run_keeps_its_bracketed_points(tmp_path, monkey
     held, failures = datasheet.search_curve(tmp_path, [], CURVE, loads, threading.Lock())
     assert list(failures) == [10e6]
     failure = failures[10e6]
-    assert re.fullmatch(r"f953_p-20_v1\.\d{4}_t2\.5_uic", failure) and float(failure.split("_v")[1][:6]) > 1.25
+    assert re.fullmatch(r"f953_p-20_v1\.\d{4}_t5_uic", failure) and float(failure.split("_v")[1][:6]) > 1.25
     rows = datasheet.operating_points({CURVE: held}, {CURVE: failures}, [CURVE], loads)
     by_load = {float(row["load_kohm"]) * 1e3: row for row in rows}
     assert set(by_load) == set(loads)
@@ -155,3 +161,9 @@ def test_wide_bracket_left_by_a_failed_run_names_it():
     assert float(row["store_v"]) == pytest.approx(1.0, abs=1e-9)
     assert row["failed_run"] == "f953_p-20_v1.0500_t2.5_uic"
     assert "failed_run" not in datasheet.operating_row(points, CURVE, 50e3)
+
+
+@pytest.mark.parametrize("level, other, same", [(0.003, 0.0031, True), (0.003, 0.0039, False), (0.0039, 0.003, False),
+                                                (0.5, 0.5009, True), (0.5, 0.5011, False), (0.5011, 0.5, False)])
+def test_levels_count_as_one_within_a_millivolt_or_five_percent(level, other, same):
+    assert datasheet.near(level, [1.0, other]) is same
