@@ -41,7 +41,26 @@ or the delivered power, and the large-signal s11 is that interpolated impedance 
 The held runs of one power serve every load at once, which is what makes the store sweep
 affordable. A point is marked "unsettled" when either of its two runs has not settled after the
 rerun, and "wide bracket" or "not bracketed" when the search ran out of its ten rounds. Neither
-is drawn.
+is drawn. The search goes down to 1 mV of store, and two levels count as one within 1 mV, or
+within 5% below 20 mV, so that it can still close on a store of a few millivolts.
+
+Now and then ngspice finds no operating point for a held run, mostly at a few millivolts of
+store or on the clamp, where the limiter's and power-good's nodes have no well-defined state.
+Such a run is made again, twice as long, with `uic`, which starts the store at its level, the
+pumped nodes at their shares and every other node at 0 V. The store must be in that initial
+condition too. Stepped up from 0 V at the first time point, it lifts the shunt's gate through
+the limiter's Miller capacitor, and the shunt then draws milliamps for far longer than
+the run. Both runs are listed in `failed.txt`, and `held.csv` says in its `start` column how
+each run that was kept began (`op` or `uic`). If the `uic` run fails as well, the level is
+dropped, the search of every other load goes on, and a load whose search asks for that level
+again stands in the table as "no operating point", with the failed run in its `failed_run`
+column. No point is left out of a table.
+
+A `uic` run starts further from its end state than one from the operating point, and at the
+weakest inputs its current is still creeping when the two windows agree within the 20 nA of
+the settling test. At ss_cold, -20 dBm and 10 mV, a 5 us `uic` run gave 0.143 uA, against
+0.157 uA interpolated between the runs at 7.9 and 15.8 mV that started from their operating
+points. A `uic` point is therefore good to about 10% of its current at -20 dBm.
 
 Near the clamp the held current falls by milliamps within tens of millivolts, because the
 shunt's gate follows the held store with no loop around it. The straight line between two runs
