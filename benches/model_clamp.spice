@@ -19,5 +19,7 @@ Vshunt store shunt_drain 0
 Xshunt shunt_drain gate 0 shunt
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood
 
-.option method=trap
+* Gear steps: with trapezoidal steps ngspice stopped at 4.95 us, store near 1.1 V, with
+* "Timestep too small" on store, with the rebuilt limiter in the deck.
+.option method=gear
 .save v(store) i(vshunt)

@@ -40,10 +40,12 @@ XMn c b q2 gnd sg13_lv_nmos w=2u l=0.13u
 * threshold, at 1.25 V. Cs feeds Md with 0.2 pF times the slope, and Mk draws four times that
 * from a (0.36 uA at 0.45 V/us, none at rest), so the flip starts sooner. Mi keeps it off while
 * inp is low. Md and Mk are short for the high threshold: a 1 um long Mk leaks tens of nA at
-* Vgs = 0 at ff_hot, which lowers the static rise.
+* Vgs = 0 at ff_hot, which lowers the static rise. Mi is 1 um wide: at 4 um, with the limiter's
+* tap lead lifting inp to 0.61 of store, it passed the kick at 0.29 V of inp in a 0 dBm cold
+* start at ff_hot, and pg rose at 0.56 V of store.
 XCs k store cap_cmim w=12u l=12u
 XMd k k gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMi a inp m gnd sg13_lv_nmos w=4u l=0.13u
+XMi a inp m gnd sg13_lv_nmos w=1u l=0.13u
 XMk m k gnd gnd sg13_lv_nmos w=2u l=0.13u
 
 * n pull-up, eight times the b side

@@ -12,6 +12,13 @@ back at 1.1 V. Its reviewer had no part in the revision and worked by hand calcu
 first cut's waveforms and a schematic trial of the switched-well cell. These findings were
 written here before the revision was built.
 
+A third round (R20 to R27) read the drawn and extracted rectifier and shunt, a 0 dBm cold-start
+waveform of a CI run, every cell, a DC sweep of the shunt's off current against its gate voltage
+and the iq bench with a zero-volt source in each block's store lead (R20 to R23); a reviewer who
+had no part in the plan's revision then read the specification, the revised plan and the cells by
+hand calculation (R24 to R27). The plan was changed for each before the limiter was rebuilt,
+and the rows below were entered with the rebuilt limiter.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -185,3 +192,66 @@ written here before the revision was built.
      - A lower or steeper clamp, or a faster turn-on, for 20 mV of reserve on clamp_store, with
        the shunt still off at 1.2 V.
      - clamp at every corner (clamp_store); iq at tt
+   * - R20
+     - The OTA's PMOS pair, inputs at vref = 0.6 V, has no headroom with store below about 1.1 V;
+       in a 0 dBm cold start the store fell from about 1.21 V to 0.98 to 1.05 V within 4 us of pg
+       rising, with the gate still charged through the 10 pF Miller capacitor, and took about
+       50 us to return.
+     - blocking
+     - The limiter rebuilt: a five-transistor OTA, a named hold that keeps the gate low at every
+       store voltage until the pair has headroom, and compensation that does not lift the gate
+       on a rise.
+     - coldstart0 run to 10 us past pg at every corner (cold0_sag, cold0_end, cold0_rise_shunt)
+   * - R21
+     - No row saw the start-up faults: the clamp bench's rows are met on its restart, and
+       coldstart0 stopped at the first pg rise.
+     - serious
+     - coldstart0 runs until 10 us after the first pg rise and prints the sag, the end level and
+       the shunt current below 1.0 V, each an own row.
+     - cold0_sag, cold0_end, cold0_rise_shunt at every corner; the 0 dBm start-up plot
+       doc/coldstart_0dbm.png (make datasheet-startup0 datasheet-figures)
+   * - R22
+     - The limiter's onset and clamp never met mismatch, though the OTA's offset and the
+       divider's units move them.
+     - serious
+     - A DC bench of divider, bias, OTA, shunt and storage with 30 mismatch samples at each
+       corner.
+     - limstatic at every corner, 30 samples (limiter_onset, limiter_clamp100, limiter_clamp)
+   * - R23
+     - The OTA drew 500 nA at tt, five times its budget, and iq was 1.524 uA at ff_hot, over
+       1.5 uA.
+     - serious
+     - A 100 nA tail with every leg named; iq within 1.5 uA at ss_cold and ff_hot; the iq bench
+       prints each block's share.
+     - iq at tt (row iq), iq at ss_cold and ff_hot (iq_corners), the share table in the README
+   * - R24
+     - A bare five-transistor OTA with a 100 nA tail cannot lift the shunt gate to 0.5 V within
+       a 0 dBm rise, so the store would peak near 1.35 V or above.
+     - blocking
+     - A named turn-on part that lifts the gate within about 50 ns of tap_lim passing vref and
+       draws nothing at rest: 20 pF from store to the pair's common source, which the pair
+       steers into the gate above the onset, and a tap lead capacitor.
+     - clamp at every corner (clamp_store, clamp_device); iq at every corner for the rest current
+   * - R25
+     - Taps on unit ends of 25 units put the balance 21 mV above the landed split tap, and the
+       turn-on overshoot then passes 1.28 V at ss_cold.
+     - serious
+     - 45 identical rhigh units of about 89 kohm, tap_lim at 22 and tap_pg at 27; a clamp row at
+       100 uA of at most 1.245 V.
+     - limstatic (limiter_clamp100) at every corner; clamp_store at every corner; the divider
+       tap fault, which moves the tap by one unit
+   * - R26
+     - The run-time budget started from the wrong figure: CI took 27 min 40 s, and coldstart0
+       to 10 us past pg adds about 15 CPU-minutes.
+     - serious
+     - New rows get DC or short transient benches only; CI at the 30-minute aim on 8 cores,
+       never over 40, no single run over 20 minutes.
+     - the run times of report.json in the README
+   * - R27
+     - A hold that lets go on tap_lim sits inside the loop: either it moves the onset by 110 mV
+       or it is half on at the onset; the loop bench tied the hold off.
+     - serious
+     - The hold lets go on the pair's headroom alone (Mhn empties it once the inp side conducts)
+       and carries at most 1% of the tail at the onset; the loop bench leaves it live.
+     - limstatic (limiter_hold_onset, 30 samples at each corner); loop at every corner
+       (limiter_pm)

@@ -62,3 +62,11 @@ def test_no_multiplier_on_own_subcircuits():
                 own = words[-1] in CELLS or any(word in CELLS for word in words[1:])
                 if own:
                     assert not re.search(r"\bm\s*=", line, re.I), f"{cell}: {line}"
+
+
+def test_divider_is_its_generators_output():
+    """cells/divider.spice is typed out by cells/divider.py, and must be what the script types now."""
+    done = subprocess.run(
+        ["python3", "-c", "import runpy; print(runpy.run_path('cells/divider.py', run_name='lib')['netlist'](), end='')"],
+        cwd=ROOT, capture_output=True, text=True, check=True)
+    assert done.stdout == (ROOT / "cells" / "divider.spice").read_text()

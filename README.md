@@ -161,10 +161,14 @@ own n-well with two well switches, with coupling capacitors that shrink toward t
 output loop capacitor across the last stage. It charges the 200 pF store, which supplies
 everything else on the chip.
 
-One rhigh divider of 25 units taps 0.60 and 0.488 of the store. The limiter's OTA compares the
-lower tap with the 0.6 V reference and drives a shunt NMOS, so the store is held near 1.24 V. It
-is Miller compensated, has a fast path that lifts the shunt gate on a sudden rise of the store,
-and is held off during a cold start until about 1 us after power-good rises. Power-good compares
+One rhigh divider of 45 identical units of about 89 kohm taps 0.600 (27 units) and 0.489 (22 units)
+of the store. The limiter is a five-transistor OTA with a PMOS pair and a 100 nA tail, which
+compares the lower tap with the 0.6 V reference and drives a shunt NMOS, so the store is held
+near 1.24 V. It is Miller compensated (1 pF, 2 Mohm). A start-up hold keeps the shunt gate low
+while the pair has no headroom, below about 0.9 V of store, and lets go once the pair conducts,
+never on power-good. A turn-on capacitor feeds the pair's common source with its share of a
+rise of store, which the pair steers into the gate above the onset, so the shunt catches a
+0 dBm rise within tens of ns and draws nothing at rest (doc/notes/limiter.md). Power-good compares
 the upper tap with the same reference through a latch with cross-coupled loads, so it rises near
 1.10 V and falls near 0.91 V. A capacitor from the store carries its output up with a fast rise,
 so pg stays low while the store climbs, and a boost that is on only while the latch flips
