@@ -123,3 +123,20 @@ ss_cold and ff_hot, and at tt with `--at temp=T` from -20 to 85 C, on a copy of 
 
 A ratio of 5.6 gave only 46 mV at the input (rise 1.076 V, fall 0.924 V at tt). We raised it to
 9.5 for 1.10 V and 0.90 V.
+
+## The limiter's tap lead released pg at 0.56 V of store
+
+What failed: with the rebuilt limiter, whose Cl leads tap_lim on a rise of store, coldstart0 at
+ff_hot (`signoff sim signoff/harvester.toml coldstart0 --corner ff_hot --samples 0`, rectifier
+and shunt extracted) raised pg at 0.557 V of store, so harvest_0dbm printed no time there; tt
+and ss_cold rose at 1.07 and 1.10 V.
+
+Cause, read from a 1.2 us copy of that run with every node saved: Cl lifts the whole string, so
+tap_pg stood at 0.61 of store instead of trailing 0.60. At 0.48 V of store inp was 0.29 V, and
+Mi (4/0.13 um) passed enough of the slope kick's current at ff_hot to pull node a to 0.21 V
+while node b rose with store, and the latch flipped to the released state.
+
+Fix: Mi is 1 um wide, a quarter of its current at the same inp, while at 0.66 V of inp (the
+rise near 1.1 V) it still passes far more than the kick's 0.36 uA. The same 1.2 us copy then
+kept node a high and raised pg near 1.06 V of store, and coldstart0 gave v_pg 1.085, 1.104 and
+1.049 V at tt, ss_cold and ff_hot (same command at every corner).
