@@ -8,6 +8,8 @@
 .subckt ota store inp inn out nb gnd
 
 * bias leg and tail, 100 nA each
+* Mbias copies nb into the tail: 119 to 129 nA at the onset (limstatic, no mismatch, tt, ss_cold
+* and ff_hot), so the tail sits in the plan's 100 nA budget of iq.
 XMbias nb nb store store sg13_lv_pmos w=2u l=4u
 XMtail cs nb store store sg13_lv_pmos w=2u l=4u
 
@@ -35,6 +37,9 @@ XCc ncc store cap_cmim w=25.8u l=25.8u
 * gnd from about 0.3 V of store. Mhn empties h once the pair conducts, so the hold lets go on
 * headroom alone and is off at rest. Mh and Mg are short for the high threshold: at the onset
 * and ff_hot they leak 0.3 to 1.0 nA of the 120 nA tail, where 1 um and 0.5 um leaked 1.2 nA.
+* With the hold, the shunt takes at most 0.65 uA below 1.0 V of store in a 0 dBm cold start
+* (coldstart0, rise_shunt_ua, every corner), and its current at the onset is at most 0.41% of
+* the tail (limstatic, no mismatch).
 XCx h store cap_cmim w=8u l=8u
 XMhn h d1 gnd gnd sg13_lv_nmos w=2u l=8u
 XMh ncc h gnd gnd sg13_lv_nmos w=0.6u l=0.13u
@@ -46,7 +51,8 @@ XMg out h gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 * gate above it (0.25 uA through Rz lifts the gate by 0.5 V within tens of ns). It draws nothing at
 * rest. Cl leads the divider's tap by its own capacitance, which trailed store by about 30 mV on
 * a 0 dBm rise. With Ck alone and a 4/4 um pair the restart of the clamp bench peaked at
-* 1.324 V at tt, with this pair and Cl at 1.293 V.
+* 1.324 V at tt, with this pair and Cl at 1.293 V. Cl lifts tap_pg with the string, to 0.61 of
+* store during a 0 dBm rise, which power-good's slope kick allows for (its Mi).
 XCk cs store cap_cmim w=115u l=115u
 XCl inp store cap_cmim w=8u l=8u
 
