@@ -13,22 +13,43 @@ Xref store ibias refbias i0={ibias}
 Rload store 0 1meg
 Xdut rf store pg vref ibias 0 harvester
 
-* store charged near the clamp, pumped nodes at their share of it, power-good released
-.ic v(store)=1.25 v(pg)=1.25 v(xdut.pg_n)=0
-+ v(xdut.xrect.a1)=0.21 v(xdut.xrect.b1)=0.42 v(xdut.xrect.a2)=0.62
-+ v(xdut.xrect.b2)=0.83 v(xdut.xrect.a3)=1.04
+* The store starts at 1.18 V, 0.95 of the clamp, the level of the clamp bench's restart: above
+* power-good's rise, so pg settles high by itself, and below the limiter's onset, so the shunt
+* gate at gnd is where the limiter rests. The operating point is found with store, gate and the
+* pumped nodes (at their share of store) pinned through 1 ohm, and the pins let go over the first
+* nanosecond, as in the clamp bench's restart; the carrier then lifts the store to the clamp.
+* An .ic with uic instead left the storage capacitor's inner node at 0 V, so the store fell to
+* 5 mV at the first step and dragged every node hung on it by capacitors 1.25 V below gnd, the
+* limiter's common source among them. Pinned at 1.24 V, above the clamp, the operating point
+* had the shunt carrying the pin's current, and once let go it emptied the store to 0.92 to
+* 1.02 V, with the gate left at 0.44 to 0.62 V while the carrier lasted. Pinned at 1.24 V with the gate at gnd, a state the
+* limiter never leaves the store in above its onset, the hold was on and the store rose to 1.33
+* to 1.35 V before the shunt caught the carrier's current.
+.param vstart=1.18
+.func release() max(0, 1 - time / 1n)
+Bpinstore store 0 I = release() * (v(store) - {vstart})
+Bpingate xdut.gate 0 I = release() * v(xdut.gate)
+Bpina1 xdut.xrect.a1 0 I = release() * (v(xdut.xrect.a1) - {vstart / 6})
+Bpinb1 xdut.xrect.b1 0 I = release() * (v(xdut.xrect.b1) - {vstart / 3})
+Bpina2 xdut.xrect.a2 0 I = release() * (v(xdut.xrect.a2) - {vstart / 2})
+Bpinb2 xdut.xrect.b2 0 I = release() * (v(xdut.xrect.b2) - {2 * vstart / 3})
+Bpina3 xdut.xrect.a3 0 I = release() * (v(xdut.xrect.a3) - {5 * vstart / 6})
 
 * pg through half of store once the carrier has gone, so the run stops at the fall
 Bfall fall 0 V = (time > 3.1u) * (0.5 * v(store) - v(pg))
 
 .save v(store) v(pg) v(xdut.gate) v(fall)
 
+* The clamp bench's tolerance: at 1e-4 the operating point failed at ss_cold, and the transient
+* one that ngspice fell back on left the limiter dead, so the store rose to 2.7 V.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
 stop when v(fall) > 0
-tran 1n 200u 0 1n uic
+tran 1n 200u 0 1n
 
 meas tran store_max_v max v(store) from=0 to=3u
 meas tran store_on_v avg v(store) from=2.5u to=3u

@@ -142,11 +142,11 @@ of the same run.
 
 0 dBm available, 1 Mohm on the store, every node from 0 V, at each corner
 (`make datasheet-runs`, `signoff sim extra/startup.toml startup0 --corner tt,ss_cold,ff_hot`,
-doc/notes/datasheet-startup.md). Power-good rises after 2.14, 2.54 and 1.86 us at tt, ss_cold
-and ff_hot, with the store at 1.14, 1.17 and 1.09 V. The store peaks at 1.18 to 1.23 V, and
-then falls back to 1.005, 0.982 and 1.054 V when the limiter's start-up hold lets go, with 135
-to 141 uA in the shunt. At tt it is back at 1.2 V after 48 us (a 50 us run with 80 ps steps).
-This fall is an open item of the design (limiter_release_collapse in `signoff/pending`).
+doc/notes/datasheet-startup.md). Power-good rises after 1.56, 1.80 and 1.32 us at tt, ss_cold
+and ff_hot, with the store at 1.08, 1.10 and 1.05 V, and the store never falls below that level
+afterwards. The shunt stays off below 1.0 V of store (at most 0.64 uA in 10 ns means) and
+catches the store at 1.231 to 1.247 V, then carries 134 to 142 uA. The store lies between
+1.230 and 1.233 V at tt from 8 us on; at 12 us it is 1.236 V at ss_cold and 1.230 V at ff_hot.
 
 ### Power-good over mismatch
 

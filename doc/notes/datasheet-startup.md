@@ -13,7 +13,7 @@ the figures below. The commands, run from the project's root on this tree:
 
 | Run | Command | Wall time |
 |---|---|---|
-| cold start | `signoff sim extra/startup.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/startup0` | 20 min 5 s on 2 cores |
+| cold start | `signoff sim extra/startup.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/startup0` | 22 min 14 s on 2 cores, beside six other runs |
 | power-good | `signoff sim signoff/harvester.toml pgood --corner tt --samples 30 -j 2 --out build/datasheet/pgood` | 9 min 2 s on 2 cores |
 | figures | `make datasheet-figures` (`tools/coldstart_plot.py`, `tools/pgood_plot.py`, `measure/startup.py`) | a few seconds |
 
@@ -37,39 +37,30 @@ slope is a straight-line fit over the last 2 us. The plot shows the shunt curren
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pg rises at (us) | 2.137 | 2.535 | 1.858 |
-| store at the rise (V) | 1.143 | 1.168 | 1.089 |
-| store peak (V) | 1.209 | 1.225 | 1.184 |
-| store at 12 us (V) | 1.050 | 1.020 | 1.134 |
-| store slope at 12 us (mV/us) | 6.3 | 5.7 | 9.9 |
-| shunt current at 12 us (uA) | 138.5 | 134.9 | 141.3 |
+| pg rises at (us) | 1.564 | 1.796 | 1.319 |
+| store at the rise (V) | 1.084 | 1.104 | 1.048 |
+| store peak (V) | 1.245 | 1.247 | 1.231 |
+| store at 12 us (V) | 1.231 | 1.236 | 1.230 |
+| store slope at 12 us (mV/us) | -0.2 | -1.3 | 0.5 |
+| shunt current at 12 us (uA) | 137.3 | 133.5 | 141.9 |
 
-The store climbs at 0.64 to 0.71 V/us early on and at 0.36 to 0.44 V/us just before pg rises.
-pg rises between 1.09 and 1.17 V, and the store peaks at 1.18 to 1.23 V. About 1 us after pg
-rises, when the limiter's start-up hold lets go, the store falls to 1.005 V at tt (0.982 V at
-ss_cold, 1.054 V at ff_hot) by 4 to 5 us. pg stays high, since its lowest fall level is 0.88 V.
-The shunt then carries 135 to 141 uA, and the store creeps back up at 6 to 10 mV/us at 12 us.
+These are the runs of the rebuilt limiter (`cells/ota.spice`, five-transistor OTA with its hold
+and turn-on) and of power-good with its 1 um Mi, on the tree of this note's commit. The store
+climbs at 0.64 to 0.82 V/us early on (0.2 to 0.6 us) and at 0.58 to 0.75 V/us in the 300 ns
+before pg rises. pg rises between 1.05 and 1.10 V, and the store never falls below its level at
+the rise afterwards (by at most 0.4 mV, the carrier's ripple). It peaks at 1.231 to 1.247 V
+when the shunt catches it, and then settles over some 10 us, the time of the limiter's Miller
+network (Rz times Cc, 2 us) and the store: from 1.235 to 1.231 V between 4 and 12 us at tt,
+from 1.247 down to 1.236 V at ss_cold, and at ff_hot from a low of 1.209 V at 3 us up to
+1.230 V. While the store is
+below 1.0 V the shunt takes at most 0.27, 0.13 and 0.64 uA at tt, ss_cold and ff_hot (10 ns
+means). When it catches the store it rings for about 1 us at tt and ss_cold, to 10 ns means of
+160 and 240 uA, and settles at 134 to 142 uA. The slopes, the lowest levels and the shunt means
+are read from the runs' `startup0.txt` tables.
 
-A run of the same cold start to 50 us at tt shows how slowly it returns. It uses 80 ps steps
-(`benches/startup0_long.sp`), because at 40 ps it took longer than signoff's 30 minutes and was
-stopped. Its store is within 7 mV of the 40 ps run at 4, 8 and 12 us, and pg rises 28 ns later.
-
-| Time (us) | 12 | 20 | 30 | 40 | 50 |
-|---|---|---|---|---|---|
-| store at tt (V) | 1.050 | 1.097 | 1.145 | 1.180 | 1.203 |
-
-At 50 us the store still rises at 1.9 mV/us with 132.7 uA in the shunt, and it has not reached
-the level where the clamp bench's restart holds (1.256 V at tt). It passes 1.1 V again at
-20.1 us and 1.2 V at 47.8 us. The run is `signoff sim extra/startup.toml startup0_long
---corner tt --samples 0 -j 1 --out build/datasheet/startup0_long` (`make datasheet-long`,
-25 min 44 s on one core), and its figures at 50 us are those that the bench prints. The slopes
-before the rise, the lowest levels after it and the levels of the 50 us run in the table (means
-over 500 ns) are read from the runs' `startup0.txt` tables.
-
-The clamp bench's cold run gives the same rise time, rise level and peak at every corner, but it
-stops at 3.1 us at tt and 3.3 us at ss_cold, before the store falls back, and ends at 1.206 and
-1.222 V there (1.056 V at ff_hot, where it stops at 4.1 us). Those end levels are not final
-levels, which is why the datasheet deck runs to 12 us.
+The earlier limiter (24 transistors) let the store fall back to 0.98 to 1.05 V some 4 us after
+pg rose and took about 50 us to return; `benches/startup0_long.sp` (`make datasheet-long`, 50 us
+at tt) was made to show that return and was not run again for the rebuilt cell.
 
 ## Power-good over mismatch
 
@@ -88,18 +79,8 @@ stays below 5 mV until the rise in every sample (read from the samples' `pgood.t
 
 ## What failed or was left out
 
-The store falls back after power-good in the 0 dBm cold start at every corner, with both cores
-extracted. At 12 us it is still 0.11 to 0.23 V below the level of the clamp bench's restart, and
-at tt it is 53 mV below it after 50 us. This is the limiter's release collapse described in
-doc/notes/limiter.md, not mended. The 12 us runs show that it happens at tt and ss_cold as well,
-where the clamp bench's cold run ends before it.
+Nothing of the earlier limiter's two faults is left in these runs: no fall after pg rises (row
+cold0_sag) and no shunt current below 1.0 V of store beyond 0.64 uA (row cold0_rise_shunt).
 
-The shunt also turns on during the rise, well below the clamp: at 0.71 V of store at tt, 0.87 V
-at ss_cold and 0.49 V at ff_hot. For some 50 ns it takes up to 457 uA at tt and 916 uA at
-ss_cold, which knocks the store back by 43 and 89 mV (at ff_hot it peaks at 148 uA and the
-store does not drop), and then it takes about 45 uA until pg rises. The limiter note lists the
-weak hold between 0.65 and 1.1 V of store as open. These figures are read from the runs'
-`startup0.txt` tables, with the shunt current in 10 ns means as in the plot.
-
-Not run: the cold start with mismatch, at any level other than 0 dBm, beyond 12 us at ss_cold
-and ff_hot, or beyond 50 us at tt, and the power-good curves at ss_cold and ff_hot.
+Not run: the cold start with mismatch, at any level other than 0 dBm, or beyond 12 us, and the
+power-good curves at ss_cold and ff_hot.

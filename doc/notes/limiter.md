@@ -49,10 +49,32 @@ A 100 nA tail moves a 1 pF Miller capacitor at 0.1 V/us, while a 0 dBm rise of s
 about 0.6 V/us near the clamp. Ck, from store to the pair's common source, feeds the pair with
 Ck times the slope (about 12 uA at 0.6 V/us), and the pair steers it: into the mirror below the
 onset, where the mirror's output cancels what Cc pushes into the gate, and into the gate above
-it, where 0.25 uA through Rz lifts the gate by 0.5 V within tens of ns. At rest it carries
+it, where it lifts the gate toward the shunt's level (how fast, below). At rest it carries
 nothing. Cl, from store to tap_lim, leads the tap by its own capacitance; without it tap_lim
 trailed 0.489 of store by about 30 mV on a 0 dBm rise, through the 4 Mohm string's own
 capacitance.
+
+Ck has a memory. A fast fall of store pulls the common source down with it, and only the
+tail's 100 nA brings it back, at about 5 mV/us into 20 pF; until then the pair is biased low and
+the next turn-on comes later. This follows from the cell's values and was not simulated as a
+load step. The RF removal bench (`benches/rfremove.sp`) met it twice while its start was being
+set. Started with `uic`, its store fell to 5 mV at the first step and left the common source
+1.24 V below it, so the limiter stayed off while the carrier charged the store to 1.90 and
+2.41 V in 3 us at ss_cold and ff_hot_low. Started from an operating point with store pinned at
+1.24 V, above the clamp, the shunt began on hard and emptied the store to 0.92 to 1.02 V, and
+the gate stayed at 0.44 to 0.62 V while the carrier lasted, the pair below its headroom. The
+bench now starts at 1.18 V with the gate at gnd, as the clamp bench's restart does
+(doc/crossings.md).
+
+How fast the turn-on is was read in that bench at ff_hot_low (schematic, a 0.8 V/us rise of
+store from 1.18 V at 0 dBm): tap_lim passes vref 55 ns after the carrier starts and the gate
+reaches 90% of its 0 dBm level (0.43 V) 108 ns later, against the plan's 50 ns. The pair's
+current has to grow from the tail's 120 nA by several e-folds of the common source's rise before
+it can charge the gate, and the store rises some 80 mV in that time. The store peaks at
+1.2992 V there, so the 1.3 V of clamp_store is met by 0.8 mV on the schematic rectifier at
+ff_hot; the item stands in `signoff/pending` (limiter_turn_on). After the peak the store settles
+over microseconds, the time of Rz times Cc (2 us): with the gate already at its level, ncc
+still has to charge through Rz, and the pair keeps tap_lim about 25 mV above vref while it does.
 
 ## Design failures of the rebuild
 
