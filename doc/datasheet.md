@@ -153,9 +153,9 @@ catches the store at 1.231 to 1.247 V, then carries 134 to 142 uA. The store lie
 ![power-good over mismatch](pgood_mismatch.png)
 
 The store ramped from 0 to 1.25 V and back at 5 mV/us, 30 mismatch samples at tt
-(`signoff sim signoff/harvester.toml pgood --corner tt --samples 30`). The rise lies between
-1.088 and 1.115 V (mean 1.098 V) and the fall between 0.882 and 0.907 V (mean 0.896 V), with at
-least 0.188 V of hysteresis in every sample.
+(`make datasheet-pgood`, `signoff sim signoff/harvester.toml pgood --corner tt --samples 30`).
+The rise lies between 1.087 and 1.114 V (mean 1.099 V) and the fall between 0.889 and 0.907 V
+(mean 0.898 V), with at least 0.187 V of hysteresis in every sample.
 
 ### Charging an external capacitor
 

@@ -14,7 +14,7 @@ the figures below. The commands, run from the project's root on this tree:
 | Run | Command | Wall time |
 |---|---|---|
 | cold start | `signoff sim extra/startup.toml startup0 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet/startup0` | 22 min 14 s on 2 cores, beside six other runs |
-| power-good | `signoff sim signoff/harvester.toml pgood --corner tt --samples 30 -j 2 --out build/datasheet/pgood` | 9 min 2 s on 2 cores |
+| power-good | `signoff sim signoff/harvester.toml pgood --corner tt --samples 30 -j 2 --out build/datasheet/pgood` | about 9 min on 2 cores, beside other runs |
 | figures | `make datasheet-figures` (`tools/coldstart_plot.py`, `tools/pgood_plot.py`, `measure/startup.py`) | a few seconds |
 
 We also ran the clamp bench once for comparison, `signoff sim signoff/harvester.toml clamp
@@ -70,10 +70,11 @@ port terminated. `measure/startup.py` reads each sample's `pgood.txt` with the l
 
 | Level | min | mean | max |
 |---|---|---|---|
-| rise (V) | 1.088 | 1.098 | 1.115 |
-| fall (V) | 0.882 | 0.896 | 0.907 |
+| rise (V) | 1.087 | 1.099 | 1.114 |
+| fall (V) | 0.889 | 0.898 | 0.907 |
 
-The smallest hysteresis of a sample is 0.188 V. The rise spread and that hysteresis agree with
+These are the runs of power-good with its 1 um Mi. The smallest hysteresis of a sample is
+0.187 V. The rise spread and that hysteresis agree with
 what signoff printed for the rows pg_rise and pg_hysteresis in the same run. On the up ramp pg
 stays below 5 mV until the rise in every sample (read from the samples' `pgood.txt`).
 
