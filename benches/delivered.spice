@@ -3,6 +3,8 @@
 * run), settle_us (4, 8 or 12, the length of a settled run) and coarse (1 for steps of at most
 * 40 ps, 0 for 20 ps) in a .control block ahead of this
 * include, and writes its table afterwards when settled is 1, from the vectors of the last run.
+* A deck that also sets gate_node, the limiter's gate, pins it at the parameter gstart, and
+* each run starts it where the run before left it, as it starts the store.
 * In an included file ngspice takes a $ after a blank for the start of a comment, so every
 * substitution here follows a bracket, an equals sign or a quote.
 
@@ -11,6 +13,7 @@ set found = 0
 set settled = 0
 set log_slope = 2
 set last = 0
+set gstart = 0
 
 * Short runs bring the source within 0.03 dB of its target, well inside the settled runs' 0.07 dB,
 * because a settled run that misses costs eight short ones.
@@ -18,6 +21,9 @@ repeat 8
   if ($found = 0)
     alterparam vpk=$amplitude
     alterparam vstart=$start
+    if ($?gate_node)
+      alterparam gstart=$gstart
+    end
     reset
     if ($coarse = 1)
       tran 20p 1.5u 0 40p
@@ -29,6 +35,10 @@ repeat 8
     meas tran early avg v(store) from=0.4u to=0.5u
     meas tran middle avg v(store) from=0.9u to=1u
     meas tran late avg v(store) from=1.4u to=1.5u
+    if ($?gate_node)
+      meas tran gate_late avg v($gate_node) from=1.4u to=1.5u
+      set gstart = "$&gate_late"
+    end
 
     * The store settles as one exponential, so three equally spaced levels give its final value.
     let bend = early + late - 2 * middle
@@ -97,6 +107,9 @@ repeat 5
   if ($settled = 0)
     alterparam vpk=$amplitude
     alterparam vstart=$start
+    if ($?gate_node)
+      alterparam gstart=$gstart
+    end
     reset
     if ($coarse = 1)
       if ($settle_us = 12)
@@ -122,6 +135,10 @@ repeat 5
     meas tran early avg v(store) from=$&early_from to=$&early_to
     meas tran middle avg v(store) from=$&middle_from to=$&window
     meas tran late avg v(store) from=$&late_from to=$&stop
+    if ($?gate_node)
+      meas tran gate_late avg v($gate_node) from=$&late_from to=$&stop
+      set gstart = "$&gate_late"
+    end
     let bend = early + late - 2 * middle
     let level = late
     if abs(bend) > 1e-4

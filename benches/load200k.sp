@@ -3,7 +3,7 @@ load200k: -12 dBm delivered at 953 MHz into 200 kohm, whole harvester
 .include benches/sources.spice
 .include cells/harvester.spice
 
-.param vpk=0.16 vstart=1.2
+.param vpk=0.16 vstart=1.2 gstart=0
 
 Xsource rf 0 rfsource vpk={vpk} freq=953e6 ramp=20n
 Xchip rf store pg vref ibias 0 harvester
@@ -12,13 +12,17 @@ Xref store ibias refbias i0={ibias}
 Rload store 0 200k
 
 * Each run starts from the operating point with store pinned at vstart, the pumped nodes at their
-* share of it and the limiter at rest (its gate at gnd), each through 1 ohm that lets go over the
-* first nanosecond. With .ic on these nodes the operating point failed at ss_cold, and the
+* share of it and the shunt gate at gstart, each through 1 ohm that lets go over the first
+* nanosecond. The first run starts the gate at gnd, the limiter at rest, and each later one where
+* the run before left it (gate_node below). With the gate at gnd in every run, the store sat at
+* the clamp in each settled run with the limiter rising from rest, still drifting 0.16 to 0.25%
+* per microsecond at 12 us, and five settled runs took longer than signoff's 30 minutes at tt
+* and ss_cold. With .ic on these nodes the operating point failed at ss_cold, and the
 * transient one that ngspice falls back on started store near 0.6 V. With the gate left free the
 * operating point near 1.2 V put the shunt on, and store fell to about 0.74 V at tt.
 .func release() max(0, 1 - time / 1n)
 Bpinstore store 0 I = release() * (v(store) - {vstart})
-Bpingate xchip.gate 0 I = release() * v(xchip.gate)
+Bpingate xchip.gate 0 I = release() * (v(xchip.gate) - {gstart})
 Bpina1 xchip.xrect.a1 0 I = release() * (v(xchip.xrect.a1) - {vstart / 6})
 Bpinb1 xchip.xrect.b1 0 I = release() * (v(xchip.xrect.b1) - {vstart / 3})
 Bpina2 xchip.xrect.a2 0 I = release() * (v(xchip.xrect.a2) - {vstart / 2})
@@ -41,6 +45,7 @@ set start = 1.2
 set ceiling = 1.25
 set settle_us = 12
 set coarse = 1
+set gate_node = xchip.gate
 .endc
 
 .include benches/delivered.spice

@@ -93,27 +93,30 @@ from the model.
 
 The RF curves come from held-store runs of the whole harvester, each load's operating point
 where the harvester's current meets its load line (`make datasheet-sweeps`, configuration
-`extra/datasheet.toml`, method and every point in doc/notes/datasheet-sweeps.md). Four points
-were checked against plain transients into the resistor and agree within 1 mV of store and
-0.05 points of PCE.
+`extra/datasheet.toml`, method and every point in doc/notes/datasheet-sweeps.md). Five points
+were checked against plain transients into the resistor and agree within 1.1 mV of store and
+0.06 points of PCE.
 
 ### PCE against power
 
-At tt, 953 MHz into 20 kohm (`signoff sim extra/datasheet.toml pce_power --corner tt`):
+![PCE against power](pce_power.png)
+
+953 MHz into 20 kohm at tt, ss_cold and ff_hot (`signoff sim extra/datasheet.toml pce_power
+--corner C`), the solid curves against the available power and the dashed ones against the power
+delivered into the port. At tt:
 
 | Available (dBm) | -20 | -17.5 | -15 | -12.5 | -10 | -7.5 | -5 | -2.5 | 0 |
 |---|---|---|---|---|---|---|---|---|---|
-| Delivered (dBm) | -23.28 | -19.20 | -15.76 | -12.85 | -10.23 | -7.78 | -5.41 | -3.35 | -1.43 |
-| Store (V) | 0.017 | 0.068 | 0.163 | 0.304 | 0.509 | 0.796 | 1.186 | 1.218 | 1.216 |
-| PCE of available (%) | 0.14 | 1.30 | 4.20 | 8.24 | 12.98 | 17.80 | 22.24 | 13.20 | 7.40 |
-| PCE of delivered (%) | 0.30 | 1.92 | 5.00 | 8.93 | 13.69 | 18.97 | 24.45 | 16.04 | 10.27 |
+| Delivered (dBm) | -23.28 | -19.20 | -15.76 | -12.85 | -10.23 | -7.78 | -5.41 | -3.34 | -1.42 |
+| Store (V) | 0.017 | 0.068 | 0.163 | 0.304 | 0.509 | 0.796 | 1.189 | 1.222 | 1.224 |
+| PCE of available (%) | 0.14 | 1.30 | 4.20 | 8.24 | 12.97 | 17.83 | 22.36 | 13.28 | 7.49 |
+| PCE of delivered (%) | 0.30 | 1.92 | 4.99 | 8.93 | 13.68 | 19.01 | 24.59 | 16.13 | 10.39 |
 
-PCE peaks near -5 dBm, where the store reaches the limiter, which takes the surplus from there
-on. The same sweep at ss_cold and ff_hot, and so the plot of PCE against power over the
-corners, has not been made: the one run at ss_cold stopped at -20 dBm, where a held run at 10 mV
-found no operating point (the bench now ends such a curve and lists the run), and ff_hot was not
-run. At -10 dBm available the ss_cold run's cross-check gave 10.86% of the delivered power in a
-plain transient. These stand open in `signoff/pending`.
+At -10 dBm available the whole harvester converts 10.89, 13.68 and 17.76% of the delivered
+power at ss_cold, tt and ff_hot. PCE peaks near -5 dBm at every corner (20.3, 22.4 and 23.6% of
+the available power), where the store reaches the limiter, which takes the surplus from there
+on. At ss_cold and -20 dBm the store stays at 3 mV into 20 kohm. Every point of the three
+corners is in doc/notes/datasheet-sweeps.md.
 
 ### PCE and s11 against frequency
 
@@ -122,19 +125,17 @@ plain transient. These stand open in `signoff/pending`.
 At tt, -10 dBm available into 20 kohm (`signoff sim extra/datasheet.toml pce_frequency --corner
 tt`). PCE of the available power is 10.6% at 860 MHz, 12.4% at 880 MHz, 14.0% at 915 MHz, 13.0%
 at 953 MHz, 12.5% at 960 MHz and 10.9% at 980 MHz. The match is centred near 920 MHz, with s11
-at -21.3 dB at 930 MHz and -7.6 and -8.8 dB at the band's ends. The bench exited with 1 on a
-warning in its cross-check's log that the reader of that run did not yet pass; the sweep's table
-was written and the cross-check was measured from its waveform afterwards.
+at -21.3 dB at 930 MHz and -7.6 and -8.8 dB at the band's ends.
 
 ### Store against power
 
 ![store against available power](store_power.png)
 
-At tt, 953 MHz (`signoff sim extra/datasheet.toml store_power --corner tt`). Into 1 Mohm the
-store passes power-good's rise near -15 dBm (1.055 V), and from -12.5 dBm on every load of
-200 kohm or more sits on the clamp. With the store held, the clamp lies between 1.216 and
-1.230 V at tt; the 20 kohm curve of this plot was not drawn, since it reads the pce_power table
-of the same run.
+At tt, 953 MHz (`signoff sim extra/datasheet.toml store_power --corner tt`), with the 20 kohm
+curve from pce_power at tt. Into 1 Mohm the store passes power-good's rise near -15 dBm
+(1.069 V), and from -12.5 dBm on every load of 200 kohm or more sits on the clamp. With the
+store held, the clamp lies between 1.216 and 1.233 V at tt and rises with the carrier's power.
+This is the static clamp; the peak when a 0 dBm carrier arrives is the clamp_store row's.
 
 ### Cold start at 0 dBm
 
@@ -239,9 +240,6 @@ falls toward the mirror's input (`benches/sources.spice`).
 - Extraction is capacitance only. The blocks that are not drawn (divider, OTA, power-good,
   bias, storage) carry estimated wire loads of 5 fF a node.
 - No noise is simulated.
-- After a 0 dBm cold start the store falls back to about 1.0 V when the limiter's start-up hold
-  lets go, and climbs back to the clamp over some 50 us (`doc/coldstart_0dbm.png`, pending item
-  limiter_release_collapse). pg stays high through it.
 
 ## Layout
 

@@ -71,38 +71,56 @@ that.
 
 ### PCE against power
 
-From `signoff sim extra/datasheet.toml pce_power --corner tt` (extracted rectifier and shunt,
-other blocks schematic), 953 MHz into 20 kohm:
+From `signoff sim extra/datasheet.toml pce_power --corner C -j 1`, one run a corner (extracted
+rectifier and shunt, other blocks schematic), 953 MHz into 20 kohm. These runs and those below
+were made on the tree of commit 15d1adb, with the rebuilt limiter, each in its own `--out`
+folder, and copied into `build/signoff/datasheet.sim.BENCH/` for the plots. Each printed every
+point settled; the exit status of each is in the last table of this note.
 
 | Available (dBm) | Delivered (dBm) | Store (V) | PCE, available (%) | PCE, delivered (%) | s11 (dB) |
 |---|---|---|---|---|---|
+| tt | | | | | |
 | -20 | -23.28 | 0.017 | 0.14 | 0.30 | -2.8 |
 | -17.5 | -19.20 | 0.068 | 1.30 | 1.92 | -5.0 |
-| -15 | -15.76 | 0.163 | 4.20 | 5.00 | -8.2 |
+| -15 | -15.76 | 0.163 | 4.20 | 4.99 | -8.2 |
 | -12.5 | -12.85 | 0.304 | 8.24 | 8.93 | -11.7 |
-| -10 | -10.23 | 0.509 | 12.98 | 13.69 | -13.7 |
-| -7.5 | -7.78 | 0.796 | 17.80 | 18.97 | -12.8 |
-| -5 | -5.41 | 1.186 | 22.24 | 24.45 | -10.9 |
-| -2.5 | -3.35 | 1.218 | 13.20 | 16.04 | -7.7 |
-| 0 | -1.43 | 1.216 | 7.40 | 10.27 | -5.6 |
+| -10 | -10.23 | 0.509 | 12.97 | 13.68 | -13.7 |
+| -7.5 | -7.78 | 0.796 | 17.83 | 19.01 | -12.8 |
+| -5 | -5.41 | 1.189 | 22.36 | 24.59 | -10.9 |
+| -2.5 | -3.34 | 1.222 | 13.28 | 16.13 | -7.7 |
+| 0 | -1.42 | 1.224 | 7.49 | 10.39 | -5.7 |
+| ss_cold | | | | | |
+| -20 | -24.23 | 0.003 | 0.00 | 0.01 | -2.1 |
+| -17.5 | -20.30 | 0.031 | 0.27 | 0.52 | -3.3 |
+| -15 | -16.30 | 0.112 | 1.98 | 2.68 | -6.0 |
+| -12.5 | -13.03 | 0.252 | 5.66 | 6.40 | -9.7 |
+| -10 | -10.24 | 0.454 | 10.30 | 10.89 | -13.5 |
+| -7.5 | -7.71 | 0.741 | 15.44 | 16.20 | -14.2 |
+| -5 | -5.32 | 1.133 | 20.30 | 21.84 | -12.1 |
+| -2.5 | -3.19 | 1.223 | 13.29 | 15.60 | -8.6 |
+| 0 | -1.26 | 1.222 | 7.47 | 9.98 | -6.1 |
+| ff_hot | | | | | |
+| -20 | -21.42 | 0.061 | 1.87 | 2.59 | -5.6 |
+| -17.5 | -18.23 | 0.126 | 4.43 | 5.25 | -8.3 |
+| -15 | -15.40 | 0.224 | 7.92 | 8.68 | -11.0 |
+| -12.5 | -12.79 | 0.368 | 12.06 | 12.90 | -12.5 |
+| -10 | -10.32 | 0.575 | 16.52 | 17.76 | -12.2 |
+| -7.5 | -7.92 | 0.862 | 20.90 | 23.01 | -10.8 |
+| -5 | -5.58 | 1.221 | 23.56 | 26.95 | -9.3 |
+| -2.5 | -3.57 | 1.224 | 13.32 | 17.03 | -6.8 |
+| 0 | -1.65 | 1.228 | 7.54 | 11.04 | -5.1 |
 
-At -10 dBm available the port takes -10.23 dBm, and the whole harvester converts 13.69% of it.
-The pce953 row of the README's CI run gives 14.36% at -10 dBm delivered with only the match,
-rectifier, wells and storage. PCE peaks near -5 dBm, where the store reaches the limiter. From
--2.5 dBm on the shunt takes the surplus and PCE falls. These two points lie between held runs
-at 1.2182 and 1.2292 V (-2.5 dBm) and at 1.2157 and 1.2304 V (0 dBm), across which the held
-current falls from +92 uA to -2 mA. The straight line puts the store at the lower run, so their
-PCE may be up to 2.4% (relative) higher than listed.
+At -10 dBm available the whole harvester converts 10.89, 13.68 and 17.76% of the delivered power
+at ss_cold, tt and ff_hot. PCE peaks at -5 dBm, where the store reaches the limiter, which takes
+the surplus from -2.5 dBm on. The points on the clamp lie between held runs 10 to 15 mV apart
+(1.2182 and 1.2292 V at -2.5 dBm at every corner), across which the held current falls by
+milliamps; the straight line puts the store near the lower run, so their PCE may be up to 2.4%
+(relative) higher than listed.
 
-The ss_cold run (`signoff sim extra/datasheet.toml pce_power --corner ss_cold`, 1.6 to 2.5 us
-held runs as at tt) failed after 42 held runs and its cross-check. At -20 dBm the search stepped
-down to the lowest held level, 10 mV, because the harvester gives only 0.15 uA into a store held
-at 16 mV, less than 20 kohm takes. That run found no operating point: dynamic gmin stepping,
-true gmin stepping and source stepping all failed, so the bench exited with 1 and wrote no
-`power.csv`. Its cross-check had finished: at -10 dBm available the swept store was 0.45382 V
-and PCE 10.89% of the delivered power, against 0.45324 V and 10.86% in the plain transient
-(0.58 mV and 0.03 points). The ff_hot run has not been made. PCE against power therefore stands
-at tt alone, and `doc/pce_power.png` has not been drawn.
+At ss_cold and -20 dBm the harvester gives the store 3 mV into 20 kohm. Three held runs there,
+at 7.9, 4.0 and 2.7 mV, found no operating point ("Dynamic gmin stepping failed") and were made
+again with `uic`, as the method above says; they stand in `failed.txt` and in `held.csv` with
+`start` = `uic`. Every other held run of the three corners started from its operating point.
 
 ### PCE and s11 against frequency
 
@@ -111,26 +129,20 @@ other blocks schematic), -10 dBm available into 20 kohm:
 
 | Frequency (MHz) | Delivered (dBm) | Store (V) | PCE, available (%) | PCE, delivered (%) | s11 (dB) |
 |---|---|---|---|---|---|
-| 860 | -10.87 | 0.461 | 10.62 | 12.99 | -7.6 |
-| 880 | -10.44 | 0.498 | 12.41 | 13.73 | -10.5 |
-| 900 | -10.17 | 0.522 | 13.60 | 14.15 | -15.2 |
-| 915 | -10.08 | 0.529 | 13.99 | 14.24 | -20.5 |
-| 930 | -10.07 | 0.528 | 13.92 | 14.16 | -21.3 |
-| 953 | -10.23 | 0.509 | 12.98 | 13.69 | -13.7 |
-| 960 | -10.32 | 0.500 | 12.50 | 13.45 | -12.1 |
-| 980 | -10.66 | 0.466 | 10.86 | 12.65 | -8.8 |
+| 860 | -10.87 | 0.461 | 10.62 | 12.98 | -7.6 |
+| 880 | -10.44 | 0.498 | 12.40 | 13.72 | -10.5 |
+| 900 | -10.17 | 0.521 | 13.59 | 14.14 | -15.2 |
+| 915 | -10.08 | 0.529 | 13.98 | 14.23 | -20.5 |
+| 930 | -10.07 | 0.527 | 13.91 | 14.15 | -21.3 |
+| 953 | -10.23 | 0.509 | 12.97 | 13.68 | -13.7 |
+| 960 | -10.32 | 0.500 | 12.49 | 13.44 | -12.1 |
+| 980 | -10.66 | 0.466 | 10.86 | 12.64 | -8.8 |
 
 The match is centred near 920 MHz, between the two band rows. At 880 and 960 MHz the whole
-harvester gives 12.41% and 12.50% of the available power, against 12.69% and 12.83% in the
-band880 and band960 rows of the README's CI run, which hold only the match, rectifier, wells and
-storage. Here the divider, OTA, power-good, bias and reference draw from the store as well, which
-those rows leave out. We have not separated the two effects.
-
-This run exited with 1. Its sweep table was written, but the log of its cross-check held
-"Warning: spfactor.c, 230, Pivot for step = 588 not found" during the gmin stepping of the
-operating point, which the reader then took for a failure (see below). The transient itself ran
-to its end, and its figures in the cross-check table were measured from its `check.txt` with
-`measure.loadline.transient`, the function that the bench calls. The bench was not rerun.
+harvester gives 12.40% and 12.49% of the available power, against the band880 and band960 rows
+of the README's CI run, which hold only the match, rectifier, wells and storage. Here the
+divider, OTA, power-good, bias and reference draw from the store as well, which those rows leave
+out. We have not separated the two effects. The run exited with 0.
 
 ### Store against power
 
@@ -139,38 +151,39 @@ other blocks schematic), store in volts at 953 MHz:
 
 | Available (dBm) | 100 kohm | 200 kohm | 1 Mohm |
 |---|---|---|---|
-| -20 | 0.069 | 0.113 | 0.226 |
-| -17.5 | 0.235 | 0.331 | 0.536 |
-| -15 | 0.514 | 0.711 | 1.055 |
-| -12.5 | 0.932 | 1.220 | 1.220 |
-| -10 | 1.216 | 1.216 | 1.216 |
-| -7.5 | 1.216 | 1.216 | 1.216 |
-| -5 | 1.216 | 1.216 | 1.216 |
-| -2.5 | 1.216 | 1.216 | 1.216 |
-| 0 | 1.216 | 1.216 | 1.216 |
+| -20 | 0.069 | 0.113 | 0.225 |
+| -17.5 | 0.235 | 0.331 | 0.534 |
+| -15 | 0.513 | 0.713 | 1.069 |
+| -12.5 | 0.936 | 1.223 | 1.223 |
+| -10 | 1.216 | 1.217 | 1.217 |
+| -7.5 | 1.218 | 1.219 | 1.219 |
+| -5 | 1.220 | 1.220 | 1.220 |
+| -2.5 | 1.224 | 1.224 | 1.224 |
+| 0 | 1.228 | 1.228 | 1.228 |
 
-The 20 kohm column is the store of the PCE table above. Once the limiter takes over, every point
-lies between the held runs at 1.2157 and 1.2304 V (1.2202 and 1.2351 V at -12.5 dBm), across
-which the shunt goes from off to about 2.5 mA, and the straight line puts it at the lower run.
-The clamp is therefore somewhere in that 15 mV window at tt, under the 1.3 V of the
-specification's clamp row at 0 dBm into 1 Mohm. The held store has no loop around the limiter,
-so this is the static clamp, not the turn-on peak that the clamp bench judges.
+The 20 kohm column is the store of the PCE table above at tt. Once the limiter takes over, every
+point lies between held runs 7 to 15 mV apart (from 1.2157 and 1.2304 V at -10 dBm to 1.2266 and
+1.2330 V at 0 dBm), across which the shunt goes from off to milliamps, so the clamp lies between
+1.216 and 1.233 V at tt, rising with the carrier's power, under the 1.3 V of the specification's
+clamp row at 0 dBm into 1 Mohm. The held store has no loop around the limiter, so this is the
+static clamp, not the turn-on peak that the clamp bench judges. The run exited with 0.
 
 ## Cross-checks against plain transients
 
 | Point | Run | Swept store (V) | Transient store (V) | Swept PCE, delivered (%) | Transient PCE, delivered (%) | Delivered power difference (dB) |
 |---|---|---|---|---|---|---|
-| -10 dBm available, 953 MHz, 20 kohm | pce_power, tt | 0.50945 | 0.50865 | 13.69 | 13.645 | +0.0002 |
-| -10 dBm available, 953 MHz, 20 kohm | pce_power, ss_cold (run failed later) | 0.45382 | 0.45324 | 10.89 | 10.86 | +0.0001 |
-| -10 dBm available, 880 MHz, 20 kohm | pce_frequency, tt | 0.49815 | 0.49731 | 13.73 | 13.68 | +0.0001 |
-| -15 dBm available, 953 MHz, 100 kohm | store_power, tt | 0.51384 | 0.51379 | 11.33 | 11.33 | -0.0008 |
+| -10 dBm available, 953 MHz, 20 kohm | pce_power, tt | 0.50928 | 0.50847 | 13.68 | 13.635 | +0.0002 |
+| -10 dBm available, 953 MHz, 20 kohm | pce_power, ss_cold | 0.45393 | 0.45335 | 10.89 | 10.865 | +0.0002 |
+| -10 dBm available, 953 MHz, 20 kohm | pce_power, ff_hot | 0.57472 | 0.57369 | 17.76 | 17.70 | +0.0002 |
+| -10 dBm available, 880 MHz, 20 kohm | pce_frequency, tt | 0.49800 | 0.49715 | 13.72 | 13.67 | +0.0002 |
+| -15 dBm available, 953 MHz, 100 kohm | store_power, tt | 0.51327 | 0.51322 | 11.30 | 11.30 | -0.0005 |
 
 Each check runs the whole harvester for 4 us into the resistor, with the store, the limiter's
 gate and the pumped nodes pinned at the swept level for the first nanosecond as load200k starts,
 and measures it over the window where the store moves less than 0.2% per microsecond. The store
-then moved 0.048, 0.055 and 0.0055% per microsecond, and the swept and plain figures agree within
-1 mV of store and 0.05 points of PCE. None of the checks lies on the clamp, where the limiter
-needs some 10 us to settle in a plain run.
+then moved 0.036 to 0.060% per microsecond (0.006% in the store_power check), and the swept and
+plain figures agree within 1.1 mV of store and 0.06 points of PCE. None of the checks lies on
+the clamp, where the limiter needs microseconds to settle in a plain run.
 
 ## What failed while building the sweeps
 
@@ -195,7 +208,20 @@ copied from that `power.csv` before, and its cross-check from the run's printed 
 `make datasheet-sweeps` now runs all corners of a bench in one `signoff sim ... --corner
 tt,ss_cold,ff_hot -j 1`. With tt gone,
 `make datasheet-plots` drew `doc/store_power.png` without the 20 kohm curve and no
-`doc/pce_power.png`, and exits with 1 naming the missing tables.
+`doc/pce_power.png`, and exits with 1 naming the missing tables. Both are drawn now, from the
+runs of this note.
+
+The pce_power run at ss_cold then stopped at -20 dBm: a held run at 10 mV found no operating
+point, and the bench exited with 1 and wrote no `power.csv`. A held run that ngspice cannot
+solve no longer stops the bench: it is made again with `uic`, its curve ends there if that fails
+too, its open points are written as "not bracketed" (or "no held run"), and the run is listed in
+`failed.txt` beside the tables. In the runs above, the three `uic` runs at ss_cold and -20 dBm
+all solved.
+
+An earlier pce_frequency run exited with 1: its sweep table was written, but the log of its
+cross-check held "Warning: spfactor.c, 230, Pivot for step = 588 not found" during the gmin
+stepping of the operating point, which the reader took for a failure. The run of this note
+exited with 0.
 
 ## Unsettled points
 
@@ -207,16 +233,14 @@ with no point left "unsettled", "wide bracket" or "not bracketed".
 
 ## Runs and run times
 
-Wall-clock times with three ngspice runs at a time on a shared machine:
+Wall-clock times, one ngspice thread a run, with five to nine runs at a time on the 8 cores:
 
 | Run | Held runs | Seconds | Exit |
 |---|---|---|---|
-| pce_power, tt | about 40 | 1158 | 0 |
-| pce_frequency, tt | 38 | 822 | 1 (the cross-check's log, see above) |
-| store_power, tt | 87 | 2340 | 0 |
-| pce_power, ss_cold | 42 | about 1650 | 1 (no operating point at -20 dBm, 10 mV) |
+| pce_power, tt | 44 | 1397 | 0 |
+| pce_power, ss_cold | 55 | 2408 | not recorded |
+| pce_power, ff_hot | 45 | 1787 | not recorded |
+| pce_frequency, tt | 39 | 1086 | 0 |
+| store_power, tt | 87 | 2375 | 0 |
 
-After the ss_cold failure, a held run that ngspice cannot solve no longer stops the bench: its
-curve ends there, its open points are written as "not bracketed" (or "no held run"), and the run
-is listed in `failed.txt` beside the tables. The pce_power sweep has not been rerun since, so the
-ss_cold and ff_hot curves and `doc/pce_power.png` are still missing.
+"Held runs" counts the run folders, the `uic` reruns and the cross-check included.

@@ -94,7 +94,8 @@ replica reads what the device's own ids read there to the printed digit at tt an
 time steps, but did not trace it further.
 
 On the extracted shunt at tt the rectifier's devices peak at 1.091 V, as on the schematic. The cold run still settles at 1.016 V, the
-fall after power-good that stands in `signoff/pending` as limiter_release_collapse.
+fall after power-good of the limiter of that commit, which the rebuilt limiter no longer shows
+(doc/notes/limiter.md).
 
 The whole `signoff run signoff/shunt.toml -j 2` (lock, DRC, LVS, extraction and clamp at the
 three corners, no mismatch) ended SIGNOFF PASS, with clamp_store at 1.2428, 1.2574 and 1.2444 V
