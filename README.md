@@ -20,17 +20,15 @@ harvester and how to use it in a system simulation.
 
 ## Results
 
-Every row of the specification and every own row of the design, from the CI run of `make check`
-on a clean clone of commit 00a033f (8 cores, an empty HOME), except model_agreement, which comes
-from `make check` on commit 093e7b6, where every other figure came out the same save vout_200k
-at tt and ss_cold, whose runs timed out beside other jobs. The rectifier and the shunt are
-simulated as extracted from their drawn layouts (capacitance only) in every bench that holds
-them, and every other block as its schematic. The table is typed out by
-`tools/results_table.py` from the runs' `build/signoff/harvester/spec/values.csv`, and its
-last column names the extracted cores that each row's bench simulated. The harvester's
-configuration ends `SIGNOFF OPEN`, so the design is not signed off: every item that is not met
-stands in `signoff/pending` with its reason. The rows below the locked ones (from shunt_end on)
-are the design's own.
+Every row of the specification and every own row of the design, from the CI run of `.ci/run` on
+a clean clone of commit 2c951c5 (8 cores, an empty HOME, `CI=true`), which ran `make check`. The
+rectifier and the shunt are simulated as extracted from their drawn layouts (capacitance only) in
+every bench that holds them, and every other block (divider, OTA, power-good, bias, storage,
+wells, match) as its schematic. The table is typed out by `tools/results_table.py` from that
+run's `build/signoff/harvester/spec/values.csv`, and its last column names the extracted cores
+that each row's bench simulated. The harvester's configuration ends `SIGNOFF OPEN`, so the design
+is not signed off: every item that is not met stands in `signoff/pending` with its reason. The
+rows below the locked ones (from shunt_end on) are the design's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -38,22 +36,30 @@ are the design's own.
 | pce_stretch | ≥ 25 % | 14.36 |  |  | extracted rectifier, other blocks schematic |
 | band_880 | ≥ 12 % | 12.69 |  |  | extracted rectifier, other blocks schematic |
 | band_960 | ≥ 12 % | 12.83 |  |  | extracted rectifier, other blocks schematic |
-| vout_200k | ≥ 0.8 V | 1.231 | 1.236 | 1.228 | extracted rectifier and shunt, other blocks schematic |
-| clamp_store | ≤ 1.3 V | 1.258 | 1.257 | 1.244 | extracted rectifier and shunt, other blocks schematic |
-| clamp_device | ≤ 1.5 V | 1.13 | 1.176 | 1.063 | extracted rectifier and shunt, other blocks schematic |
+| vout_200k | ≥ 0.8 V | 1.225 | 1.226 | 1.226 | extracted rectifier and shunt, other blocks schematic |
+| clamp_store | ≤ 1.3 V | 1.293 | 1.284 | 1.291 | extracted rectifier and shunt, other blocks schematic |
+| clamp_device | ≤ 1.5 V | 1.143 | 1.187 | 1.081 | extracted rectifier and shunt, other blocks schematic |
 | leakage | ≤ 50 nA | 5.795 | 1.647 | 21.64 | extracted rectifier, other blocks schematic |
-| pg_rise | ≥ 1 and ≤ 1.2 V | 1.088 to 1.115 (30 samples) | 1.08 to 1.108 (30 samples) | 1.079 to 1.103 (30 samples) | extracted rectifier and shunt, other blocks schematic |
-| pg_hysteresis | ≥ 0.1 V | 0.1878 (worst of 30 samples) | 0.1693 (worst of 30 samples) | 0.1733 (worst of 30 samples) | extracted rectifier and shunt, other blocks schematic |
-| iq | ≤ 1.5 uA | 1.223 |  |  | extracted shunt, other blocks schematic |
-| harvest | ≤ 100 us | 10.86 | 13.84 | 8.21 | extracted rectifier and shunt, other blocks schematic |
-| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.116 |  |  | extracted rectifier and shunt, other blocks schematic |
-| limiter_pm | ≥ 45 deg | 66.29 | 74.54 | 52.19 | extracted shunt, other blocks schematic |
-| model_agreement | ≤ 1 | 0.5821 |  |  | Verilog-A model against extracted rectifier and shunt, other blocks schematic |
-| shunt_end | ≥ 10 uA | 135.1 | 134.5 | 138.5 | extracted rectifier and shunt, other blocks schematic |
-| harvest_0dbm | ≤ 100 us | 2.17 | 2.57 | 1.88 | extracted rectifier and shunt, other blocks schematic |
-| harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.117 | 1.093 | extracted rectifier and shunt, other blocks schematic |
+| pg_rise | ≥ 1 and ≤ 1.2 V | 1.087 to 1.114 (30 samples) | 1.078 to 1.107 (30 samples) | 1.079 to 1.103 (30 samples) | extracted rectifier and shunt, other blocks schematic |
+| pg_hysteresis | ≥ 0.1 V | 0.1865 (worst of 30 samples) | 0.1681 (worst of 30 samples) | 0.1724 (worst of 30 samples) | extracted rectifier and shunt, other blocks schematic |
+| iq | ≤ 1.5 uA | 0.994 |  |  | extracted shunt, other blocks schematic |
+| harvest | ≤ 100 us | 10.42 | 13.19 | 8 | extracted rectifier and shunt, other blocks schematic |
+| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.11 |  |  | extracted rectifier and shunt, other blocks schematic |
+| limiter_pm | ≥ 45 deg | 63.14 | 72.25 | 56.17 | extracted shunt, other blocks schematic |
+| model_agreement | ≤ 1 | 0.6851 |  |  | Verilog-A model against extracted rectifier and shunt, other blocks schematic |
+| shunt_end | ≥ 10 uA | 135.1 | 131.3 | 140.9 | extracted rectifier and shunt, other blocks schematic |
+| harvest_0dbm | ≤ 100 us | 1.615 | 1.852 | 1.364 | extracted rectifier and shunt, other blocks schematic |
+| cold0_sag | ≤ 30 mV | 0 | 0 | 0 | extracted rectifier and shunt, other blocks schematic |
+| cold0_end | ≥ 1.2 V | 1.23 | 1.236 | 1.229 | extracted rectifier and shunt, other blocks schematic |
+| cold0_rise_shunt | ≤ 5 uA | 0.2815 | 0.1373 | 0.6475 | extracted rectifier and shunt, other blocks schematic |
+| iq_corners | ≤ 1.5 uA |  | 0.8744 | 1.308 | extracted shunt, other blocks schematic |
+| harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.108 | 1.09 | extracted rectifier and shunt, other blocks schematic |
 | well_min_pce | ≥ -0.1 V | -0.04428 | -0.04173 | -0.04187 | extracted rectifier, other blocks schematic |
-| well_min_clamp | ≥ -0.1 V | -0.259 | -0.2974 | -0.2095 | extracted rectifier and shunt, other blocks schematic |
+| well_min_clamp | ≥ -0.1 V | -0.2589 | -0.2972 | -0.2095 | extracted rectifier and shunt, other blocks schematic |
+| limiter_onset | ≥ 1.21 V | 1.215 (worst of 30 samples) | 1.217 (worst of 30 samples) | 1.213 (worst of 30 samples) | extracted shunt, other blocks schematic |
+| limiter_clamp100 | ≤ 1.245 V | 1.237 (worst of 30 samples) | 1.238 (worst of 30 samples) | 1.238 (worst of 30 samples) | extracted shunt, other blocks schematic |
+| limiter_clamp | ≤ 1.28 V | 1.244 (worst of 30 samples) | 1.243 (worst of 30 samples) | 1.246 (worst of 30 samples) | extracted shunt, other blocks schematic |
+| limiter_hold_onset | ≤ 1 % | 0.01261 (worst of 30 samples) | 2.546e-05 (worst of 30 samples) | 0.7196 (worst of 30 samples) | extracted shunt, other blocks schematic |
 
 The drawn cores' own configurations both ended `SIGNOFF PASS` in the same run, with zero DRC
 errors, an LVS match and their rows met on the extracted core:
@@ -61,53 +67,74 @@ errors, an LVS match and their rows met on the extracted core:
 | Configuration | Row | tt | ss_cold | ff_hot | Area | Wiring capacitance |
 |---|---|---|---|---|---|---|
 | `signoff/rectifier.toml` | pce ≥ 10 % | 14.36 | 11.46 | 18.78 | 28,960 um2 | 301.9 fF |
-| `signoff/shunt.toml` | clamp_store ≤ 1.3 V | 1.258 | 1.259 | 1.278 | 42.0 um2 | 3.8 fF |
+| `signoff/shunt.toml` | clamp_store ≤ 1.3 V | 1.296 | 1.286 | 1.295 | 42.0 um2 | 3.8 fF |
 
 The area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. In the
 shunt's configuration the rest of the harvester, the rectifier included, is schematic, which is
-why its clamp figures differ from the harvester's. The lost-strap fault was caught by LVS and the
-wells-to-ground fault, redrawn, by the leakage row. In `make check` of 093e7b6 the divider-tap
-fault, which moves the limiter's tap one unit toward store, was caught by the iq row (3754 uA at
-tt with the patch in a copy), and it moves the model's fitted clamp from 1.228 to 1.153 V
-(doc/notes/model.md).
+why its clamp figures differ from the harvester's. In the same run the harvester's two faults
+were caught: the divider-tap fault, which moves the limiter's tap from 22 to 23 of the divider's
+45 units, by the iq row (1529 uA at tt in the patched copy), and the wells-to-ground fault,
+redrawn, by the leakage row. The rectifier's lost-strap fault was caught by its LVS.
 
-The misses, in short. pce_stretch is a stretch row, printed
-and not gating: it needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the
-kit. well_min_clamp is missed for about ten nanoseconds at the start of the 0 dBm cold run,
-before the coupling capacitors have charged; three attempts are in doc/notes/well-dip.md. In a
-0 dBm cold start the store falls back to about 1.0 V after power-good rises, with the shunt on
-while the OTA's pair has no headroom, and climbs back to the clamp over some 50 us
-(doc/notes/datasheet-startup.md). The clamp bench's cold run stops before that fall and its
-clamp rows are met on the restart, but the item stands open in `signoff/pending`
-(doc/notes/limiter.md).
+The misses and thin margins, in short. pce_stretch is a stretch row, printed and not gating: it
+needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the kit. well_min_clamp
+is missed for about ten nanoseconds at the start of the 0 dBm cold run, before the coupling
+capacitors have charged; three attempts are in doc/notes/well-dip.md. clamp_store is met with
+7 mV to spare at tt: when a 0 dBm carrier arrives on a store at 1.18 V, the limiter's turn-on
+takes about 110 ns and the store overshoots the onset by some 70 mV. On the schematic rectifier
+at ff_hot the same start peaks 0.8 mV under the limit (doc/crossings.md); the item stands in
+`signoff/pending` as limiter_turn_on. iq at tt is 0.99 uA, over the plan's budget of 0.85 uA and
+under the 1.5 uA row. At ss_cold the operating points of five benches (clamp, load200k, loop, iq
+and 22 of the 30 pgood samples) converged only by ngspice's transient fallback, as signoff notes.
+Of these, the clamp bench's restart was read and starts at 1.1806 V with the gate at gnd, as
+meant, and in load200k only the first search run is affected, not the settled run that gives
+the figure; the others were not examined.
 
-The CI run of `.ci/run` on a clean clone of commit fa46b77, with the model bench and the
-divider-tap fault, took 27 min 40 s (201 Python tests, harvester spec check 1595 s) and gave
-every figure above to the last digit, model_agreement 0.5821 included. CI took 27 minutes in the
-run of 00a033f (1610 s, package installs, drawing and 122 Python tests
-included), with the three configurations running side by side. The harvester's spec check took
-1554 s. The run time of each bench in that run, one ngspice thread a run, is:
+The housekeeping current of the iq row, block by block, from the zero-volt source in each
+block's store lead (`benches/iq.sp`, its log in the same CI run), with the store at 1.2 V:
+
+| Block | tt (nA) | ss_cold (nA) | ff_hot (nA) |
+|---|---|---|---|
+| reference current (ibias) | 100.0 | 100.0 | 100.0 |
+| divider | 298.4 | 214.7 | 454.8 |
+| OTA (bias leg and tail) | 246.5 | 237.3 | 256.0 |
+| power-good (comparator and latch) | 347.6 | 322.3 | 393.3 |
+| shunt | 1.5 | 0.004 | 99.6 |
+| power-good's load (an inverter) | 0.05 | 0.001 | 4.2 |
+| storage | 0.0 | 0.05 | 0.0 |
+| bias mirror | 0 | 0 | 0 |
+| iq | 994.0 | 874.4 | 1308.1 |
+
+The bias mirror's input is the reference current itself, so its lead carries nothing of its own.
+At ff_hot the shunt takes 99.6 nA at 1.2 V, 21 mV below the limiter's onset, where the OTA has
+begun to lift its gate; at 1.0 V it takes its own off current, 22.9 nA.
+
+The CI run took 26 min 37 s, package installs, drawing, the Python tests and the three
+configurations side by side included; the harvester's spec check took 1529 s and its faults 9 s
+(report.json). The run time of each bench in that run, one ngspice thread a run, read from the
+run folders' file times, is:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| pce953 | 668 | 696 | 682 |
-| pce953 (rectifier configuration) | 678 | 659 | 641 |
-| band880 | 450 | | |
-| band960 | 456 | | |
-| load200k | 1035 | 1120 | 992 |
-| clamp | 276 | 284 | 265 |
-| clamp (shunt configuration) | 282 | 289 | 328 |
+| pce953 | 648 | 630 | 636 |
+| pce953 (rectifier configuration) | 630 | 670 | 628 |
+| band880 | 435 | | |
+| band960 | 454 | | |
+| load200k | 1058 | 1106 | 963 |
+| clamp | 234 | 266 | 172 |
+| clamp (shunt configuration) | 215 | 235 | 189 |
 | leakage | under 1 | under 1 | under 1 |
-| pgood | 26 to 37 a sample, 90 samples, 2745 in all | | |
-| iq | 5 | | |
-| coldstart | 274 | 344 | 225 |
-| coldstart0 | 59 | 70 | 50 |
-| loop | 5 | 22 | 5 |
-| model (command bench, tt) | 231, 4 to 8 runs at a time (CI run of fa46b77) | | |
+| pgood, 30 samples | 27 to 38 a sample, 942 in all | 28 to 36, 936 | 27 to 30, 840 |
+| limstatic, 30 samples | under 1 a sample | under 1 | under 1 |
+| iq | 7 | 10 | 8 |
+| coldstart | 246 | 325 | 187 |
+| coldstart0 | 349 | 353 | 344 |
+| loop | 1 | 7 | 1 |
+| model (command bench, tt) | 341 | | |
 
-The extracted rectifier is simulated finger by finger, 60 transistors against the schematic's
-18, which makes every RF bench two to three times slower than on the schematic. load200k, whose
-12 us settled runs let the limiter settle at a few uA of shunt current, is the longest
+No single run passed 20 minutes: load200k at ss_cold, the longest, took
+18 min 26 s. The extracted rectifier is simulated finger by finger, 60 transistors against the
+schematic's 18, which makes every RF bench two to three times slower than on the schematic
 (doc/notes/bench-runtime.md, doc/notes/rectifier-layout.md).
 
 ## Running it
@@ -252,7 +279,7 @@ relation of the rectifier with a fitted gain, forward drop and output resistance
 response, the housekeeping current, the limiter's clamp and power-good. The model bench, one
 command bench at tt in every CI run (`measure/modelbench.py`), fits it from held-store runs of
 the RF path and ramp and staircase runs of the housekeeping blocks, then compares it with the
-whole extracted harvester into 100 kohm at -20, -15, -10 and -5 dBm. Its worst error is 0.58 of
+whole extracted harvester into 100 kohm at -20, -15, -10 and -5 dBm. Its worst error is 0.69 of
 the tolerance (doc/notes/model.md); its use is in doc/datasheet.md.
 
 ### What the schematics leave out

@@ -80,3 +80,17 @@ The extracted rectifier is simulated finger by finger, 60 transistors against th
 1610 s with the three configurations side by side. The short runs of the delivered-power search
 now stop within 0.03 dB of the target, so that load200k's first 12 us settled run holds in that
 run at every corner (doc/notes/rectifier-layout.md).
+
+## load200k with the rebuilt limiter
+
+In the CI run of commit 15d1adb, the first with the rebuilt limiter, load200k gave no figure at
+tt and ss_cold: signoff stopped both runs after 30 minutes. Every run started with the shunt
+gate pinned at gnd, the limiter at rest, while the store sat at the clamp, above the onset. Each
+12 us settled run therefore began with the limiter rising from rest, its Miller node charging
+through Rz, and ended with the store still drifting 0.16 to 0.25% per microsecond, against the
+0.1% that the deck asks for. The next settled run started the same way, so five of them could
+not settle. The deck now starts the first run's gate at gnd and each later run's where the run
+before left it (`gate_node` in `benches/delivered.spice`). Runs of
+`signoff sim signoff/harvester.toml load200k --corner CORNER --samples 0` at tt and ss_cold, two
+at once on the 8 cores, then settled in their first 12 us run, with a drift of 1.6e-6 per
+microsecond, in 13 min 35 s each, and gave vout_200k 1.2251 and 1.2264 V.

@@ -52,49 +52,53 @@ so what the last step would leave at that time constant bounds the estimate. A r
 is over half the tolerance starts another. The model is run into the same load at its operating
 point.
 
-The run of the model bench at tt on commit dd884a8 (`signoff sim signoff/harvester.toml model
---corner tt`, rectifier and shunt extracted, other blocks schematic) gave err_ratio = 0.582:
+The model bench at tt in the CI run of commit 2c951c5 (`signoff run signoff/harvester.toml` on
+a clean clone, rectifier and shunt extracted, other blocks schematic, the rebuilt limiter) gave
+err_ratio = 0.685 (row model_agreement):
 
-| Available power | Transistors into 100 kohm | Settling bound | Model | Tolerance | Error over tolerance |
-|---|---|---|---|---|---|
-| -20 dBm | 0.0696 V | 1.2 mV | 0.0630 V | 30 mV | 0.22 |
-| -15 dBm | 0.5130 V | 5.9 mV | 0.5428 V | 51 mV | 0.58 |
-| -10 dBm | 1.2261 V | 2.6 mV | 1.2275 V | 123 mV | 0.01 |
-| -5 dBm | 1.2268 V | 0.5 mV | 1.2276 V | 123 mV | 0.01 |
+| Available power | Transistors into 100 kohm | Model | Tolerance | Error over tolerance |
+|---|---|---|---|---|
+| -20 dBm | 0.0695 V | 0.0620 V | 30 mV | 0.25 |
+| -15 dBm | 0.5126 V | 0.5477 V | 51 mV | 0.69 |
+| -10 dBm | 1.2257 V | 1.2268 V | 123 mV | 0.01 |
+| -5 dBm | 1.2281 V | 1.2282 V | 123 mV | 0.00 |
 
-Each transistor level took one run of 2 us. The error at -15 dBm is the open-circuit level's
-misfit there (1.37 V fitted against 1.30 V from its two held levels), which through the divider
-of rout (142 kohm) and the load moves the level by about 29 mV. At -10 and -5 dBm the store sits
-on the limiter, whose fitted level is 1.2284 V.
+The error at -15 dBm is, as before the rebuild, the open-circuit level's misfit there, which
+through rout and the load moves the level by some 30 mV. At -10 and -5 dBm the store sits on the
+limiter, whose fitted level is 1.2296 V.
 
 The fitted parameters of that run, which are also the model's defaults:
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
-| gain | 84.15 V/sqrt(W) | ghk | 0.774 uA/V |
-| f0 | 904.4 MHz | ihk | 0.210 uA |
-| q | 3.35 | von | 0.24 V |
-| vd | 0.308 V | vhk | 0.06 V |
-| vdslope | 26.2 mV | vclamp | 1.2284 V |
-| rpump | 96.1 kohm | gclamp | 3.34 S |
-| rdiode | 82 ohm | vsoft | 0.35 mV |
-| kdiode | 1.83 | vrise, vfall | 1.101 V, 0.898 V |
+| gain | 84.15 V/sqrt(W) | ghk | 0.840 uA/V |
+| f0 | 904.4 MHz | ihk | 0.376 uA |
+| q | 3.35 | von | 0.8 V |
+| vd | 0.308 V | vhk | 0.415 V |
+| vdslope | 26.2 mV | vclamp | 1.2296 V |
+| rpump | 96.1 kohm | gclamp | 0.132 S |
+| rdiode | 82 ohm | vsoft | 1.25 mV |
+| kdiode | 1.83 | vrise, vfall | 1.100 V, 0.899 V |
+
+von sits on the end of the grid that `fit_housekeeping` searches (0 to 0.8 V): the rebuilt
+limiter's bias and OTA branches turn on later and more gradually on the ramp than the first
+cut's, and the fit would have put the onset higher. The grid was not widened; model_agreement,
+which reads the store under load, is met with it. The clamp's gclamp is 25 times lower and its
+vsoft 3.5 times wider than the first cut's fit (3.34 S and 0.35 mV); the cause was not traced.
 
 The light-load levels, where the rectifier's current falls to zero, are 0.41, 1.30, 3.33 and
 6.79 V at -20, -15, -10 and -5 dBm. Above about 1.23 V the limiter takes whatever the rectifier
-gives beyond the load. The model bench took 285 s at tt beside other runs on 8 cores, 4 runs at a
-time.
+gives beyond the load. The model bench took 341 s at tt in that CI run.
 
 ## The divider-tap fault
 
-`tests/faults/divider_tap.patch` takes the limiter's tap one unit toward store (13 of 25 units
-above gnd instead of 12.2). signoff's [[fault]] entry judges it on the iq row alone. In a copy of
-the tree with the patch applied, `signoff sim signoff/harvester.toml iq --corner CORNER` gave
-iq_ua = 3754, 3506 and 3803 at tt, ss_cold and ff_hot against at most 1.5 uA, since the limiter
-now pulls the 1.2 V supply of that bench down through its shunt. The model bench in the same copy (as it
-stood one commit earlier, with runs of 3 us into the load) fitted the clamp at 1.1525 V instead of 1.2284 V, 76 mV lower, and the transistors into 100 kohm
-settled at 1.1562 V at -10 and -5 dBm (1.226 V without the patch). Its err_ratio there was
-0.574, so the model follows the slip.
+`tests/faults/divider_tap.patch` takes the limiter's tap one unit toward store (23 of the
+divider's 45 units above gnd instead of 22). signoff's [[fault]] entry judges it on the iq row
+alone. In the CI run of commit 2c951c5 the patched copy gave iq_ua = 1529 at tt, against at most
+1.5 uA, since the limiter then pulls the 1.2 V supply of that bench down through its shunt. The
+model bench was not run on the patched copy with the rebuilt limiter. With the first cut's
+limiter and divider (a tap at 13 of 25 units instead of 12.2) it fitted the clamp at 1.1525 V
+instead of 1.2284 V and followed the slip with an err_ratio of 0.574.
 
 ## Failures met
 
