@@ -231,7 +231,10 @@ and the rows below were entered with the rebuilt limiter.
      - A named turn-on part that lifts the gate within about 50 ns of tap_lim passing vref and
        draws nothing at rest: 20 pF from store to the pair's common source, which the pair
        steers into the gate above the onset, and a tap lead capacitor.
-     - clamp at every corner (clamp_store, clamp_device); iq at every corner for the rest current
+     - clamp at every corner (clamp_store, clamp_device); iq at every corner for the rest current.
+       The rfremove bench at ff_hot_low (schematic) reads the turn-on at 108 ns from tap_lim
+       passing vref to 90% of the gate's 0 dBm level, not 50 ns, with the store at 1.2992 V;
+       open in ``signoff/pending`` as limiter_turn_on
    * - R25
      - Taps on unit ends of 25 units put the balance 21 mV above the landed split tap, and the
        turn-on overshoot then passes 1.28 V at ss_cold.
