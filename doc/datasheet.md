@@ -173,9 +173,9 @@ The rise lies between 1.087 and 1.114 V (mean 1.099 V) and the fall between 0.88
 ![time to power-good](charge_time.png)
 
 The model with 1 uF or 10 uF on the store, no other load, from 0 V to power-good, at 953 MHz
-(`make datasheet-model`, `tools/charge_time.py`, from the fit of the model bench at tt). At
+(`make datasheet-model`, `tools/charge_time.py`, from the fit of the model bench at tt on commit 54d4cf7). At
 -16 dBm and below the store levels off under power-good's rise and pg never rises. At -15 dBm a 10 uF
-store takes 2.8 s, at -10 dBm 0.40 s and at 0 dBm 0.079 s; 1 uF takes a tenth of that.
+store takes 2.9 s, at -10 dBm 0.40 s and at 0 dBm 0.079 s; 1 uF takes a tenth of that.
 
 ## Model
 
