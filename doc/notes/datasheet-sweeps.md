@@ -238,9 +238,12 @@ Wall-clock times, one ngspice thread a run, with five to nine runs at a time on 
 | Run | Held runs | Seconds | Exit |
 |---|---|---|---|
 | pce_power, tt | 44 | 1397 | 0 |
-| pce_power, ss_cold | 55 | 2408 | not recorded |
-| pce_power, ff_hot | 45 | 1787 | not recorded |
+| pce_power, ss_cold | 55 | 2408 (1616 in the rerun) | not recorded (0 in the rerun) |
+| pce_power, ff_hot | 45 | 1787 (1143 in the rerun) | not recorded (0 in the rerun) |
 | pce_frequency, tt | 39 | 1086 | 0 |
 | store_power, tt | 87 | 2375 | 0 |
 
-"Held runs" counts the run folders, the `uic` reruns and the cross-check included.
+"Held runs" counts the run folders, the `uic` reruns and the cross-check included. The exit
+status of the first ss_cold and ff_hot runs was not kept, so both were made again on the tree of
+commit 54d4cf7 (`--out /tmp/v/pce2_CORNER`, two runs at a time), which exited with 0 and wrote
+the same `power.csv` to the last digit.
