@@ -225,11 +225,14 @@ exited with 0.
 
 ## Unsettled points
 
-Two held runs of store_power had not settled after 1.2 us: -15 dBm at 1.061 V (0.174 uA against
--0.051 uA over the window before) and -12.5 dBm at 0.939 V (8.95 against 8.74 uA). Both lie in
-power-good's hysteresis window (0.9 to 1.1 V). We take it that the comparator left the state in
-which the operating point had started it, but have not checked that. Their reruns of 2.4 us settled, and every point in the tables is settled,
-with no point left "unsettled", "wide bracket" or "not bracketed".
+In the runs of this note, five held runs had not settled after their first length and were made
+again twice as long: in store_power at tt, -12.5 dBm at 0.941 V, in power-good's hysteresis window
+(0.9 to 1.1 V), and in pce_power at ss_cold four runs at -17.5 dBm between 30 and 84 mV, where the
+pump settles slowest (run folders ending `_t2.4` and `_t3.2`). Every rerun settled, and every
+point in the tables is settled, with no point left "unsettled", "wide bracket" or "not
+bracketed". In the first cut's store_power run the same happened at -15 dBm, 1.061 V, and
+-12.5 dBm, 0.939 V, both in the hysteresis window; we take it that the comparator left the state
+in which the operating point had started it, but have not checked that.
 
 ## Runs and run times
 
