@@ -230,7 +230,7 @@ again twice as long: in store_power at tt, -12.5 dBm at 0.941 V, in power-good's
 (0.9 to 1.1 V), and in pce_power at ss_cold four runs at -17.5 dBm between 30 and 84 mV, where the
 pump settles slowest (run folders ending `_t2.4` and `_t3.2`). Every rerun settled, and every
 point in the tables is settled, with no point left "unsettled", "wide bracket" or "not
-bracketed". In the first cut's store_power run the same happened at -15 dBm, 1.061 V, and
+bracketed". In the store_power run made before the limiter was rebuilt, the same happened at -15 dBm, 1.061 V, and
 -12.5 dBm, 0.939 V, both in the hysteresis window; we take it that the comparator left the state
 in which the operating point had started it, but have not checked that.
 
