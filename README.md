@@ -111,7 +111,9 @@ begun to lift its gate; at 1.0 V it takes its own off current, 22.9 nA.
 
 The CI run took 26 min 37 s, package installs, drawing, the Python tests and the three
 configurations side by side included; the harvester's spec check took 1529 s and its faults 9 s
-(report.json). The run time of each bench in that run, one ngspice thread a run, read from the
+(report.json). A second CI run, on commit fe419c9 (the model's defaults refitted and the
+documents brought up to date), gave the same table to the last digit in 25 min 40 s. The run
+time of each bench in the run of 2c951c5, one ngspice thread a run, read from the
 run folders' file times, is:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
