@@ -22,9 +22,9 @@ Xdut rf store pg vref ibias 0 harvester
 * 5 mV at the first step and dragged every node hung on it by capacitors 1.25 V below gnd, the
 * limiter's common source among them. Pinned at 1.24 V, above the clamp, the operating point
 * had the shunt carrying the pin's current, and once let go it emptied the store to 0.92 to
-* 1.02 V, with the gate left at 0.44 to 0.62 V while the carrier lasted. Pinned at 1.24 V with the gate at gnd, a state the
-* limiter never leaves the store in above its onset, the hold was on and the store rose to 1.33
-* to 1.35 V before the shunt caught the carrier's current.
+* 1.02 V, with the gate left at 0.44 to 0.62 V while the carrier lasted. Pinned at 1.24 V with
+* the gate at gnd, a state the limiter never leaves the store in above its onset, the hold was on
+* and the store rose to 1.33 to 1.35 V before the shunt caught the carrier's current.
 .param vstart=1.18
 .func release() max(0, 1 - time / 1n)
 Bpinstore store 0 I = release() * (v(store) - {vstart})

@@ -49,9 +49,10 @@ XMg out h gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 * Ck feeds the pair's common source with its share of a rise of store, which the pair steers:
 * into the mirror below the onset, where it cancels what Cc pushes into the gate, and into the
 * gate above it: at a 0.8 V/us rise the gate reaches 90% of its 0 dBm level 108 ns after tap_lim
-* passes vref (rfremove, ff_hot_low, schematic). It draws nothing at rest. Cl leads the divider's tap by its own capacitance, which trailed store by about 30 mV on
-* a 0 dBm rise. With Ck alone and a 4/4 um pair the restart of the clamp bench peaked at
-* 1.324 V at tt, with this pair and Cl at 1.293 V. Cl lifts tap_pg with the string, to 0.61 of
+* passes vref (rfremove, ff_hot_low, schematic). It draws nothing at rest. Cl leads the
+* divider's tap by its own capacitance, which trailed store by about 30 mV on a 0 dBm rise. With
+* Ck alone and a 4/4 um pair the restart of the clamp bench peaked at 1.324 V at tt, with this
+* pair and Cl at 1.293 V. Cl lifts tap_pg with the string, to 0.61 of
 * store during a 0 dBm rise, which power-good's slope kick allows for (its Mi).
 XCk cs store cap_cmim w=115u l=115u
 XCl inp store cap_cmim w=8u l=8u
