@@ -198,9 +198,9 @@ while the pair has no headroom, below about 0.9 V of store, and lets go once the
 never on power-good. A turn-on capacitor feeds the pair's common source with its share of a
 rise of store, which the pair steers into the gate above the onset, and draws nothing at rest.
 When a 0 dBm carrier arrives on a store at 1.18 V, the gate reaches 90% of its level 108 ns
-after the tap passes the reference (schematic, ff_hot), and the store peaks some 70 mV above
-the onset (doc/notes/limiter.md). Power-good compares
-the upper tap with the same reference through a latch with cross-coupled loads, so it rises near
+after the tap passes the reference (rfremove bench, schematic, ff_hot), and the store peaks
+61 to 78 mV above the onset (doc/crossings.md, doc/notes/limiter.md). Power-good compares the
+upper tap with the same reference through a latch with cross-coupled loads, so it rises near
 1.10 V and falls near 0.91 V. A capacitor from the store carries its output up with a fast rise,
 so pg stays low while the store climbs, and a boost that is on only while the latch flips
 releases pg within tens of ns. A mirror copies the 100 nA reference into the OTA and the

@@ -10,6 +10,9 @@ hang any load and any external capacitor on the store.
 
 ## Features
 
+The figures below are from the CI run of commit 2c951c5 (rectifier and shunt extracted, other
+blocks schematic).
+
 - 11.5 to 18.8% efficiency at -10 dBm delivered into 20 kohm, 953 MHz, over process and
   -20 to 85 C (extracted rectifier)
 - Cold start from an empty store to power-good in 8.0 to 13.2 us at -10 dBm available into
