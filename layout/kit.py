@@ -123,3 +123,34 @@ class Frame:
     def label(self, metal, text, x1, y1, x2, y2):
         (gx1, gy1), (gx2, gy2) = self.point(x1, y1), self.point(x2, y2)
         self.drawing.label(metal, text, min(gx1, gx2), min(gy1, gy2), max(gx1, gx2), max(gy1, gy2))
+
+
+# Layers that a resistor PCell draws around its body and that its neighbours in a tight row
+# would otherwise leave in slivers too narrow for their space rules (pSD, nSD, SalBlock, EXTBlock)
+RESISTOR_MARKERS = [(14, 0), (7, 0), (28, 0), (111, 0)]
+
+
+def resistor_row(drawing, name, x, y, count, pitch, **params):
+    """`count` identical resistor PCells side by side from (x, y), one orientation, with their
+    marker layers joined into one band each; returns each unit's (lower, upper) Metal1 head."""
+    cells = [drawing.pcell(name, x + k * pitch, y, **params) for k in range(count)]
+    heads = drawing.strips(cells[0], "Metal1")
+    lower, upper = heads[0], heads[-1]
+
+    # marker bands over the whole row
+    for number in RESISTOR_MARKERS:
+        layer = drawing.layout.layer(*number)
+        region = pya.Region(cells[0].begin_shapes_rec(layer)).merged()
+        for box in (polygon.bbox().to_dtype(DBU) for polygon in region.each()):
+            band = pya.DBox(x + box.left, y + box.bottom, x + (count - 1) * pitch + box.right, y + box.top)
+            drawing.top.shapes(layer).insert(band)
+
+    return [(lower.moved(x + k * pitch, y), upper.moved(x + k * pitch, y)) for k in range(count)]
+
+
+def mim_unit(drawing, x, y, side):
+    """A cap_cmim of side um square with its MIM's lower left corner at (x, y); returns the MIM
+    box and its TopMetal1 plate, in um."""
+    cell = drawing.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    plate = drawing.strips(cell, "TopMetal1")[0].moved(x, y)
+    return pya.DBox(x, y, x + side, y + side), plate
