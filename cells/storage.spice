@@ -1,7 +1,7 @@
 * 200 pF on-chip storage
 
 .subckt storage store gnd
-* 40 units of 57.74 um square, 5 pF each
+* 40 units of 57.74 um square, 5 pF each, drawn in five rows of eight (layout/storage.py)
 XC1 store gnd cap_cmim w=57.74u l=57.74u
 XC2 store gnd cap_cmim w=57.74u l=57.74u
 XC3 store gnd cap_cmim w=57.74u l=57.74u
