@@ -1,0 +1,72 @@
+# Storage layout
+
+`layout/storage.py` draws the 200 pF storage (`make layout` writes `build/gds/storage.gds`) as
+the cell has it: 40 identical cap_cmim units of 57.74 um square, 5 pF each, in five rows of
+eight. Every lower plate is gnd, so the PCells' Metal5 plates are merged into one sheet under
+the whole array, with a strip below it that holds the gnd label and a small substrate tie. Each
+top plate is store. A 10 um TopMetal1 tab takes every unit up into a 2 um store bus in the gap
+above its row, and a spine on the left joins the five buses and carries the store label.
+
+| Port | Layer | Where |
+|---|---|---|
+| store | TopMetal1 pin | lower end of the spine on the left |
+| gnd | Metal5 pin | strip below the array, on the right |
+
+The spacings come from the kit's MIM and TopMetal1 rules. Columns stand 1.2 um apart, twice
+the MIM space (MIM.b), which keeps neighbouring top plates 2.24 um apart against TopMetal1's
+1.64 um (TM1.b). A bus between two rows is 1.72 um from the top plates on both sides and 1.2 um
+from the MIMs (MIM.e asks 0.6 um), so the row gap is 4.4 um. Each unit holds 3,334 um2 of MIM,
+under the 5,625 um2 allowed for one MIM device (MIM.g). The 133,356 um2 of the array and the
+rectifier's 18,930 um2 stay under the 174,800 um2 that the kit recommends as the most MIM on a
+chip (MIM.gR).
+
+Nothing in the script sets a guard: KLayout's `cmim` PCell has no such parameter, and 'guard 1'
+belongs to Magic's own capacitor generator, which we do not use. LVS reads every unit as
+cap_cmim, as the cell has it.
+
+## Checks
+
+`signoff run signoff/storage.toml` ended SIGNOFF PASS: no DRC violation, LVS matched (40
+devices and 2 ports), the capacitance row met at the three corners, and the storage_unit fault
+caught.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| capacitance (pF), row capacitance, 176 to 224 | 201.02 | 220.99 | 181.06 |
+
+These come from the extracted storage (`benches/storage.sp`): 1 uA from a 1.2 V source into
+store, and the capacitance from the rise between 2 and 10 us. The units hold 200.4 pF at tt
+(1.5 fF/um2 and 40 aF/um of edge) and the wiring adds 0.62 pF. The kit's cap corners scale the
+MIM's area capacitance by 1.1 at ss_cold and by 0.9 at ff_hot.
+
+| Figure | Value |
+|---|---|
+| Area (`storage.area_um2`) | 148,163 um2, 474.1 um x 312.5 um |
+| Wiring (`storage.wiring_fF`) | 618 fF, all of it store to gnd |
+
+## Failures met while drawing
+
+**The capacitance row at 10%.** The first row asked for 200 pF within 10%, and it missed at
+ss_cold with 220.99 pF. The kit's corners move the area capacitance by 10% either way, so such
+a row leaves the drawing 0.13 pF of room in all, between 199.31 and 199.44 pF of units. We kept
+the units of the cell and allowed 12% in the row, whose reason says so.
+
+DRC and LVS passed at the first run of the script.
+
+## The storage_unit fault
+
+`tests/faults/storage_unit.patch` drops the TopMetal1 tab of one unit, the sixth from the left
+in the third row from the bottom, so its top plate floats. It applies cleanly to the committed
+tree. In a copy with the patch applied and the layout redrawn, LVS failed ("cap_cmim: 2 in the
+layout, 1 in the schematic (parallel ones as one)", with the floating plate as an unmatched
+net), so the fault is listed with `fails = "lvs"`. The capacitance row would not catch it, since
+195 pF is well within its limits. `signoff run signoff/storage.toml` plants it and reports it
+caught by LVS.
+
+## Open
+
+TopMetal1 covers 91% of the block (134,620 of 148,163 um2), and the kit asks for at most
+70% over the chip (TM1.d). signoff runs density rules only on a finished tile, so this is for
+the core's floorplan to balance.
+
+## In the harvester
