@@ -70,3 +70,33 @@ TopMetal1 covers 91% of the block (134,620 of 148,163 um2), and the kit asks for
 the core's floorplan to balance.
 
 ## In the harvester
+
+A scratch copy of `signoff/harvester.toml` (build/scratch-divstore.toml, not committed) added the
+divider and the storage with their layouts and `parasitics = "c"`, beside the drawn rectifier and
+shunt. Each bench ran with `signoff sim build/scratch-divstore.toml BENCH --corner CORNER
+--samples 0 -j 1` and its own `--out`, so the mismatch rows were read on the nominal devices
+only. The same benches on `signoff/harvester.toml`, with both blocks as schematics, are in the
+last column; clamp was not run again there, and its column gives the README's CI figures.
+
+| Row | Limit | Corner | Both blocks extracted | Both blocks schematic |
+|---|---|---|---|---|
+| iq | ≤ 1.5 uA | tt | 0.99401 | 0.99401 |
+| limiter_onset | ≥ 1.21 V | tt, ss_cold, ff_hot | 1.2233, 1.2253, 1.2214 | the same |
+| limiter_clamp100 | ≤ 1.245 V | tt, ss_cold, ff_hot | 1.2294, 1.2297, 1.2300 | the same |
+| limiter_clamp | ≤ 1.28 V | tt, ss_cold, ff_hot | 1.2358, 1.2350, 1.2382 | the same |
+| limiter_hold_onset | ≤ 1 % | tt, ss_cold, ff_hot | 0.0062, 0.0000097, 0.411 | the same |
+| pg_rise | 1.0 to 1.2 V | tt | 1.0994 | 1.0994 |
+| pg_hysteresis | ≥ 0.1 V | tt | 0.20046 | 0.20042 |
+| clamp_store | ≤ 1.3 V | tt | 1.2924 | 1.293 |
+| clamp_device | ≤ 1.5 V | tt | 1.1434 | 1.143 |
+| shunt_end | ≥ 10 uA | tt | 135.2 | 135.1 |
+
+Every row is met. The DC benches cannot see the blocks' wiring, and the ratios are those of the
+schematic, so iq and limstatic agree to every printed digit. The clamp run's restart peak, 7.6 mV
+under clamp_store, is where the storage's extra 0.6 pF and the divider's lighter taps could have
+shown, and it moved by less than a millivolt. well_min_clamp read -0.2589 V in the same clamp
+run, the dip that `signoff/pending` already holds as unmet.
+
+With `tests/faults/divider_tap.patch` applied to a copy of the tree and the layout redrawn, iq in
+the same scratch configuration read 1529 uA at tt, so the iq row catches the fault with the
+divider extracted, once the fault's entry rebuilds the layout.
