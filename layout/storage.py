@@ -35,7 +35,8 @@ def main():
     pitch_x = SIDE + COLUMN_GAP
     pitch_y = SIDE + ROW_GAP
 
-    # units, each tabbed up into the store bus above its row
+    # Units, each tabbed up into the store bus above its row. Every unit reaches store through
+    # its own tab alone, so a lost tab leaves one plate floating, which LVS sees.
     for row in range(ROWS):
         for column in range(COLUMNS):
             mim, plate = mim_unit(drawing, column * pitch_x, row * pitch_y, SIDE)

@@ -45,8 +45,8 @@ devices and 4 ports), the ratio row met at the three corners, and the divider_ta
 | current from a 1.2 V store (nA) | 298.4 | 214.7 | 454.8 |
 
 These come from the extracted divider (`benches/divider.sp`, an operating point with store
-from a 1.2 V source). The ratios are exactly those of the unit counts, since the units are
-identical and the kit's rhigh model has no voltage dependence at these currents. The row's limits
+from a 1.2 V source). The ratios are those of the unit counts to the printed digit. The units
+are identical, and the model's dependence on each unit's voltage does not show at 1.2 V. The row's limits
 are 1% either side of 22/45. A whole unit of tap moves the ratio by 2.2%, and 1% of ratio moves
 the limiter's onset and clamp by about 12 mV.
 
