@@ -57,7 +57,8 @@ def source(netlists, cores, bench=""):
     if bench == "model":
         return "Verilog-A model against " + source(netlists, cores)
     if cores:
-        return "extracted " + " and ".join(cores) + ", other blocks schematic"
+        named = cores[0] if len(cores) == 1 else ", ".join(cores[:-1]) + " and " + cores[-1]
+        return "extracted " + named + ", other blocks schematic"
     return ", ".join(sorted("extracted" if name == "layout" else name for name in netlists))
 
 
