@@ -27,7 +27,7 @@ Xref reference_store ibias refbias i0={ibias}
 Xstore storage_store 0 storage
 Xdiv divider_store tap_pg tap_lim 0 divider
 Xbias bias_store ibias nb_ota nb_pg 0 bias
-Xota ota_store tap_lim vref gate nb_ota 0 ota
+Xota ota_store tap_lim vref gate nb_ota 0 0 ota
 Xshunt shunt_drain gate 0 shunt
 Xpg pgood_store tap_pg vref nb_pg pg pg_n 0 pgood
 

@@ -21,7 +21,7 @@ Xref store ibias refbias i0={ibias}
 Xbias store ibias nb_ota nb_pg 0 bias
 
 * limiter, with its start-up hold live, shunt current read in series
-Xota store tap_lim vref gate nb_ota 0 ota
+Xota store tap_lim vref gate nb_ota 0 0 ota
 Vshunt store drain 0
 Xshunt drain gate 0 shunt
 

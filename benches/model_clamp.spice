@@ -14,7 +14,7 @@ Xref store ibias refbias i0={ibias}
 Xstore store 0 storage
 Xdiv store tap_pg tap_lim 0 divider
 Xbias store ibias nb_ota nb_pg 0 bias
-Xota store tap_lim vref gate nb_ota 0 ota
+Xota store tap_lim vref gate nb_ota 0 0 ota
 Vshunt store shunt_drain 0
 Xshunt shunt_drain gate 0 shunt
 Xpg store tap_pg vref nb_pg pg pg_n 0 pgood

@@ -14,7 +14,7 @@ Xdiv store tap_pg tap_lim gnd divider
 Xbias store ibias nb_ota nb_pg gnd bias
 
 * limiter
-Xota store tap_lim vref gate nb_ota gnd ota
+Xota store tap_lim vref gate nb_ota gnd gnd ota
 Xshunt store gate gnd shunt
 
 * power-good

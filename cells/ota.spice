@@ -5,7 +5,7 @@
 * passes 0.24 to 2.5 uA at 1.2 V and ff_hot, against the 1.5 uA iq row. The PMOS pair has no
 * headroom below about 0.9 V of store (1.1 V on the vref side), which the hold covers.
 
-.subckt ota store inp inn out nb gnd
+.subckt ota store inp inn out nb gnd hold
 
 * bias leg and tail, 100 nA each
 * Mbias copies nb into the tail: 119 to 129 nA at the onset (limstatic, no mismatch, tt, ss_cold
@@ -42,8 +42,8 @@ XCc ncc store cap_cmim w=25.8u l=25.8u
 * the tail (limstatic, no mismatch).
 XCx h store cap_cmim w=8u l=8u
 XMhn h d1 gnd gnd sg13_lv_nmos w=2u l=8u
-XMh ncc h gnd gnd sg13_lv_nmos w=0.6u l=0.13u
-XMg out h gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMh ncc h hold gnd sg13_lv_nmos w=0.6u l=0.13u
+XMg out h hold gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * turn-on
 * Ck feeds the pair's common source with its share of a rise of store, which the pair steers:
