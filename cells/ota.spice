@@ -17,18 +17,76 @@ XMtail cs nb store store sg13_lv_pmos w=2u l=4u
 * Wide for weak inversion, so the turn-on current below is steered sharply. M2 is 10% wider than
 * M1, which puts the balance 3.5 mV below vref at tap_lim and centres the onset and the 100 uA
 * clamp in their rows (onset 1.221 to 1.225 V, clamp at 100 uA 1.229 to 1.231 V, schematic).
-XM1 d1 inp cs store sg13_lv_pmos w=8u l=2u
-XM2 out inn cs store sg13_lv_pmos w=8.8u l=2u
+* Drawn as one row of 0.4/2 um fingers, 20 for M1 and 22 for M2, so the ratio is exact. Fingers
+* go in drain-sharing pairs in the order BAABBAABBA B ABBAABBAAB (A for M1), which is symmetric
+* about the middle pair, and an off finger at each end keeps the outer units' surroundings equal.
+XMd1 cs store store store sg13_lv_pmos w=0.4u l=2u
+XM2_1 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_2 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM1_1 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_2 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_3 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_4 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM2_3 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_4 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_5 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_6 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM1_5 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_6 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_7 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_8 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM2_7 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_8 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_9 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_10 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM1_9 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_10 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM2_11 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_12 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM1_11 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_12 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM2_13 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_14 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_15 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_16 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM1_13 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_14 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_15 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_16 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM2_17 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_18 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_19 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_20 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM1_17 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_18 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_19 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM1_20 d1 inp cs store sg13_lv_pmos w=0.4u l=2u
+XM2_21 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XM2_22 out inn cs store sg13_lv_pmos w=0.4u l=2u
+XMd2 cs store store store sg13_lv_pmos w=0.4u l=2u
 
 * mirror
 * 8 um long for gain: the clamp at 100 uA sits 6 to 11 mV above the onset. A 16 um mirror
 * halved that but raised the 0 dBm cold-start peak by 10 to 20 mV.
-XM3 d1 d1 gnd gnd sg13_lv_nmos w=1u l=8u
-XM4 out d1 gnd gnd sg13_lv_nmos w=1u l=8u
+* Drawn as four 0.5/8 um fingers in the order ABBA (A for M3) between two off fingers.
+XMd3 d1 gnd gnd gnd sg13_lv_nmos w=0.5u l=8u
+XM3_1 d1 d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
+XM4_1 out d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
+XM4_2 out d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
+XM3_2 d1 d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
+XMd4 d1 gnd gnd gnd sg13_lv_nmos w=0.5u l=8u
 
 * Miller compensation, 1 pF and 2 Mohm
 * 1 pF keeps 55 to 75 degrees at 1 uA of shunt current; with 0.5 pF ff_hot fell to 45.
-XRz out ncc gnd rhigh w=0.5u l=680u
+* Rz is drawn as eight 85 um units in series.
+XRz_1 out rz1 gnd rhigh w=0.5u l=85u
+XRz_2 rz1 rz2 gnd rhigh w=0.5u l=85u
+XRz_3 rz2 rz3 gnd rhigh w=0.5u l=85u
+XRz_4 rz3 rz4 gnd rhigh w=0.5u l=85u
+XRz_5 rz4 rz5 gnd rhigh w=0.5u l=85u
+XRz_6 rz5 rz6 gnd rhigh w=0.5u l=85u
+XRz_7 rz6 rz7 gnd rhigh w=0.5u l=85u
+XRz_8 rz7 ncc gnd rhigh w=0.5u l=85u
 XCc ncc store cap_cmim w=25.8u l=25.8u
 
 * start-up hold
@@ -54,14 +112,11 @@ XMg out h hold gnd sg13_lv_nmos w=0.3u l=0.13u
 * Ck alone and a 4/4 um pair the restart of the clamp bench peaked at 1.324 V at tt, with this
 * pair and Cl at 1.293 V. Cl lifts tap_pg with the string, to 0.61 of
 * store during a 0 dBm rise, which power-good's slope kick allows for (its Mi).
-XCk cs store cap_cmim w=115u l=115u
+* Ck is four 57.5 um units: the kit's cmim cell stops at 8 pF, about 73 um square.
+XCk_1 cs store cap_cmim w=57.5u l=57.5u
+XCk_2 cs store cap_cmim w=57.5u l=57.5u
+XCk_3 cs store cap_cmim w=57.5u l=57.5u
+XCk_4 cs store cap_cmim w=57.5u l=57.5u
 XCl inp store cap_cmim w=8u l=8u
-
-* estimated wire loads, to be removed once the block is drawn
-XCW1 cs gnd cparasitic c=5f
-XCW2 d1 gnd cparasitic c=5f
-XCW3 out gnd cparasitic c=5f
-XCW4 ncc gnd cparasitic c=5f
-XCW5 h gnd cparasitic c=5f
 
 .ends ota
