@@ -123,3 +123,73 @@ class Frame:
     def label(self, metal, text, x1, y1, x2, y2):
         (gx1, gy1), (gx2, gy2) = self.point(x1, y1), self.point(x2, y2)
         self.drawing.label(metal, text, min(gx1, gx2), min(gy1, gy2), max(gx1, gx2), max(gy1, gy2))
+
+
+# gate contacts: Cont on GatPoly keeps 0.14 um from Activ (Cnt.e); its Metal1 pad keeps
+# 0.18 um from the strips, which end at the Activ edge (M1.b)
+GATE_CONTACT_GAP = 0.26
+CONTACT = 0.16
+POLY_ENCLOSURE = 0.07
+CONTACT_PAD = 0.05
+STUB = 0.16
+
+
+class Fingers:
+    """A multi-finger MOS PCell whose strips and gates are wired one at a time, in um."""
+
+    def __init__(self, drawing, kind, x, y, finger, length, count):
+        self.drawing, self.x, self.y = drawing, x, y
+        self.cell = drawing.pcell(kind, x, y, w=f"{finger * count:.3f}u", l=f"{length}u", ng=count)
+        self.bottom, self.top = y, y + finger
+        self.strips = [box.moved(pya.DVector(x, y)) for box in drawing.strips(self.cell, "Metal1")]
+        self.gates = [box.moved(pya.DVector(x, y)) for box in drawing.strips(self.cell, "GatPoly")]
+        self.left = self.strips[0].left
+        self.right = self.strips[-1].right
+
+    def strip_x(self, index):
+        return self.strips[index].center().x
+
+    def gate_x(self, index):
+        return self.gates[index].center().x
+
+    def strip_to(self, index, y, metal="Metal2"):
+        """Metal1 from strip index straight up or down to y, with vias there up to metal."""
+        x = self.strip_x(index)
+        edge = self.top if y > self.top else self.bottom
+        self.drawing.rect("Metal1", x - STUB / 2, edge, x + STUB / 2, y)
+        if metal != "Metal1":
+            self.drawing.stack("Metal1", metal, x, y)
+
+    def gate_contact(self, index, above=True):
+        """A poly pad, one contact and its Metal1 pad beyond the gate's end; returns its centre."""
+        gate = self.gates[index]
+        x = gate.center().x
+        half = max(gate.width(), CONTACT + 2 * POLY_ENCLOSURE) / 2
+        if above:
+            low = self.top + GATE_CONTACT_GAP
+            self.drawing.rect("GatPoly", x - half, gate.top, x + half, low + CONTACT + POLY_ENCLOSURE)
+        else:
+            low = self.bottom - GATE_CONTACT_GAP - CONTACT
+            self.drawing.rect("GatPoly", x - half, low - POLY_ENCLOSURE, x + half, gate.bottom)
+        y = low + CONTACT / 2
+        self.drawing.rect("Cont", x - CONTACT / 2, low, x + CONTACT / 2, low + CONTACT)
+        pad = CONTACT / 2 + CONTACT_PAD
+        self.drawing.rect("Metal1", x - pad, y - pad, x + pad, y + pad)
+        return x, y
+
+    def gate_to(self, index, y, metal="Metal2"):
+        """The gate's contact on the side of y, Metal1 from it to y, and vias there up to metal."""
+        x, y_contact = self.gate_contact(index, above=y > self.top)
+        self.drawing.rect("Metal1", x - STUB / 2, y_contact, x + STUB / 2, y)
+        if metal != "Metal1":
+            self.drawing.stack("Metal1", metal, x, y)
+
+
+def bus(drawing, metal, x1, x2, y, width=0.4):
+    """A straight horizontal wire centred on y."""
+    drawing.rect(metal, x1, y - width / 2, x2, y + width / 2)
+
+
+def column(drawing, metal, x, y1, y2, width=0.4):
+    """A straight vertical wire centred on x."""
+    drawing.rect(metal, x - width / 2, y1, x + width / 2, y2)
