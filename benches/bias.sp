@@ -1,4 +1,4 @@
-Bias mirror alone: output currents over the reference, outputs held at the levels they work at
+Bias mirror alone: output currents over the reference, outputs held where they work
 
 .include benches/sources.spice
 
@@ -8,10 +8,11 @@ Vstore store 0 {vdd}
 Xref store ibias_source refbias i0={ibias}
 Vreference ibias_source ibias 0
 
-* Outputs at 0.6 V: the OTA's Mbias gate and power-good's tail node both sit near it at the onset.
+* nb_ota sits at 0.81 V and nb_pg at 0.52 V with store at 1.2 V and pg high (operating point of
+* the housekeeping blocks at tt, schematic).
 Xbias store ibias nb_ota nb_pg 0 bias
-Vnb_ota nb_ota 0 0.6
-Vnb_pg nb_pg 0 0.6
+Vnb_ota nb_ota 0 0.8
+Vnb_pg nb_pg 0 0.5
 
 .control
 op
