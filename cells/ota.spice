@@ -100,6 +100,8 @@ XCc ncc store cap_cmim w=25.8u l=25.8u
 * the tail (limstatic, no mismatch).
 XCx h store cap_cmim w=8u l=8u
 XMhn h d1 gnd gnd sg13_lv_nmos w=2u l=8u
+* Mh and Mg return to their own port, hold, which the top level ties to gnd: limstatic reads
+* the hold's current there, since extraction renumbers the devices.
 XMh ncc h hold gnd sg13_lv_nmos w=0.6u l=0.13u
 XMg out h hold gnd sg13_lv_nmos w=0.3u l=0.13u
 

@@ -15,9 +15,11 @@ PAIRS = "BAABBAABBABABBAABBAAB"
 TAIL_X = 107.0
 WELL = (-1.5, -0.8, 119.8, 6.0)
 STORE_RAIL = (4.6, 5.6)
-CS_Y, D1_Y, OUT_Y = 1.4, 2.2, 3.0
+# cs runs between d1 and out, and a store wire between inp and inn: both follow store in a
+# rise, where d1 beside out, or inn (vref) beside inp, slowed the turn-on
+D1_Y, CS_Y, OUT_Y = 1.4, 2.2, 3.0
 NB_Y = 3.0
-INP_Y, INN_Y = -1.4, -2.2
+INP_Y, SHIELD_Y, INN_Y = -1.4, -2.2, -3.0
 
 # mirror above the well
 MIRROR = (27.0, 10.0)
@@ -27,7 +29,7 @@ MIRROR_D1_Y, MIRROR_OUT_Y = 9.0, 8.2
 # hold below the right end of the pair, with its channel of wires under it
 HOLD_X = 100.0
 HOLD_Y = -8.0
-HOLD_RAIL = (-4.0, -3.0)
+HOLD_RAIL = (-4.6, -3.8)
 H_Y = -5.0
 HOLD_NET_Y, NCC_Y, OUT_LOW_Y = -10.0, -10.8, -11.6
 
@@ -43,7 +45,7 @@ RZ_X, RZ_PITCH, RZ_LENGTH, RZ_UNITS = 171.0, 2.0, 85.0, 8
 RZ_BOTTOM = -100.0
 
 STORE_X = 118.0
-GROUND_X = 99.5
+GROUND_X = 102.5
 
 
 def tab(drawing, x, y_from, plate_top, metal="Metal2"):
@@ -86,7 +88,7 @@ def main():
             pair.gate_to(finger, INP_Y if device == "A" else INN_Y)
 
     # bias leg and tail: tail drain next to the pair, store in the middle, nb on the right
-    drawing.stack("Metal1", "Metal2", tail.strip_x(0), CS_Y)
+    tail.strip_to(0, CS_Y)
     tail.strip_to(1, rail, metal="Metal1")
     tail.strip_to(2, NB_Y)
     for index in (0, 1):
@@ -98,6 +100,7 @@ def main():
     bus(drawing, "Metal2", tail.gate_x(0) - 0.2, right, NB_Y)
     bus(drawing, "Metal2", WELL[0], CL_X + SMALL / 2 + 0.2, INP_Y)
     bus(drawing, "Metal2", WELL[0], pair.gate_x(len(pair.gates) - 2) + 0.2, INN_Y)
+    bus(drawing, "Metal2", WELL[0], STORE_X + 0.2, SHIELD_Y)
 
     # mirror: ABBA between two off fingers, sources and off gates up into the tie rail
     mirror = Fingers(drawing, "nmos", *MIRROR, 0.5, 8, 6)
@@ -185,6 +188,7 @@ def main():
 
     # store: the well's tap rail down to one Metal5 sheet under every lower plate
     drawing.stack("Metal1", "Metal5", STORE_X, rail)
+    drawing.stack("Metal2", "Metal5", STORE_X, SHIELD_Y)
     column(drawing, "Metal5", STORE_X, CAP_TOP + 0.6, rail, width=1.0)
     drawing.rect("Metal5", -0.6, CAP_TOP - SMALL - 0.6, CC_X + CC_SIDE + 0.6, CAP_TOP + 0.6)
 
