@@ -17,7 +17,7 @@ WELL = (-1.5, -0.8, 119.8, 6.0)
 STORE_RAIL = (4.6, 5.6)
 # cs runs between d1 and out, and a store wire between inp and inn: both follow store in a
 # rise, where d1 beside out, or inn (vref) beside inp, slowed the turn-on
-D1_Y, CS_Y, OUT_Y = 1.4, 2.2, 3.0
+D1_Y, CS_Y, OUT_Y = 1.4, 2.2, 3.4
 NB_Y = 3.0
 INP_Y, SHIELD_Y, INN_Y = -1.4, -2.2, -3.0
 
@@ -34,14 +34,17 @@ H_Y = -5.0
 HOLD_NET_Y, NCC_Y, OUT_LOW_Y = -10.0, -10.8, -11.6
 
 # capacitors: one row of tops at CAP_TOP, reached from above by TopMetal1 tabs
+# Every fF on out raised the 0 dBm restart peak by about 0.45 mV (clamp bench, tt), so Rz stands
+# right under the hold, with its out end next to the pair's out column, and Ck moves left for it.
 CAP_TOP = -18.0
 TAB_Y = -15.0
 CK_SIDE = 57.5
 CK_GAP = 1.2
+CK_LEFT = -18.0
 CX_X, CL_X, CC_X = 120.0, 131.0, 142.0
 SMALL = 8.0
 CC_SIDE = 25.8
-RZ_X, RZ_PITCH, RZ_LENGTH, RZ_UNITS = 171.0, 2.0, 85.0, 8
+RZ_X, RZ_PITCH, RZ_LENGTH, RZ_UNITS = 100.0, 2.0, 85.0, 8
 RZ_BOTTOM = -100.0
 
 STORE_X = 118.0
@@ -127,9 +130,9 @@ def main():
 
     # hold: Mhn, Mh and Mg under the pair's right end, their tie rail between them and the well
     mhn = Fingers(drawing, "nmos", HOLD_X, HOLD_Y, 2.0, 8, 1)
-    mh = Fingers(drawing, "nmos", HOLD_X + 11.0, HOLD_Y, 0.6, 0.13, 1)
-    mg = Fingers(drawing, "nmos", HOLD_X + 13.0, HOLD_Y, 0.3, 0.13, 1)
-    drawing.pcell("ptap1", HOLD_X - 1.0, HOLD_RAIL[0], w="16u", l=f"{HOLD_RAIL[1] - HOLD_RAIL[0]:.2f}u")
+    mh = Fingers(drawing, "nmos", HOLD_X + 13.0, HOLD_Y, 0.6, 0.13, 1)
+    mg = Fingers(drawing, "nmos", HOLD_X + 15.0, HOLD_Y, 0.3, 0.13, 1)
+    drawing.pcell("ptap1", HOLD_X - 1.0, HOLD_RAIL[0], w="18u", l=f"{HOLD_RAIL[1] - HOLD_RAIL[0]:.2f}u")
     mhn.strip_to(1, sum(HOLD_RAIL) / 2, metal="Metal1")
     mhn.strip_to(0, H_Y)
     mh.gate_to(0, H_Y)
@@ -150,9 +153,9 @@ def main():
     hold_left = HOLD_X - 3.5
     bus(drawing, "Metal2", hold_left, mg.strip_x(1) + 0.2, HOLD_NET_Y)
     rz_x = [RZ_X + RZ_PITCH * k for k in range(RZ_UNITS)]
-    bus(drawing, "Metal2", mh.strip_x(0) - 0.2, rz_x[-1] + 0.45, NCC_Y)
+    bus(drawing, "Metal2", mh.strip_x(0) - 0.2, CC_X + CC_SIDE / 2 + 0.2, NCC_Y)
     out_x = HOLD_X - 1.5
-    bus(drawing, "Metal2", out_x - 0.2, rz_x[0] + 0.45, OUT_LOW_Y)
+    bus(drawing, "Metal2", out_x - 0.2, mg.strip_x(0) + 0.2, OUT_LOW_Y)
     drawing.stack("Metal2", "Metal3", out_x, OUT_Y)
     drawing.stack("Metal2", "Metal3", out_x, OUT_LOW_Y)
     column(drawing, "Metal3", out_x, OUT_LOW_Y, OUT_Y)
@@ -170,7 +173,7 @@ def main():
         drawing.stack("Metal1", "Metal2", x, y)
 
     # capacitors: Ck's four units under the pair, Cx, Cl and Cc to the right, all tops in a row
-    ck = [(x, CAP_TOP - row * (CK_SIDE + CK_GAP)) for row in (0, 1) for x in (0.0, CK_SIDE + CK_GAP)]
+    ck = [(x, CAP_TOP - row * (CK_SIDE + CK_GAP)) for row in (0, 1) for x in (CK_LEFT, CK_LEFT + CK_SIDE + CK_GAP)]
     for x, top in ck:
         capacitor(drawing, CK_SIDE, x, top)
     plate = capacitor(drawing, SMALL, CX_X, CAP_TOP)
@@ -186,11 +189,13 @@ def main():
     tab(drawing, CL_X + SMALL / 2, INP_Y, plate)
     tab(drawing, CC_X + CC_SIDE / 2, NCC_Y, plate)
 
-    # store: the well's tap rail down to one Metal5 sheet under every lower plate
+    # store: the well's tap rail down to Ck's lower plates and to one Metal5 sheet under the others
+    drawing.stack("Metal1", "Metal5", WELL[0] + 1.0, rail)
+    column(drawing, "Metal5", WELL[0] + 1.0, CAP_TOP + 0.6, rail, width=1.0)
     drawing.stack("Metal1", "Metal5", STORE_X, rail)
     drawing.stack("Metal2", "Metal5", STORE_X, SHIELD_Y)
     column(drawing, "Metal5", STORE_X, CAP_TOP + 0.6, rail, width=1.0)
-    drawing.rect("Metal5", -0.6, CAP_TOP - SMALL - 0.6, CC_X + CC_SIDE + 0.6, CAP_TOP + 0.6)
+    drawing.rect("Metal5", STORE_X - 0.5, CAP_TOP - SMALL - 0.6, CC_X + CC_SIDE + 0.6, CAP_TOP + 0.6)
 
     # gnd: the mirror's rail to the hold's on Metal4
     drawing.stack("Metal1", "Metal4", mirror.right + 0.5, ground)
