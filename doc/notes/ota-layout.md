@@ -4,10 +4,10 @@
 pair as a single row of 44 PMOS fingers of 0.4/2 um, the bias leg and the tail as one two-finger
 PMOS of 2/4 um at the pair's right end, and an n-well tap along its top that carries store. The
 mirror sits above the well as one row of six 0.5/8 um NMOS fingers under its own substrate-tie
-rail. The hold's three NMOS (Mhn, Mh, Mg) sit under the right end of the pair with their own
-tie rail. Below them the capacitors stand in one row with their upper edges in line: Ck's four
-units in a square under the pair, then Cx, Cl and Cc, and Rz's eight units stand upright at the
-right end.
+rail. The hold's three NMOS (Mhn, Mh, Mg) sit under the right end of the pair with their own tie
+rail, and Rz's eight units stand upright right under them. Below the rows the capacitors stand
+with their upper edges in line: Ck's four units in a square under the pair, and Cx, Cl and Cc to
+the right of Rz.
 
 ```
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
@@ -16,20 +16,20 @@ python3 tools/layout_png.py build/gds/ota.gds doc/ota_layout.png
 
 ## Matching
 
-The pair's fingers go in drain-sharing pairs, each pair one device, in the order
-BAABBAABBA B ABBAABBAAB (A for M1, 20 fingers, and B for M2, 22 fingers). The order reads the
-same from both ends, so both devices have their centroid on the middle pair, and each device has
-as many fingers with the drain on the left as on the right. 0.4 um units make the designed 10%
-between M2 and M1 exact. The mirror is ABBA (A for M3) in four 0.5/8 um fingers, with the
-drains of M3 at both ends of the working fingers and M4's shared in the middle. Each row ends in
-an off finger on both sides: gate and outer strip on store in the pair, on gnd in the mirror.
-Every finger of both rows has the same orientation. The hold and the turn-on sit on the pair's
-side away from the mirror, and the bias leg and the tail share one diffusion.
+The pair's fingers go in drain-sharing pairs, each pair one device, in the order BAABBAABBA B
+ABBAABBAAB (A for M1, 20 fingers, and B for M2, 22 fingers). The order reads the same from both
+ends, so both devices have their centroid on the middle pair, and each device has as many
+fingers with the drain on the left as on the right. 0.4 um units make the designed 10% between
+M2 and M1 exact. The mirror is ABBA (A for M3) in four 0.5/8 um fingers, with the drains of M3
+at both ends of the working fingers and M4's shared in the middle. Each row ends in an off
+finger on both sides: gate and outer strip on store in the pair, on gnd in the mirror. Every
+finger of both rows has the same orientation. The hold and the turn-on sit on the pair's side
+away from the mirror, and the bias leg and the tail share one diffusion.
 
 The cell shows every unit as its own instance: 42 pair fingers, four mirror fingers, four off
-fingers, Rz as eight 0.5/85 um units in series, and Ck as four 57.5 um units. Ck had to be split,
-since the kit's cmim PCell stops at 8 pF (about 73 um square) and Ck is 19.8 pF. Cc, Cx and Cl
-are drawn whole. The electrical totals are the schematic's.
+fingers, Rz as eight 0.5/85 um units in series, and Ck as four 57.5 um units. Ck had to be
+split, since the kit's cmim PCell stops at 8 pF (about 73 um square) and Ck is 19.8 pF. Cc, Cx
+and Cl are drawn whole. The electrical totals are the schematic's.
 
 ## Wiring
 
@@ -57,9 +57,9 @@ benches/limstatic.sp used to read the hold's current and the tail's by device na
 port, hold, which `cells/harvester.spice` and every deck that holds the OTA tie to gnd;
 limstatic ties it through a 0 V source and reads the hold current there. It reads the tail as
 the OTA's store-lead current less its nb-lead current, each through its own 0 V source. The deck
-also includes the cell files that a configuration listing the OTA alone does not supply.
-Before drawing we compared the two ways on the schematic at tt
-(`signoff sim signoff/harvester.toml limstatic --corner tt --schematic --samples 0`):
+also includes the cell files that a configuration listing the OTA alone does not supply. Before
+drawing we compared the two ways on the schematic at tt (`signoff sim signoff/harvester.toml
+limstatic --corner tt --schematic --samples 0`):
 
 | Figure | Device probes | Leads |
 |---|---|---|
@@ -69,24 +69,31 @@ Before drawing we compared the two ways on the schematic at tt
 | hold_onset_pct | 0.0062281 | 0.0062286 |
 | tail_onset_na | 123.68 | 123.68 |
 
-Splitting the pair and the mirror into their units moved the same run to an onset of 1.2228 V,
-a clamp at 100 uA of 1.2280 V and at 1 mA of 1.2335 V.
+Splitting the pair and the mirror into their units moved the same run to an onset of 1.2228 V, a
+clamp at 100 uA of 1.2280 V and at 1 mA of 1.2335 V.
 
 ## Failures met while drawing
 
-**inn shorted to gnd.** After the gate wires were rearranged, LVS failed with "the ports inn
-and gnd are shorted". The Metal1 pads of the last inn gates, now on a lower wire, reached the
-hold's tie rail. The rail was moved 0.6 um further down.
-
 **The restart peak rose.** The first drawing passed DRC and LVS at once, but the clamp bench
-with the OTA extracted (scratch configuration, tt) peaked at 1.2974 V on the restart, against
-1.2828 V with the same cell as a schematic: 14.6 mV of the 17 mV left under clamp_store's 1.3 V.
-Two Metal2 wires ran side by side along the whole pair. inp beside inn added 13 fF from tap_lim
-to vref, which lags tap_lim behind store in a rise, as the divider's own capacitance does and
-as Cl is there to undo. d1 beside out added 12.5 fF across the mirror. We put a store wire
-between inp and inn and moved cs between d1 and out, so tap_lim now couples to store (22.5 fF)
-and hardly to vref (1.7 fF), and out to cs, which follows store in a rise. The peak fell to
-1.2930 V.
+with the OTA extracted peaked at 1.2974 V on the restart, against 1.2828 V with the same cell as
+a schematic, which used 14.6 mV of the 17 mV left under clamp_store's 1.3 V. Two scratch runs of
+the schematic cell with 30 fF added to one node told the nodes apart. The peak rose by 13.5 mV
+with the load on out and by 0.2 mV with it on d1. So the shunt gate's own wiring was the cause,
+about 0.45 mV a fF, since the turn-on has to lift it by 0.5 V. The first drawing gave out 35 fF,
+most of it in a 73 um wire from the hold to Rz at the far right beside the ncc wire, and in the
+pair's out wire between d1 and cs. inp also ran beside inn for the whole pair, 13 fF from
+tap_lim to vref, which lags tap_lim behind store in a rise as the divider's own capacitance
+does.
+
+We moved Rz under the hold, so its out end is 2 um from the pair's out column, moved cs between
+d1 and out and the out wire 0.8 um further from cs, and put a store wire between inp and inn.
+out now carries 21.4 fF in all, and tap_lim couples mostly to store (22.5 fF) rather than to
+vref (1.7 fF). The peak fell to 1.2930 V after the wire changes and to 1.2882 V with Rz moved
+(each `signoff sim build/scratch-ota.toml clamp --corner tt --samples 0`).
+
+**inn shorted to gnd.** After the store wire went in between inp and inn, LVS failed with "the
+ports inn and gnd are shorted". The Metal1 pads of the last inn gates, now on a lower wire,
+reached the hold's tie rail. The rail was moved 0.6 um further down.
 
 ## Results
 
@@ -99,8 +106,53 @@ and hardly to vref (1.7 fF), and out to cs, which follows store in a rise. The p
 
 | Layout figure | Value |
 |---|---|
-| Area (ota.area_um2) | 27,674 um2, Ck alone about half |
-| Wiring capacitance (ota.wiring_fF) | 413.7 fF |
+| Area (ota.area_um2) | 27,644 um2, Ck alone about half |
+| Wiring capacitance (ota.wiring_fF) | 401.6 fF, 215.8 fF of it on store |
+
+Per node, from `signoff extract signoff/ota.toml ota`, summing every capacitor on the node. The
+schematic carried an estimated 5 fF on cs, d1, out, ncc and h.
+
+| Node | To gnd (fF) | In all (fF) |
+|---|---|---|
+| out | 4.3 | 21.4 |
+| d1 | 12.7 | 34.1 |
+| cs | 20.4 | 66.2 |
+| ncc | 7.8 | 11.7 |
+| h | 4.2 | 6.8 |
+| inp | 7.4 | 36.3 |
+| inn | 9.9 | 33.5 |
 
 `python3 layout/rules.py build/gds/ota.gds` is clean, with every N+ area within 4.0 um of a
 substrate tie.
+
+## In the harvester
+
+A scratch copy of `signoff/harvester.toml` (build/scratch-ota.toml, not committed) lists the OTA
+and the bias with their layouts beside the rectifier and the shunt, so these runs simulate all
+four extracted and the other blocks as schematics. Each is `signoff sim build/scratch-ota.toml
+BENCH --corner CORNER --samples 0`, so the mismatch rows ran without samples. The column
+"before" is the README's tt figure, with the OTA's old cell and its estimated wire loads as a
+schematic.
+
+| Row | Limit | Extracted, tt | Before, tt |
+|---|---|---|---|
+| limiter_onset | ≥ 1.21 V | 1.2228 | 1.215 (worst of 30 samples) |
+| limiter_clamp100 | ≤ 1.245 V | 1.2280 | 1.237 (worst of 30 samples) |
+| limiter_clamp | ≤ 1.28 V | 1.2335 | 1.244 (worst of 30 samples) |
+| limiter_hold_onset | ≤ 1 % | 0.0062 | 0.01261 (worst of 30 samples) |
+| limiter_pm | ≥ 45 deg | 61.60 | 63.14 |
+| iq | ≤ 1.5 uA | 0.9936 | 0.994 |
+| clamp_store | ≤ 1.3 V | 1.2882 | 1.293 |
+| clamp_device | ≤ 1.5 V | 1.1416 | 1.143 |
+| shunt_end | ≥ 10 uA | 133.7 | 135.1 |
+| well_min_clamp | ≥ -0.1 V | -0.259 (unmet, pending) | -0.2589 |
+| harvest_0dbm | ≤ 100 us | 1.613 | 1.615 |
+| cold0_sag | ≤ 30 mV | 0.62 | 0 |
+| cold0_end | ≥ 1.2 V | 1.2288 | 1.23 |
+| cold0_rise_shunt | ≤ 5 uA | 0.271 | 0.2815 |
+
+limstatic at ss_cold and ff_hot, extracted, gave an onset of 1.2246 and 1.2184 V, clamp at 100
+uA 1.2283 and 1.2258 V, clamp at 1 mA 1.2328 and 1.2329 V, and a hold current at the onset of
+1.0e-5 and 0.408% of the tail. The loop at ff_hot, the corner with the least margin, gave 52.3
+degrees (56.17 before). The clamp bench at ff_hot gave a peak of 1.2888 V (1.291 before).
+pce953, band880, band960, load200k and the mismatch samples were not run.
