@@ -161,7 +161,7 @@ def main():
     column(drawing, "Metal3", out_x, OUT_LOW_Y, OUT_Y)
 
     # Rz: eight units side by side, joined end to end on Metal1 as a meander
-    for k, x in enumerate(rz_x):
+    for x in rz_x:
         drawing.pcell("rhigh", x, RZ_BOTTOM, w="0.5u", l=f"{RZ_LENGTH}u", b=0)
     head_low = RZ_BOTTOM - 0.28
     head_high = RZ_BOTTOM + RZ_LENGTH + 0.28
