@@ -5,19 +5,78 @@
 * input pair, tail from the bias mirror at nb
 * NMOS inputs, since at the 0.9 V fall a PMOS pair has no headroom above the 0.6 V inputs.
 * 8u/2u keeps each side in weak inversion at 100 nA, so the hysteresis is set by the load ratio alone.
-XM1 a inp nb gnd sg13_lv_nmos w=8u l=2u
-XM2 b inn nb gnd sg13_lv_nmos w=8u l=2u
+* Drawn as 2u/2u fingers in the order AABBBBAA on one diffusion, each finger its own instance
+* so that each draws its own mismatch. The end dummies are shorted on nb.
+XM1_1 a inp nb gnd sg13_lv_nmos w=2u l=2u
+XM1_2 a inp nb gnd sg13_lv_nmos w=2u l=2u
+XM1_3 a inp nb gnd sg13_lv_nmos w=2u l=2u
+XM1_4 a inp nb gnd sg13_lv_nmos w=2u l=2u
+XM2_1 b inn nb gnd sg13_lv_nmos w=2u l=2u
+XM2_2 b inn nb gnd sg13_lv_nmos w=2u l=2u
+XM2_3 b inn nb gnd sg13_lv_nmos w=2u l=2u
+XM2_4 b inn nb gnd sg13_lv_nmos w=2u l=2u
+XDUMMY_PAIR1 nb nb nb gnd sg13_lv_nmos w=2u l=2u
+XDUMMY_PAIR2 nb nb nb gnd sg13_lv_nmos w=2u l=2u
 
 * diode loads
 * 0.5 um long: the gate area on a and b sets how fast the latch flips on a fast rise of store.
-XM3 a a store store sg13_lv_pmos w=1u l=0.5u
-XM4 b b store store sg13_lv_pmos w=1u l=0.5u
+* Two 0.5u/0.5u units a side, the unit of the cross-coupled loads and of M5, in the order
+* ABBA. The end dummies are shorted on a.
+XM3_1 a a store store sg13_lv_pmos w=0.5u l=0.5u
+XM3_2 a a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4_1 b b store store sg13_lv_pmos w=0.5u l=0.5u
+XM4_2 b b store store sg13_lv_pmos w=0.5u l=0.5u
+XDUMMY_DIODE1 a a a store sg13_lv_pmos w=0.5u l=0.5u
+XDUMMY_DIODE2 a a a store sg13_lv_pmos w=0.5u l=0.5u
 
 * cross-coupled loads
 * 9.5 times the diode: the latch flips at a pair current ratio of 9.5, about +-60 mV at the input
 * (rise 1.10 V, fall 0.90 V).
-XM3X a b store store sg13_lv_pmos w=9.5u l=0.5u
-XM4X b a store store sg13_lv_pmos w=9.5u l=0.5u
+* Nineteen 0.5u/0.5u units a side in one row, pairs of units alternating between the sides
+* outward from a centre dummy and the right half a mirror of the left with a and b exchanged,
+* so both sides share the row's centre. The end dummies are shorted on a and on b, the centre
+* one on store.
+XM3X_1 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_2 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_3 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_4 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_5 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_6 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_7 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_8 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_9 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_10 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_11 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_12 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_13 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_14 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_15 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_16 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_17 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_18 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM3X_19 a b store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_1 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_2 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_3 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_4 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_5 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_6 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_7 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_8 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_9 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_10 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_11 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_12 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_13 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_14 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_15 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_16 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_17 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_18 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XM4X_19 b a store store sg13_lv_pmos w=0.5u l=0.5u
+XDUMMY_CROSS1 a a a store sg13_lv_pmos w=0.5u l=0.5u
+XDUMMY_CROSS2 store store store store sg13_lv_pmos w=0.5u l=0.5u
+XDUMMY_CROSS3 b b b store sg13_lv_pmos w=0.5u l=0.5u
 
 * n pull-down, half of the a side
 * M7 and M8 are short for the highest threshold: at ff_hot a 1u/2u device leaks 4.6 nA at
@@ -71,21 +130,5 @@ XM10 pg n gnd gnd sg13_lv_nmos w=0.5u l=2u
 * load held n back and pg pulsed high at 0.26 V of store in a 0 dBm cold start at ff_hot.
 XM11 pg_n pg store store sg13_lv_pmos w=1u l=0.13u
 XM12 pg_n pg gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-
-* estimated wire loads, to be removed once the block is drawn
-* q1 and q2 need theirs in any case, and c carries 20 fF: with none on q1 and q2, or 5 fF on c,
-* ngspice stopped on 'timestep too small' at the latch flip of the iq bench (1 us steps) at
-* tt and at some temperatures between -20 and 85 C.
-XCW1 a gnd cparasitic c=5f
-XCW2 b gnd cparasitic c=5f
-XCW3 nb gnd cparasitic c=5f
-XCW4 c gnd cparasitic c=20f
-XCW5 n gnd cparasitic c=5f
-XCW11 pg_n gnd cparasitic c=5f
-XCW6 pg gnd cparasitic c=5f
-XCW7 q1 gnd cparasitic c=5f
-XCW8 q2 gnd cparasitic c=5f
-XCW9 k gnd cparasitic c=5f
-XCW10 m gnd cparasitic c=5f
 
 .ends pgood

@@ -123,3 +123,87 @@ class Frame:
     def label(self, metal, text, x1, y1, x2, y2):
         (gx1, gy1), (gx2, gy2) = self.point(x1, y1), self.point(x2, y2)
         self.drawing.label(metal, text, min(gx1, gx2), min(gy1, gy2), max(gx1, gx2), max(gy1, gy2))
+
+
+# Pin access for rows of small devices. Every strip and gate is lifted to Metal3 on the spot,
+# a Metal3 line takes it to a Metal2 track of its net beside the row, and the tracks of one net
+# in different channels meet on a Metal4 spine.
+
+LINE = 0.3        # Metal3 lines and Metal2 tracks
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.8
+POLY_ENDCAP = 0.18  # how far the PCells' poly runs past the active
+
+
+def _square(drawing, layer, x, y, half_x, half_y):
+    drawing.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def terminals(drawing, cell, x, y):
+    """Strip centres and gate boxes of a placed MOS or tap PCell, in um, left to right."""
+    strips = [box.moved(pya.DVector(x, y)) for box in drawing.strips(cell, "Metal1")]
+    gates = [box.moved(pya.DVector(x, y)) for box in drawing.strips(cell, "GatPoly")]
+    if gates:
+        middle = (gates[0].bottom + gates[0].top) / 2
+        points = [(box.center().x, middle) for box in strips]
+    else:
+        points = [(box.center().x, box.center().y) for box in strips]
+    return points, gates
+
+
+def strip_tap(drawing, x, y):
+    """Via1 and Via2 stacked on a Metal1 strip, which is widened for Via1's enclosure."""
+    _square(drawing, "Metal1", x, y, 0.105, 0.225)
+    _square(drawing, "Via1", x, y, 0.095, 0.095)
+    _square(drawing, "Metal2", x, y, 0.15, 0.26)
+    _square(drawing, "Via2", x, y, 0.095, 0.095)
+
+
+def gate_tap(drawing, gate):
+    """A poly pad with one contact just past a gate's end, lifted to Metal3; returns its point."""
+    active_top = gate.top - POLY_ENDCAP
+    x = gate.center().x
+    pad_bottom = active_top + 0.33
+    drawing.rect("GatPoly", gate.left, gate.top - 0.01, gate.right, pad_bottom + 0.01)
+    drawing.rect("GatPoly", min(gate.left, x - 0.15), pad_bottom, max(gate.right, x + 0.15),
+                 pad_bottom + 0.3)
+    drawing.rect("Cont", x - 0.08, active_top + 0.40, x + 0.08, active_top + 0.56)
+    drawing.rect("Metal1", x - 0.13, active_top + 0.35, x + 0.13, active_top + 0.95)
+    y = active_top + 0.75
+    _square(drawing, "Via1", x, y, 0.095, 0.095)
+    _square(drawing, "Metal2", x, y, 0.15, 0.26)
+    _square(drawing, "Via2", x, y, 0.095, 0.095)
+    return x, y
+
+
+def drop(drawing, x, y_from, y_to):
+    """A Metal3 line from a lifted terminal to a Metal2 track at y_to, with its Via2 there."""
+    drawing.rect("Metal3", x - LINE / 2, min(y_from, y_to) - 0.16, x + LINE / 2,
+                 max(y_from, y_to) + 0.16)
+    _square(drawing, "Via2", x, y_to, 0.095, 0.095)
+
+
+def track(drawing, x1, x2, y):
+    drawing.rect("Metal2", x1 - 0.16, y - LINE / 2, x2 + 0.16, y + LINE / 2)
+
+
+class Channel:
+    """Metal2 tracks, one a net, stacked from `start` away from a row in `direction` (+1 or -1)."""
+
+    def __init__(self, start, direction):
+        self.start, self.direction = start, direction
+        self.nets = []
+        self.reach = {}
+
+    def add(self, net, x):
+        if net not in self.nets:
+            self.nets.append(net)
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+    def y(self, net):
+        return self.start + self.direction * self.nets.index(net) * TRACK_PITCH
+
+    def end(self):
+        """The far edge of the last track."""
+        return self.start + self.direction * ((len(self.nets) - 1) * TRACK_PITCH + LINE / 2)

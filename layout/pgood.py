@@ -1,0 +1,209 @@
+"""Draws the power-good comparator into build/gds/pgood.gds (klayout -zz -r layout/pgood.py)."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (Channel, Drawing, SPINE_PITCH, TRACK_PITCH, drop, gate_tap,  # noqa: E402
+                 strip_tap, terminals, track)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "pgood.gds")
+
+GAP = 0.8           # between neighbouring PCells in a row
+ROW_CLEARANCE = 0.6  # from a row's terminals to its nearest track
+CHANNEL_GAP = 0.9   # between the channels of two rows
+
+NTAP = ("ntap1", dict(w="1u", l="1u"), ["store"], [])
+PTAP = ("ptap1", dict(w="1u", l="1u"), ["gnd"], [])
+
+
+def cross_loads():
+    """Strip and gate nets of the cross-coupled row, 19 units a side around a centre dummy.
+
+    Units outward from the centre alternate between the a side (M3X, drain a, gate b) and the
+    b side (M4X, drain b, gate a), and the left half is the right half with a and b exchanged.
+    Each side's offsets from the centre then sum to zero, so both share the row's centre.
+    """
+    right = ["a", "b"] * 5             # pairs at offsets (1,2) to (17,18), then the lone 19
+    left = [{"a": "b", "b": "a"}[side] for side in right]
+    gate = {"a": "b", "b": "a"}
+
+    # left end dummy, shorted on a, then the lone unit sharing its drain
+    strips, gates = ["a"], ["a"]
+    strips += [left[-1], "store"]
+    gates += [gate[left[-1]]]
+
+    # left pairs inward, each around its own drain strip
+    for side in reversed(left[:-1]):
+        gates += [gate[side], gate[side]]
+        strips += [side, "store"]
+
+    # centre dummy between two store strips
+    gates += ["store"]
+    strips += ["store"]
+
+    # right pairs outward, then the lone unit and the end dummy shorted on its drain
+    for side in right[:-1]:
+        gates += [gate[side], gate[side]]
+        strips += [side, "store"]
+    gates += [gate[right[-1]], right[-1]]
+    strips += [right[-1], right[-1]]
+    return strips, gates
+
+
+def rows():
+    """Rows from the bottom up: (name, [(pcell, params, strip nets, gate nets), ...])."""
+    cross_strips, cross_gates = cross_loads()
+    return [
+        # small NMOS: mirror, boost switch, slope kick and the two output stages
+        ("nmos_small", [
+            PTAP,
+            ("nmos", dict(w="1u", l="0.13u"), ["c", "gnd"], ["c"]),               # M7
+            ("nmos", dict(w="1u", l="0.13u"), ["n", "gnd"], ["c"]),               # M8
+            ("nmos", dict(w="2u", l="0.13u"), ["c", "q2"], ["b"]),                # Mn
+            ("nmos", dict(w="0.5u", l="0.13u"), ["k", "gnd"], ["k"]),             # Md
+            ("nmos", dict(w="2u", l="0.13u"), ["gnd", "m"], ["k"]),               # Mk
+            ("nmos", dict(w="1u", l="0.13u"), ["m", "a"], ["inp"]),               # Mi
+            ("nmos", dict(w="0.5u", l="2u"), ["pg", "gnd"], ["n"]),               # M10
+            ("nmos", dict(w="0.5u", l="0.13u"), ["pg_n", "gnd"], ["pg"]),         # M12
+        ]),
+        # input pair AABBBBAA in 2u/2u fingers on the tail, dummies shorted on nb
+        ("pair", [
+            PTAP,
+            ("nmos", dict(w="20u", l="2u", ng=10),
+             ["nb", "nb", "a", "nb", "b", "nb", "b", "nb", "a", "nb", "nb"],
+             ["nb", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "nb"]),
+            PTAP,
+        ]),
+        # cross-coupled and diode loads in 0.5u/0.5u units, one orientation
+        ("loads", [
+            NTAP,
+            ("pmos", dict(w="20.5u", l="0.5u", ng=41), cross_strips, cross_gates),
+            NTAP,
+            ("pmos", dict(w="3u", l="0.5u", ng=6),
+             ["a", "a", "store", "b", "store", "a", "a"], ["a", "a", "b", "b", "a", "a"]),
+            NTAP,
+        ]),
+        # small PMOS: pull-down copy, pull-up, boost and the output stages
+        ("pmos_small", [
+            NTAP,
+            ("pmos", dict(w="0.5u", l="0.5u"), ["c", "store"], ["a"]),            # M5
+            ("pmos", dict(w="4u", l="0.5u", ng=2), ["n", "store", "n"], ["b", "b"]),  # M6
+            ("pmos", dict(w="2.5u", l="0.25u"), ["store", "q1"], ["a"]),          # Mq
+            ("pmos", dict(w="2u", l="0.13u"), ["q1", "q2"], ["pg"]),              # Mp
+            ("pmos", dict(w="0.15u", l="0.13u"), ["store", "pg"], ["n"]),         # M9
+            ("pmos", dict(w="1u", l="0.13u"), ["store", "pg_n"], ["pg"]),         # M11
+        ]),
+    ]
+
+
+def place_row(drawing, devices, base):
+    """Places one row with its bottom at base; returns strip and gate terminals and the row top."""
+    strips, gates = [], []
+    x = 0.0
+    top = base
+    for name, params, strip_nets, gate_nets in devices:
+        probe = drawing.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        box = probe.dbbox()
+        cell = drawing.pcell(name, x - box.left, base, **params)
+        points, polys = terminals(drawing, cell, x - box.left, base)
+        if len(points) != len(strip_nets) or len(polys) != len(gate_nets):
+            sys.exit(f"{name} {params}: {len(points)} strips and {len(polys)} gates drawn, "
+                     f"{len(strip_nets)} and {len(gate_nets)} named")
+        strips += [(net, point) for net, point in zip(strip_nets, points)]
+        for net, poly in zip(gate_nets, polys):
+            gates.append((net, gate_tap(drawing, poly)))
+            top = max(top, poly.top + 0.85)
+        top = max(top, base + box.top)
+        x += box.width() + GAP
+    for net, (sx, sy) in strips:
+        strip_tap(drawing, sx, sy)
+    return strips, gates, top, x - GAP
+
+
+def main():
+    drawing = Drawing("pgood")
+
+    # rows bottom up, each with its strip channel below and its gate channel above
+    channels = []
+    extents = {}
+    cursor = 0.0
+    for name, devices in rows():
+        strip_nets = list(dict.fromkeys(net for _, _, nets, _ in devices for net in nets))
+        lower_start = cursor + (len(strip_nets) - 1) * TRACK_PITCH
+        base = lower_start + ROW_CLEARANCE
+        strips, gates, top, right = place_row(drawing, devices, base)
+        gate_nets = list(dict.fromkeys(net for net, _ in gates))
+        lower = Channel(lower_start, -1)
+        upper = Channel(top + ROW_CLEARANCE, +1)
+        for net in strip_nets:
+            lower.add(net, strips[0][1][0])
+        for net in gate_nets:
+            upper.add(net, gates[0][1][0])
+        for net, (x, y) in strips:
+            lower.add(net, x)
+            drop(drawing, x, y, lower.y(net))
+        for net, (x, y) in gates:
+            upper.add(net, x)
+            drop(drawing, x, y, upper.y(net))
+        channels += [lower, upper]
+        extents[name] = (base, top, right)
+        cursor = upper.end() + CHANNEL_GAP
+    right = max(extent[2] for extent in extents.values())
+
+    # n-well over both PMOS rows, their channels between them included
+    loads, small = extents["loads"], extents["pmos_small"]
+    drawing.rect("NWell", -0.6, loads[0] - 0.6, max(loads[2], small[2]) + 0.6, small[1] - 0.3)
+
+    # capacitors right of the spines, Cf for n above Cs for k
+    nets = [net for channel in channels for net in channel.nets]
+    spine_nets = [net for net in dict.fromkeys(nets) if nets.count(net) > 1 or net in ("k", "n")]
+    spine_x = {net: right + 1.5 + k * SPINE_PITCH for k, net in enumerate(spine_nets)}
+    mim_x = max(spine_x.values()) + 3.5
+    joins = {net: [] for net in spine_nets}
+    caps = [("k", 12.0, 0.0), ("n", 8.0, 15.0)]
+    for net, side, bottom in caps:
+        drawing.pcell("cmim", mim_x, bottom, w=f"{side}u", l=f"{side}u")
+
+        # top plate to its net's spine on TopMetal1
+        tab = bottom + side / 2
+        drawing.rect("TopMetal1", spine_x[net] - 1.0, tab - 1.0, mim_x + 2.0, tab + 1.0)
+        drawing.stack("Metal4", "TopMetal1", spine_x[net], tab)
+        joins[net].append(tab)
+
+        # bottom plate to store on Metal5, below the tab
+        low = bottom + 1.0
+        drawing.rect("Metal5", spine_x["store"] - 0.3, low - 0.5, mim_x, low + 0.5)
+        drawing.stack("Metal4", "Metal5", spine_x["store"], low)
+        joins["store"].append(low)
+
+    # tracks, out to the spine where their net has one
+    for channel in channels:
+        for net in channel.nets:
+            low, high = channel.reach[net]
+            y = channel.y(net)
+            if net in spine_x:
+                high = spine_x[net]
+                drawing.stack("Metal2", "Metal4", high, y)
+                joins[net].append(y)
+            track(drawing, low, high, y)
+
+    # spines
+    for net, ys in joins.items():
+        drawing.rect("Metal4", spine_x[net] - 0.15, min(ys) - 0.36, spine_x[net] + 0.15, max(ys) + 0.36)
+
+    # ports: on the spine's top where the net has one, else on its track's left end
+    for port in ("store", "inp", "inn", "nb", "pg", "pg_n", "gnd"):
+        if port in spine_x:
+            x, y = spine_x[port], max(joins[port])
+            drawing.label("Metal4", port, x - 0.15, y - 0.3, x + 0.15, y + 0.3)
+        else:
+            channel = next(channel for channel in channels if port in channel.nets)
+            x, y = channel.reach[port][0], channel.y(port)
+            drawing.label("Metal2", port, x - 0.16, y - 0.15, x + 0.5, y + 0.15)
+
+    drawing.write(OUTPUT)
+    print(f"wrote {OUTPUT}")
+
+
+main()
