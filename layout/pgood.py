@@ -51,6 +51,13 @@ def cross_loads():
     return strips, gates
 
 
+# Track orders, nearest the row first, where a store or tail track keeps a and b apart
+ORDERS = {
+    "pair": (["a", "nb", "b", "gnd"], ["inp", "nb", "inn"]),
+    "loads": (["a", "store", "b"], ["a", "store", "b"]),
+}
+
+
 def rows():
     """Rows from the bottom up: (name, [(pcell, params, strip nets, gate nets), ...])."""
     cross_strips, cross_gates = cross_loads()
@@ -101,7 +108,7 @@ def place_row(drawing, devices, base):
     """Places one row with its bottom at base; returns strip and gate terminals and the row top."""
     strips, gates = [], []
     x = 0.0
-    top = base
+    top = body = base
     for name, params, strip_nets, gate_nets in devices:
         probe = drawing.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
         box = probe.dbbox()
@@ -114,11 +121,11 @@ def place_row(drawing, devices, base):
         for net, poly in zip(gate_nets, polys):
             gates.append((net, gate_tap(drawing, poly)))
             top = max(top, poly.top + 0.85)
-        top = max(top, base + box.top)
+        body = max(body, base + box.top)
         x += box.width() + GAP
     for net, (sx, sy) in strips:
         strip_tap(drawing, sx, sy)
-    return strips, gates, top, x - GAP
+    return strips, gates, max(top, body), body, x - GAP
 
 
 def main():
@@ -130,13 +137,14 @@ def main():
     cursor = 0.0
     for name, devices in rows():
         strip_nets = list(dict.fromkeys(net for _, _, nets, _ in devices for net in nets))
+        strip_order, gate_order = ORDERS.get(name, (strip_nets, []))
         lower_start = cursor + (len(strip_nets) - 1) * TRACK_PITCH
         base = lower_start + ROW_CLEARANCE
-        strips, gates, top, right = place_row(drawing, devices, base)
-        gate_nets = list(dict.fromkeys(net for net, _ in gates))
+        strips, gates, top, body, right = place_row(drawing, devices, base)
+        gate_nets = list(dict.fromkeys(gate_order + [net for net, _ in gates]))
         lower = Channel(lower_start, -1)
         upper = Channel(top + ROW_CLEARANCE, +1)
-        for net in strip_nets:
+        for net in strip_order:
             lower.add(net, strips[0][1][0])
         for net in gate_nets:
             upper.add(net, gates[0][1][0])
@@ -148,32 +156,34 @@ def main():
             drop(drawing, x, y, upper.y(net))
         channels += [lower, upper]
         extents[name] = (base, top, right)
+        if name in ("loads", "pmos_small"):
+            drawing.rect("NWell", -0.6, base - 0.6, right + 0.6, body + 0.3)
         cursor = upper.end() + CHANNEL_GAP
-    right = max(extent[2] for extent in extents.values())
 
-    # n-well over both PMOS rows, their channels between them included
-    loads, small = extents["loads"], extents["pmos_small"]
-    drawing.rect("NWell", -0.6, loads[0] - 0.6, max(loads[2], small[2]) + 0.6, small[1] - 0.3)
-
-    # capacitors right of the spines, Cf for n above Cs for k
+    # Spines left of the rows, so that a short row's tracks stay short
     nets = [net for channel in channels for net in channel.nets]
     spine_nets = [net for net in dict.fromkeys(nets) if nets.count(net) > 1 or net in ("k", "n")]
-    spine_x = {net: right + 1.5 + k * SPINE_PITCH for k, net in enumerate(spine_nets)}
-    mim_x = max(spine_x.values()) + 3.5
+    spine_x = {net: -1.8 - k * SPINE_PITCH for k, net in enumerate(spine_nets)}
     joins = {net: [] for net in spine_nets}
-    caps = [("k", 12.0, 0.0), ("n", 8.0, 15.0)]
-    for net, side, bottom in caps:
-        drawing.pcell("cmim", mim_x, bottom, w=f"{side}u", l=f"{side}u")
+
+    # Capacitors in the room right of the short rows, Cs below the loads and Cf beside the
+    # small PMOS. Only their plates and tabs are on Metal5 and TopMetal1, so they may lie over
+    # the channels.
+    pair, loads, small = extents["pair"], extents["loads"], extents["pmos_small"]
+    caps = [("k", 12.0, loads[2] - 12.0, loads[0] - 14.5),
+            ("n", 8.0, small[2] + 3.0, loads[1] + 1.0)]
+    for net, side, x, bottom in caps:
+        drawing.pcell("cmim", x, bottom, w=f"{side}u", l=f"{side}u")
 
         # top plate to its net's spine on TopMetal1
         tab = bottom + side / 2
-        drawing.rect("TopMetal1", spine_x[net] - 1.0, tab - 1.0, mim_x + 2.0, tab + 1.0)
+        drawing.rect("TopMetal1", spine_x[net] - 1.0, tab - 1.0, x + 2.0, tab + 1.0)
         drawing.stack("Metal4", "TopMetal1", spine_x[net], tab)
         joins[net].append(tab)
 
         # bottom plate to store on Metal5, below the tab
         low = bottom + 1.0
-        drawing.rect("Metal5", spine_x["store"] - 0.3, low - 0.5, mim_x, low + 0.5)
+        drawing.rect("Metal5", spine_x["store"] - 0.3, low - 0.5, x, low + 0.5)
         drawing.stack("Metal4", "Metal5", spine_x["store"], low)
         joins["store"].append(low)
 
@@ -183,8 +193,8 @@ def main():
             low, high = channel.reach[net]
             y = channel.y(net)
             if net in spine_x:
-                high = spine_x[net]
-                drawing.stack("Metal2", "Metal4", high, y)
+                low = spine_x[net]
+                drawing.stack("Metal2", "Metal4", low, y)
                 joins[net].append(y)
             track(drawing, low, high, y)
 
@@ -201,6 +211,8 @@ def main():
             channel = next(channel for channel in channels if port in channel.nets)
             x, y = channel.reach[port][0], channel.y(port)
             drawing.label("Metal2", port, x - 0.16, y - 0.15, x + 0.5, y + 0.15)
+    for name, (base, top, right) in extents.items():
+        print(f"{name}: y {base:.2f} to {top:.2f}, right end {right:.2f}")
 
     drawing.write(OUTPUT)
     print(f"wrote {OUTPUT}")
