@@ -84,6 +84,10 @@ XDUMMY_CROSS3 b b b store sg13_lv_pmos w=0.5u l=0.5u
 * within 1.5 times at one sigma.
 XM5 c a store store sg13_lv_pmos w=0.5u l=0.5u
 XM7 c c gnd gnd sg13_lv_nmos w=1u l=0.13u
+* Cc holds c down while store rises from zero. The drawn wiring puts only about 4 fF from c to
+* gnd, against the 20 fF that c carried as an estimated load, and with that alone pg rose above
+* half of store at 0.2 V in the 0 dBm cold start (coldstart0 at tt, pgood extracted).
+XCc c gnd cap_cmim w=3.7u l=3.7u
 XM8 n c gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * release boost

@@ -51,11 +51,23 @@ def cross_loads():
     return strips, gates
 
 
-# Track orders, nearest the row first, where a store or tail track keeps a and b apart
+# Track orders, nearest the row first. A store or tail track keeps a and b apart. c and pg
+# must stay low while store rises from zero, so each lies beside gnd and away from the nodes
+# that rise with store (n, pg_n, q2, inp, and k, which the slope kick lifts to about 0.3 V).
+# With pg beside a, n and pg_n, and c beside q2 and pg, the 0 dBm cold start lifted pg to half
+# of store at 0.2 V.
 ORDERS = {
+    "nmos_small": (["n", "pg_n", "a", "q2", "k", "m", "pg", "gnd", "c"],
+                   ["pg", "gnd", "c", "k", "b", "inp", "n"]),
     "pair": (["a", "nb", "b", "gnd"], ["inp", "nb", "inn"]),
     "loads": (["a", "store", "b"], ["a", "store", "b"]),
+    "pmos_small": (["n", "store", "pg_n", "q2", "q1", "pg", "gnd", "c"],
+                   ["a", "b", "n", "gnd", "pg"]),
 }
+
+# Spines outward from the rows: n first, for its shortest tracks, then store beside it, and
+# c and pg on either side of gnd at the outer edge
+SPINES = ["n", "store", "pg_n", "q2", "k", "a", "inp", "b", "nb", "c", "gnd", "pg"]
 
 
 def rows():
@@ -138,7 +150,8 @@ def main():
     for name, devices in rows():
         strip_nets = list(dict.fromkeys(net for _, _, nets, _ in devices for net in nets))
         strip_order, gate_order = ORDERS.get(name, (strip_nets, []))
-        lower_start = cursor + (len(strip_nets) - 1) * TRACK_PITCH
+        strip_order = list(dict.fromkeys(strip_order + strip_nets))
+        lower_start = cursor + (len(strip_order) - 1) * TRACK_PITCH
         base = lower_start + ROW_CLEARANCE
         strips, gates, top, body, right = place_row(drawing, devices, base)
         gate_nets = list(dict.fromkeys(gate_order + [net for net, _ in gates]))
@@ -154,6 +167,13 @@ def main():
         for net, (x, y) in gates:
             upper.add(net, x)
             drop(drawing, x, y, upper.y(net))
+        # shield tracks, with no terminal in this row, run the whole channel
+        for channel, terminals_here in ((lower, strips), (upper, gates)):
+            used = {net for net, _ in terminals_here}
+            span = (min(x for _, (x, _) in terminals_here), max(x for _, (x, _) in terminals_here))
+            for net in channel.nets:
+                if net not in used:
+                    channel.reach[net] = span
         channels += [lower, upper]
         extents[name] = (base, top, right)
         if name in ("loads", "pmos_small"):
@@ -162,30 +182,33 @@ def main():
 
     # Spines left of the rows, so that a short row's tracks stay short
     nets = [net for channel in channels for net in channel.nets]
-    spine_nets = [net for net in dict.fromkeys(nets) if nets.count(net) > 1 or net in ("k", "n")]
+    spine_nets = [net for net in SPINES if nets.count(net) > 1 or net in ("k", "n")]
+    spine_nets += [net for net in dict.fromkeys(nets) if nets.count(net) > 1 and net not in SPINES]
     spine_x = {net: -1.8 - k * SPINE_PITCH for k, net in enumerate(spine_nets)}
     joins = {net: [] for net in spine_nets}
 
-    # Capacitors in the room right of the short rows, Cs below the loads and Cf beside the
-    # small PMOS. Only their plates and tabs are on Metal5 and TopMetal1, so they may lie over
-    # the channels.
-    pair, loads, small = extents["pair"], extents["loads"], extents["pmos_small"]
-    caps = [("k", 12.0, loads[2] - 12.0, loads[0] - 14.5),
-            ("n", 8.0, small[2] + 3.0, loads[1] + 1.0)]
-    for net, side, x, bottom in caps:
+    # Capacitors in the room right of the short rows: Cs below the loads, Cf beside the small
+    # PMOS and Cc beside the small NMOS. Only their plates and tabs are on Metal5 and TopMetal1,
+    # so they may lie over the channels.
+    small_n, pair, loads, small_p = (extents[name] for name in
+                                      ("nmos_small", "pair", "loads", "pmos_small"))
+    caps = [("k", "store", 12.0, loads[2] - 12.0, loads[0] - 14.5),
+            ("n", "store", 8.0, small_p[2] + 3.0, loads[1] + 1.0),
+            ("c", "gnd", 3.7, small_n[2] + 6.0, small_n[0] - 2.0)]
+    for top, bottom_net, side, x, bottom in caps:
         drawing.pcell("cmim", x, bottom, w=f"{side}u", l=f"{side}u")
 
         # top plate to its net's spine on TopMetal1
         tab = bottom + side / 2
-        drawing.rect("TopMetal1", spine_x[net] - 1.0, tab - 1.0, x + 2.0, tab + 1.0)
-        drawing.stack("Metal4", "TopMetal1", spine_x[net], tab)
-        joins[net].append(tab)
+        drawing.rect("TopMetal1", spine_x[top] - 1.0, tab - 1.0, x + 1.5, tab + 1.0)
+        drawing.stack("Metal4", "TopMetal1", spine_x[top], tab)
+        joins[top].append(tab)
 
-        # bottom plate to store on Metal5, below the tab
-        low = bottom + 1.0
-        drawing.rect("Metal5", spine_x["store"] - 0.3, low - 0.5, x, low + 0.5)
-        drawing.stack("Metal4", "Metal5", spine_x["store"], low)
-        joins["store"].append(low)
+        # bottom plate on Metal5 along its lower edge, clear of the tab's Metal5 pad
+        low = bottom - 0.35
+        drawing.rect("Metal5", spine_x[bottom_net] - 0.3, low - 0.25, x, low + 0.25)
+        drawing.stack("Metal4", "Metal5", spine_x[bottom_net], low)
+        joins[bottom_net].append(low)
 
     # tracks, out to the spine where their net has one
     for channel in channels:
@@ -198,15 +221,15 @@ def main():
                 joins[net].append(y)
             track(drawing, low, high, y)
 
-    # spines
+    # spines, as wide as the via pads on them, so that two close joins leave no notch
     for net, ys in joins.items():
-        drawing.rect("Metal4", spine_x[net] - 0.15, min(ys) - 0.36, spine_x[net] + 0.15, max(ys) + 0.36)
+        drawing.rect("Metal4", spine_x[net] - 0.2, min(ys) - 0.2, spine_x[net] + 0.2, max(ys) + 0.2)
 
     # ports: on the spine's top where the net has one, else on its track's left end
     for port in ("store", "inp", "inn", "nb", "pg", "pg_n", "gnd"):
         if port in spine_x:
             x, y = spine_x[port], max(joins[port])
-            drawing.label("Metal4", port, x - 0.15, y - 0.3, x + 0.15, y + 0.3)
+            drawing.label("Metal4", port, x - 0.2, y - 0.3, x + 0.2, y + 0.2)
         else:
             channel = next(channel for channel in channels if port in channel.nets)
             x, y = channel.reach[port][0], channel.y(port)
