@@ -117,7 +117,8 @@ def rows():
 
 
 def place_row(drawing, devices, base):
-    """Places one row with its bottom at base; returns strip and gate terminals and the row top."""
+    """Places one row with its bottom at base; returns its terminals, its top with and without
+    the gate taps, and its right end."""
     strips, gates = [], []
     x = 0.0
     top = body = base
@@ -167,6 +168,7 @@ def main():
         for net, (x, y) in gates:
             upper.add(net, x)
             drop(drawing, x, y, upper.y(net))
+
         # shield tracks, with no terminal in this row, run the whole channel
         for channel, terminals_here in ((lower, strips), (upper, gates)):
             used = {net for net, _ in terminals_here}
@@ -176,6 +178,8 @@ def main():
                     channel.reach[net] = span
         channels += [lower, upper]
         extents[name] = (base, top, right)
+
+        # one n-well over each PMOS row, with its own taps
         if name in ("loads", "pmos_small"):
             drawing.rect("NWell", -0.6, base - 0.6, right + 0.6, body + 0.3)
         cursor = upper.end() + CHANNEL_GAP

@@ -76,8 +76,8 @@ its layout, beside the extracted rectifier and shunt. Each is `signoff sim` at t
 | pg_hysteresis | at least 0.1 V | 0.2250 | 0.1865 (worst of 30) |
 | iq | at most 1.5 uA | 0.987 (pgood 340 nA) | 0.994 |
 | limiter_pm | at least 45 deg | 62.99 | 63.14 |
-| harvest | at most 100 us | HARVEST_T | 10.42 |
-| harvest_release_tt | 1.0 to 1.2 V | HARVEST_V | 1.11 |
+| harvest | at most 100 us | 10.81 | 10.42 |
+| harvest_release_tt | 1.0 to 1.2 V | 1.1396 | 1.11 |
 | harvest_0dbm | at most 100 us | 1.729 | 1.615 |
 | cold0_sag | at most 30 mV | 0 | 0 |
 | cold0_end | at least 1.2 V | 1.2305 | 1.23 |
