@@ -51,6 +51,12 @@ store during a cold start.
 uniquely. Area is 2481.5 um2 and extracted wiring is 246.5 fF. `layout/rules.py` is clean, with
 the worst LU.b distance at 14.78 um.
 
+`tests/faults/pgood_load_unit.patch` gives the lone cross-coupled unit at the right end of the
+loads row the end dummy's gate net, so it is drawn as a third diode unit on b and M4X keeps 18
+units. `signoff run signoff/pgood.toml -j 2` planted it in a copy with the layout redrawn and
+reported it caught by LVS (XM4_1 1.5 um wide in the layout against 1 um, XM4X_1 9 um against
+9.5 um), and the run ended SIGNOFF PASS.
+
 The row is the power-good rise on a 150 us ramp of store through 1 kohm (`benches/pgood_ramp.sp`,
 measured by `measure/pgood.py`), with divider and bias as schematics and vref from a source.
 

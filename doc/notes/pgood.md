@@ -65,8 +65,11 @@ In a 0 dBm cold start the first cut's pg rose above half of store at 0.48 V, 1.2
 run (coldstart0 at tt on the first cut's cells, schematic). Store rises at about 0.4 V/us
 there, and M6 lifts the latch output by tens of nA against some 25 fF, so it fell behind store
 and the inverter followed store instead. Cf, 0.1 pF of cap_cmim from store to that node (now
-n), carries it up with store. It is four times the rest of n, and at 0.45 V/us it passes
-45 nA, well within what M6 and the M8 mirror hold. With it, pg stays below 13% of store until store passes 1.0 V in
+n), carries it up with store. In the schematic it is four times the rest of n. The drawn
+wiring adds 9.6 fF from n to gnd, 7.4 fF to store and 7.0 fF to other nodes
+(build/extracted/pgood.spice from `signoff extract signoff/pgood.toml pgood`), so in the drawn
+cell Cf is less than four times the rest. At 0.45 V/us it passes 45 nA, well within what M6
+and the M8 mirror hold. With it, pg stays below 13% of store until store passes 1.0 V in
 every cold start (doc/notes/coldstart.md).
 
 ## pg released microseconds late
