@@ -119,7 +119,7 @@ XM6 n b store store sg13_lv_pmos w=4u l=0.5u
 
 * store follower
 * A fast rise of store (0.45 V/us at 0 dBm) outruns M6 at low store. About 100 fF from store,
-* four times the rest of n, carries n up with it.
+* six times the 17 fF that the drawn n has to gnd and other nets, carries n up with it.
 XCf n store cap_cmim w=8u l=8u
 
 * output inverter
