@@ -45,6 +45,15 @@ output finger (1.1) or a lost reference finger (4.5) falls well outside them. Th
 is printed beside it and is 1.22 to 1.26, which is the 119 to 129 nA tail that the OTA's cell
 already quotes.
 
+## The bias_finger fault
+
+`tests/faults/bias_finger.patch` takes the drain strip that the two nb_pg fingers share up to the
+ibias wire instead of its own, so both fingers become diodes on the reference and nb_pg reaches
+no device. In a copy of the tree with the patch applied and the layout redrawn, `signoff run
+signoff/bias.toml --only drc,lvs` passed DRC and failed LVS (4 NMOS in the layout against 5 in
+the schematic, parallel ones merged), and `signoff run signoff/bias.toml` now plants it and
+reports it caught by LVS.
+
 ## Results
 
 `signoff run signoff/bias.toml` ends SIGNOFF PASS: no DRC violation, LVS matched (6 devices and

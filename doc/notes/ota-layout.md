@@ -95,6 +95,15 @@ vref (1.7 fF). The peak fell to 1.2930 V after the wire changes and to 1.2882 V 
 ports inn and gnd are shorted". The Metal1 pads of the last inn gates, now on a lower wire,
 reached the hold's tie rail. The rail was moved 0.6 um further down.
 
+## The ota_pair_finger fault
+
+`tests/faults/ota_pair_finger.patch` turns the tenth letter of PAIRS from A to B, so the pair of
+fingers just left of the middle one is drawn as M2 and the row holds 18 fingers of M1 and 24 of
+M2 where the cell has 20 and 22. In a copy of the tree with the patch applied and the layout
+redrawn, `signoff run signoff/ota.toml --only drc,lvs` passed DRC and failed LVS on the widths
+(M1 7.2 um against 8 um, M2 9.6 um against 8.8 um), and `signoff run signoff/ota.toml` now
+plants it and reports it caught by LVS.
+
 ## Results
 
 `signoff run signoff/ota.toml` ends SIGNOFF PASS: no DRC violation, LVS matched (70 devices and
