@@ -33,8 +33,14 @@ test: setup
 	python3 -m pytest -q tests
 
 # the drawn cores, redrawn every time from their scripts
+# klayout exits 0 when a script stops early (no PCell library on KLAYOUT_PATH, for one), so
+# each GDS is removed first and must be there afterwards.
 layout:
-	@for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
+	@for cell in $(DRAWN); do \
+		rm -f build/gds/$$cell.gds; \
+		klayout -zz -r layout/$$cell.py || exit 1; \
+		[ -s build/gds/$$cell.gds ] || { echo "layout/$$cell.py wrote no build/gds/$$cell.gds" >&2; exit 1; }; \
+	done
 
 # the Verilog-A model, compiled for ngspice
 model: build/model/harvester.osdi
