@@ -2,6 +2,13 @@ Limiter loop gain at 1 uA, 30 uA and 1 mA of shunt current
 
 .include benches/sources.spice
 
+* cells that the OTA's own configuration does not list; the harvester's supplies them itself
+.include cells/storage.spice
+.include cells/divider.spice
+.include cells/bias.spice
+.include cells/shunt.spice
+.include cells/pgood.spice
+
 * rectifier stand-in: a DC feed with the rectifier's output resistance near the clamp
 * The two ends come from the rout bench at every corner: 134.8 kohm at 0 dBm and ss_cold, and
 * 141.4 kohm at -10 dBm and ff_hot.
@@ -59,7 +66,9 @@ end
 alterparam rfeed = $resistance
 reset
 foreach point 1u 30u 1m
-  let guess = 0.3 + 0.25 * ($point gt 2u) + 0.25 * ($point gt 100u)
+  * The gate's guess at 1 uA is 0.35 V: from 0.3 V the operating point at ss_cold with every
+  * block extracted landed on the dead-pair state twelve times out of twelve steps.
+  let guess = 0.35 + 0.2 * ($point gt 2u) + 0.25 * ($point gt 100u)
   set guess_value = "$&guess"
   alterparam gateguess = $guess_value
   let target = $point

@@ -68,13 +68,15 @@ XMd2 cs store store store sg13_lv_pmos w=0.4u l=2u
 * mirror
 * 8 um long for gain: the clamp at 100 uA sits 6 to 11 mV above the onset. A 16 um mirror
 * halved that but raised the 0 dBm cold-start peak by 10 to 20 mV.
-* Drawn as four 0.5/8 um fingers in the order ABBA (A for M3) between two off fingers.
-XMd3 d1 gnd gnd gnd sg13_lv_nmos w=0.5u l=8u
+* Drawn as four 0.5/8 um fingers in the order ABBA (A for M3) between two off fingers, each in
+* its own diffusion and wholly on gnd: sharing the outer d1 strips, they leaked from d1 and
+* lowered the onset by 3 mV at ff_hot.
+XMd3 gnd gnd gnd gnd sg13_lv_nmos w=0.5u l=8u
 XM3_1 d1 d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
 XM4_1 out d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
 XM4_2 out d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
 XM3_2 d1 d1 gnd gnd sg13_lv_nmos w=0.5u l=8u
-XMd4 d1 gnd gnd gnd sg13_lv_nmos w=0.5u l=8u
+XMd4 gnd gnd gnd gnd sg13_lv_nmos w=0.5u l=8u
 
 * Miller compensation, 1 pF and 2 Mohm
 * 1 pF keeps 55 to 75 degrees at 1 uA of shunt current; with 0.5 pF ff_hot fell to 45.

@@ -25,6 +25,9 @@ INP_Y, SHIELD_Y, INN_Y = -1.4, -2.2, -3.0
 MIRROR = (27.0, 10.0)
 MIRROR_RAIL = (12.0, 13.0)
 MIRROR_D1_Y, MIRROR_OUT_Y = 9.0, 8.2
+MIRROR_PITCH = 8.38
+DUMMY_GAP = 0.5
+OVERHANG = 0.07  # diffusion past an end strip
 
 # hold below the right end of the pair, with its channel of wires under it
 HOLD_X = 100.0
@@ -105,22 +108,30 @@ def main():
     bus(drawing, "Metal2", WELL[0], pair.gate_x(len(pair.gates) - 2) + 0.2, INN_Y)
     bus(drawing, "Metal2", WELL[0], STORE_X + 0.2, SHIELD_Y)
 
-    # mirror: ABBA between two off fingers, sources and off gates up into the tie rail
-    mirror = Fingers(drawing, "nmos", *MIRROR, 0.5, 8, 6)
-    drawing.pcell("ptap1", mirror.left - 1.0, MIRROR_RAIL[0], w=f"{mirror.right - mirror.left + 2.0:.2f}u",
-                  l=f"{MIRROR_RAIL[1] - MIRROR_RAIL[0]:.2f}u")
+    # mirror: ABBA, sources up into the tie rail
+    mirror = Fingers(drawing, "nmos", MIRROR[0] + MIRROR_PITCH, MIRROR[1], 0.5, 8, 4)
     ground = sum(MIRROR_RAIL) / 2
-    for index in (0, 2, 4, 6):
+    for index in (1, 3):
         mirror.strip_to(index, ground, metal="Metal1")
-    for index in (0, 5):
-        mirror.gate_to(index, ground, metal="Metal1")
-    for index in (1, 5):
+    for index in (0, 4):
         mirror.strip_to(index, MIRROR_D1_Y)
-    mirror.strip_to(3, MIRROR_OUT_Y)
-    for index in (1, 2, 3, 4):
+    mirror.strip_to(2, MIRROR_OUT_Y)
+    for index in range(4):
         mirror.gate_to(index, MIRROR_D1_Y)
-    bus(drawing, "Metal2", mirror.strip_x(1) - 0.2, mirror.strip_x(5) + 0.2, MIRROR_D1_Y)
-    bus(drawing, "Metal2", mirror.strip_x(3) - 0.2, 60.2, MIRROR_OUT_Y)
+    bus(drawing, "Metal2", mirror.strip_x(0) - 0.2, mirror.strip_x(4) + 0.2, MIRROR_D1_Y)
+    bus(drawing, "Metal2", mirror.strip_x(2) - 0.2, 60.2, MIRROR_OUT_Y)
+
+    # The off fingers have their own diffusion, wholly on gnd: sharing the outer d1 strips, they
+    # leaked from d1 at ff_hot and lowered the onset by 3 mV.
+    edge = mirror.left - OVERHANG
+    off_left = Fingers(drawing, "nmos", edge - DUMMY_GAP - (MIRROR_PITCH + 2 * OVERHANG + 0.16), MIRROR[1], 0.5, 8, 1)
+    off_right = Fingers(drawing, "nmos", mirror.right + OVERHANG + DUMMY_GAP, MIRROR[1], 0.5, 8, 1)
+    for dummy in (off_left, off_right):
+        for index in (0, 1):
+            dummy.strip_to(index, ground, metal="Metal1")
+        dummy.gate_to(0, ground, metal="Metal1")
+    drawing.pcell("ptap1", off_left.left - 1.0, MIRROR_RAIL[0], w=f"{off_right.right - off_left.left + 2.0:.2f}u",
+                  l=f"{MIRROR_RAIL[1] - MIRROR_RAIL[0]:.2f}u")
 
     # mirror to pair, on Metal3 across the well
     for x, low, high in ((44.0, D1_Y, MIRROR_D1_Y), (60.0, OUT_Y, MIRROR_OUT_Y)):
@@ -198,9 +209,9 @@ def main():
     drawing.rect("Metal5", STORE_X - 0.5, CAP_TOP - SMALL - 0.6, CC_X + CC_SIDE + 0.6, CAP_TOP + 0.6)
 
     # gnd: the mirror's rail to the hold's on Metal4
-    drawing.stack("Metal1", "Metal4", mirror.right + 0.5, ground)
+    drawing.stack("Metal1", "Metal4", off_right.right + 0.5, ground)
     drawing.stack("Metal1", "Metal4", GROUND_X, sum(HOLD_RAIL) / 2)
-    bus(drawing, "Metal4", mirror.right + 0.3, GROUND_X + 0.2, ground)
+    bus(drawing, "Metal4", off_right.right + 0.3, GROUND_X + 0.2, ground)
     column(drawing, "Metal4", GROUND_X, sum(HOLD_RAIL) / 2, ground)
 
     # ports
@@ -211,7 +222,7 @@ def main():
     drawing.label("Metal2", "nb", right - 0.6, NB_Y - 0.2, right, NB_Y + 0.2)
     drawing.label("Metal2", "hold", hold_left, HOLD_NET_Y - 0.2, hold_left + 0.6, HOLD_NET_Y + 0.2)
     drawing.label("Metal1", "store", left + 1.0, STORE_RAIL[0] + 0.2, left + 3.0, STORE_RAIL[1] - 0.2)
-    drawing.label("Metal1", "gnd", mirror.left, MIRROR_RAIL[0] + 0.2, mirror.left + 2.0, MIRROR_RAIL[1] - 0.2)
+    drawing.label("Metal1", "gnd", off_left.left, MIRROR_RAIL[0] + 0.2, off_left.left + 2.0, MIRROR_RAIL[1] - 0.2)
 
     drawing.write(OUTPUT)
     print(f"wrote {OUTPUT}")
