@@ -27,12 +27,12 @@ cap_cmim, as the cell has it.
 ## Checks
 
 `signoff run signoff/storage.toml` ended SIGNOFF PASS: no DRC violation, LVS matched (40
-devices and 2 ports), the capacitance row met at the three corners, and the storage_unit fault
-caught.
+devices and 2 ports), the capacitance rows met, and the storage_unit fault caught.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| capacitance (pF), row capacitance, 176 to 224 | 201.02 | 220.99 | 181.06 |
+| capacitance (pF) | 201.02 | 220.99 | 181.06 |
+| its row | 197 to 203 | 216.7 to 223.3 | 177.3 to 182.7 |
 
 These come from the extracted storage (`benches/storage.sp`): 1 uA from a 1.2 V source into
 store, and the capacitance from the rise between 2 and 10 us. The units hold 200.4 pF at tt
@@ -46,10 +46,11 @@ MIM's area capacitance by 1.1 at ss_cold and by 0.9 at ff_hot.
 
 ## Failures met while drawing
 
-**The capacitance row at 10%.** The first row asked for 200 pF within 10%, and it missed at
-ss_cold with 220.99 pF. The kit's corners move the area capacitance by 10% either way, so such
-a row leaves the drawing 0.13 pF of room in all, between 199.31 and 199.44 pF of units. We kept
-the units of the cell and allowed 12% in the row, whose reason says so.
+**The capacitance row.** The first row asked for 200 pF within 10% at every corner and missed at
+ss_cold with 220.99 pF, since the kit's cap corners alone move the MIM by 10% either way. A second
+row of 12% passed, and also passed a drawing of 39 units (196.0, 215.5 and 176.5 pF), so it
+could not see a lost unit. The storage now has one row a corner, 200 pF times the kit's factor
+(1.0, 1.1 and 0.9) within 1.5%, which a unit more or less (2.5%) fails.
 
 DRC and LVS passed at the first run of the script.
 
@@ -59,15 +60,18 @@ DRC and LVS passed at the first run of the script.
 in the third row from the bottom, so its top plate floats. It applies cleanly to the committed
 tree. In a copy with the patch applied and the layout redrawn, LVS failed ("cap_cmim: 2 in the
 layout, 1 in the schematic (parallel ones as one)", with the floating plate as an unmatched
-net), so the fault is listed with `fails = "lvs"`. The capacitance row would not catch it, since
-195 pF is well within its limits. `signoff run signoff/storage.toml` plants it and reports it
+net), so the fault is listed with `fails = "lvs"`. The capacitance rows would catch it too (a
+unit is 2.5%), but LVS names the floating plate. `signoff run signoff/storage.toml` plants it and reports it
 caught by LVS.
 
 ## Open
 
-TopMetal1 covers 91% of the block (134,620 of 148,163 um2), and the kit asks for at most
-70% over the chip (TM1.d). signoff runs density rules only on a finished tile, so this is for
-the core's floorplan to balance.
+TopMetal1 covers 91% of the block (134,620 of 148,163 um2), and the kit asks for at most 70%
+over the chip (TM1.d). Over the seven drawn blocks it is 167,143 of 209,518 um2 of outline
+(79.8%), and their MIM adds up to 166,525 um2, 95% of the 174,800 um2 that the kit recommends
+as the most on a chip (MIM.gR): the storage 133,356 um2, the rectifier 18,930 and the OTA
+14,019. signoff runs density rules only on a finished tile, so this stands in
+`signoff/pending` for the core's floorplan.
 
 ## In the harvester
 
