@@ -98,14 +98,15 @@ CROSSING_BENCHES := pce953 leakage loop iq pgood rfremove
 
 crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
 
-$(addprefix crossing-,$(CROSSING_BENCHES)): crossing-%: setup
+$(addprefix crossing-,$(CROSSING_BENCHES)): crossing-%: setup layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
 		signoff sim $(EXTRA) $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
 		grep -E "^$* $$corner" build/crossings/$*.$$corner.log || echo "$* $$corner: no figure (build/crossings/$*.$$corner.log)"; \
 	done
 
-# limiter design benches: output resistance, block bench, second states (make -j3 limiter-benches)
+# limiter design benches: output resistance, block bench, second states (make -j3 limiter-benches),
+# on the schematics, since limiter and limstate read the shunt's current by device name
 LIMITER_BENCHES := rout limiter limstate
 
 .PHONY: limiter-benches $(addprefix limiter-,$(LIMITER_BENCHES))
@@ -115,7 +116,7 @@ limiter-benches: $(addprefix limiter-,$(LIMITER_BENCHES))
 $(addprefix limiter-,$(LIMITER_BENCHES)): limiter-%: setup
 	@mkdir -p build/extra
 	@for corner in tt ss_cold ff_hot; do \
-		signoff sim $(EXTRA) $* --corner $$corner --samples 0 > build/extra/$*.$$corner.log 2>&1; \
+		signoff sim $(EXTRA) $* --corner $$corner --samples 0 --schematic > build/extra/$*.$$corner.log 2>&1; \
 		grep -E "^$* $$corner" build/extra/$*.$$corner.log || echo "$* $$corner: no figure (build/extra/$*.$$corner.log)"; \
 	done
 
