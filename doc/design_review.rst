@@ -19,6 +19,18 @@ had no part in the plan's revision then read the specification, the revised plan
 hand calculation (R24 to R27). The plan was changed for each before the limiter was rebuilt,
 and the rows below were entered with the rebuilt limiter.
 
+A fourth round (R28 to R37) read the five newly drawn blocks (OTA, bias, power-good, divider and
+storage) up to commit 950a412: their cells, layout scripts, benches, configurations, planted
+faults and layout notes, against the specification and the plan's Layout, Faults and Budgets
+sections. Its reviewer had no part in the drawing. The blocks were extracted with ``signoff
+extract`` and each node's capacitance was summed from the extracted netlists; the matching orders
+were read from the scripts, the TopMetal1 and MIM areas of the seven GDS files measured with
+klayout.db, limstatic run with 30 samples at ff_hot with every block extracted, and the run times
+read from scratch runs with every block extracted. The kit's rhigh model carries its body
+capacitance at its ends, so the divider's floating body nets drop nothing, and the store current
+in the storage's TopMetal1 spine (at most 90 uA on a 0 dBm rise) raised no finding. Each row was
+worked before the harvester's configuration was run in CI with every block extracted.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -258,3 +270,102 @@ and the rows below were entered with the rebuilt limiter.
        and carries at most 1% of the tail at the onset; the loop bench leaves it live.
      - limstatic (limiter_hold_onset, 30 samples at each corner); loop at every corner
        (limiter_pm)
+   * - R28
+     - With every block extracted and 30 samples, limiter_onset at ff_hot reads 1.20864 V at its
+       worst sample, under 1.21 V. The drawn OTA's nominal onset at ff_hot is 1.2183 V against
+       1.2214 V on the landed cell, and the OTA's own row ran without samples, so it passed.
+     - blocking
+     - The mirror's two off fingers shared the outer d1 strips and leaked from d1 at 85 C, which
+       lowered the onset by 3.1 mV (1.2184 V with them, 1.2215 V without, schematic, ff_hot). Each
+       now has its own diffusion, wholly on gnd. The OTA's own onset row runs 30 samples, and it
+       gained the loop bench's phase-margin row.
+     - limstatic, 30 samples at every corner (limiter_onset, limiter_clamp100), in
+       ``signoff/harvester.toml`` and ``signoff/ota.toml``
+   * - R29
+     - The run-time budget breaks. The harvester holds about 200 MOS with every block extracted,
+       where it held about 100. load200k at ss_cold on the deck of 950a412 had run 25 min when it
+       was stopped, one pgood sample took 61 s against 27 to 38 s, coldstart0 at tt 559 s against
+       349 s; CI would take 32 to 42 min. The layout keys had gone into
+       ``signoff/harvester.toml`` (commit ee05931) before that timing run ended.
+     - blocking
+     - load200k starts its search where it ends at tt (0.171 V, 1.225 V) with the gate at 0.4 V,
+       and its settled runs last 4 us, with the gate carried from run to run. pgood ramps at
+       10 mV/us on 50 ns steps, a third of the time, with 30 of 30 samples run at every corner.
+     - the run times of report.json and of each bench in the README, from the CI run with every
+       block extracted
+   * - R30
+     - The divider's own row held tap_lim alone. A tap_pg slip by one unit, made in the script, the
+       netlist and the drawing alike, passes LVS and scales power-good's rise by 27/26: the 1.087
+       to 1.114 V of the README's 30 samples at tt would read about 1.129 to 1.157 V, inside
+       pg_rise, so CI passes it (a hand calculation, not simulated).
+     - serious
+     - A tap_pg_ratio row (27/45 within 1%) and a planted fault that moves tap_pg by one unit in
+       all three files.
+     - ``signoff/divider.toml`` (tap_pg_ratio, fault divider_pg_tap)
+   * - R31
+     - No figure holds the wiring between blocks. Every fF on the shunt gate raises the 0 dBm
+       restart peak by about 0.45 mV (clamp, tt), and clamp_store keeps about 11 mV, some 25 fF of
+       route from OTA to shunt; the limiter_turn_on start at ff_hot_low kept 0.8 mV on the
+       schematic.
+     - serious
+     - The core's assembly keeps the gate route short (the shunt beside the OTA's out pin) and
+       tap_lim beside a store shield, and the core's own row is run on the extracted macro.
+       rfremove at ff_hot_low was run again with every block extracted.
+     - open: the core is not yet assembled; rfremove at ff_hot_low in ``extra/harvester.toml``
+       (limiter_turn_on in ``signoff/pending``)
+   * - R32
+     - The blocks' own rows cannot see what the drawing put at risk. The OTA's was one DC sweep
+       without samples, and power-good's ramp rises 26 times slower than a 0 dBm start, so neither
+       the first OTA drawing (35 fF on out) nor the first power-good drawing (pg at half of store at
+       0.2 V in the 0 dBm cold start) would fail them.
+     - serious
+     - The OTA's configuration holds its onset with 30 samples and the loop's phase margin. A
+       power-good row on a 0 dBm-like rise was not added: the harvester's coldstart0 rows, on the
+       extracted comparator, hold that case.
+     - ``signoff/ota.toml`` (limiter_onset with samples, limiter_pm); coldstart0 in the
+       harvester (harvest_0dbm, cold0_rise_shunt)
+   * - R33
+     - The cells lost their estimated wire loads, and the configurations outside CI simulated the
+       five blocks as bare schematics, with 0 fF on the shunt gate.
+     - serious
+     - ``extra/harvester.toml`` and ``extra/datasheet.toml`` list every drawn block with its
+       layout; the limiter's design benches, which read the shunt's current by device name, run
+       with ``--schematic``.
+     - the crossings (``make crossings``); rfremove at ff_hot_low run again
+   * - R34
+     - The seven blocks hold 167,143 um2 of TopMetal1 over 209,518 um2 of outline (79.8%), over
+       the kit's 70% global density (TM1.d), and 166,525 um2 of MIM, 95% of the 174,800 um2 that
+       the kit recommends on a chip (MIM.gR). The storage note counted 152,286 um2.
+     - serious
+     - The figures stand in ``signoff/pending`` (storage_topmetal1_density) for the core's
+       floorplan, and the storage note is corrected.
+     - open: no density check is run on a block (``signoff/pending``)
+   * - R35
+     - The storage row allowed 12% after a 10% row missed at ss_cold, and it passed a drawing of
+       39 units (196.0, 215.5 and 176.5 pF). The bias row's 2.0 to 2.45 is the measured 2.20 to
+       2.25 widened by 10%.
+     - minor
+     - The storage has one row a corner, 200 pF times the kit's cap factor (1.0, 1.1, 0.9) within
+       1.5%, which one unit more or less fails. The bias row was left as it is: a lost finger
+       (1.1 or 4.5) lies far outside it, and the comparator's and the limiter's rows hold the
+       currents' effect.
+     - ``signoff/storage.toml`` (capacitance_tt, capacitance_ss_cold, capacitance_ff_hot);
+       ``signoff/bias.toml`` (pg_ratio)
+   * - R36
+     - Nothing guards the OTA's hold port once it leaves the leaf cells: left open in the core, Mh
+       and Mg float and nothing holds the gate in the pair's dead zone (R20, R27). The plan's
+       block table already allows a hold port with a bench that needs it.
+     - minor
+     - The core ties hold to gnd inside the macro, so its LVS checks it. The pending item on the
+       plan's port list was removed.
+     - open: the core's LVS, once assembled
+   * - R37
+     - LVS merges parallel fingers, so no check sees the matching order: exchanging two letters of
+       the OTA's pair order keeps 20 and 22 fingers and passes LVS and every row, and the same
+       holds for power-good's cross-coupled row. The bias row places the reference and nb_ota
+       about 31 um apart.
+     - minor
+     - A test reads the OTA pair's order and power-good's cross-coupled order and checks the
+       finger counts and that both sides share a centroid. The mirror's and the bias row's orders
+       are written as wiring loops and have no such test.
+     - ``tests/test_layout_matching.py``
