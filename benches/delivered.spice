@@ -1,10 +1,11 @@
 * Source search for a set delivered power, shared by pce953 and load200k
 * The deck sets target (W), amplitude (V peak), start (V), ceiling (V, the highest start of any
-* run), settle_us (4, 8 or 12, the length of a settled run) and coarse (1 for steps of at most
+* run), settle_us (4 or 8, the length of a settled run) and coarse (1 for steps of at most
 * 40 ps, 0 for 20 ps) in a .control block ahead of this
 * include, and writes its table afterwards when settled is 1, from the vectors of the last run.
-* A deck that also sets gate_node, the limiter's gate, pins it at the parameter gstart, and
-* each run starts it where the run before left it, as it starts the store.
+* A deck that also sets gate_node, the limiter's gate, pins it at the parameter gstart, from
+* gate_start (V, or gnd if unset) in the first run and where the run before left it in each
+* later one, as it starts the store.
 * In an included file ngspice takes a $ after a blank for the start of a comment, so every
 * substitution here follows a bracket, an equals sign or a quote.
 
@@ -14,9 +15,20 @@ set settled = 0
 set log_slope = 2
 set last = 0
 set gstart = 0
+if ($?gate_start)
+  set gstart = "$gate_start"
+end
 
 * Short runs bring the source within 0.03 dB of its target, well inside the settled runs' 0.07 dB,
-* because a settled run that misses costs eight short ones.
+* because a settled run that misses costs several short ones. A deck on coarse steps may set
+* short_runs to 1 for short runs of 1 us in place of 1.5 us, and search_db to accept a short run
+* at more than 0.03 dB.
+if ($?search_db)
+  let search_limit = ($search_db)
+else
+  let search_limit = 0.03
+end
+set search_limit_db = "$&search_limit"
 repeat 8
   if ($found = 0)
     alterparam vpk=$amplitude
@@ -25,18 +37,34 @@ repeat 8
       alterparam gstart=$gstart
     end
     reset
-    if ($coarse = 1)
-      tran 20p 1.5u 0 40p
+    let power_from = 1e-6
+    let stop = 1.5e-6
+    let spacing = 0.5e-6
+    if ($?short_runs)
+      tran 20p 1u 0 40p
+      let power_from = 0.6e-6
+      let stop = 1e-6
+      let spacing = 0.3e-6
     else
-      tran 20p 1.5u 0 20p
+      if ($coarse = 1)
+        tran 20p 1.5u 0 40p
+      else
+        tran 20p 1.5u 0 20p
+      end
     end
+    * three levels 0.1 us long, equally spaced, the last at the end of the run
+    let late_from = stop - 0.1e-6
+    let middle_to = stop - spacing
+    let middle_from = middle_to - 0.1e-6
+    let early_to = middle_to - spacing
+    let early_from = early_to - 0.1e-6
     let power = v(rf) * i(v.xsource.vport)
-    meas tran delivered avg power from=1u to=1.5u
-    meas tran early avg v(store) from=0.4u to=0.5u
-    meas tran middle avg v(store) from=0.9u to=1u
-    meas tran late avg v(store) from=1.4u to=1.5u
+    meas tran delivered avg power from=$&power_from to=$&stop
+    meas tran early avg v(store) from=$&early_from to=$&early_to
+    meas tran middle avg v(store) from=$&middle_from to=$&middle_to
+    meas tran late avg v(store) from=$&late_from to=$&stop
     if ($?gate_node)
-      meas tran gate_late avg v($gate_node) from=1.4u to=1.5u
+      meas tran gate_late avg v($gate_node) from=$&late_from to=$&stop
       set gstart = "$&gate_late"
     end
 
@@ -89,7 +117,7 @@ repeat 8
     set last_amplitude = "$&log_amplitude"
     set last_power = "$&log_power"
     set log_slope = "$&slope"
-    if error < 0.03
+    if error < ($search_limit_db)
       set found = 1
       set start = "$&level"
     else
@@ -112,8 +140,8 @@ repeat 5
     end
     reset
     if ($coarse = 1)
-      if ($settle_us = 12)
-        tran 20p 12u 0 40p
+      if ($settle_us = 4)
+        tran 20p 4u 0 40p
       else
         tran 20p 8u 0 40p
       end

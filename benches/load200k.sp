@@ -3,7 +3,7 @@ load200k: -12 dBm delivered at 953 MHz into 200 kohm, whole harvester
 .include benches/sources.spice
 .include cells/harvester.spice
 
-.param vpk=0.16 vstart=1.2 gstart=0
+.param vpk=0.171 vstart=1.225 gstart=0.35
 
 Xsource rf 0 rfsource vpk={vpk} freq=953e6 ramp=20n
 Xchip rf store pg vref ibias 0 harvester
@@ -13,8 +13,8 @@ Rload store 0 200k
 
 * Each run starts from the operating point with store pinned at vstart, the pumped nodes at their
 * share of it and the shunt gate at gstart, each through 1 ohm that lets go over the first
-* nanosecond. The first run starts the gate at gnd, the limiter at rest, and each later one where
-* the run before left it (gate_node below). With the gate at gnd in every run, the store sat at
+* nanosecond. The first run starts the gate at 0.35 V, near its level at the clamp, and each later
+* one where the run before left it (gate_node below). With the gate at gnd in every run, the store sat at
 * the clamp in each settled run with the limiter rising from rest, still drifting 0.16 to 0.25%
 * per microsecond at 12 us, and five settled runs took longer than signoff's 30 minutes at tt
 * and ss_cold. With .ic on these nodes the operating point failed at ss_cold, and the
@@ -37,15 +37,23 @@ Bpina3 xchip.xrect.a3 0 I = release() * (v(xchip.xrect.a3) - {5 * vstart / 6})
 set wr_singlescale
 set wr_vecnames
 set target = 6.30957e-5
-set amplitude = 0.16
-set start = 1.2
+set amplitude = 0.171
+set start = 1.225
 
-* The limiter settles over about 10 us at a few uA of shunt current, so the settled runs last
-* 12 us, on steps of up to 40 ps. A run starts no higher than 1.25 V.
+* The search starts where it ends at tt (0.171 V, 1.225 V), its short runs last 1 us and stop
+* within 0.05 dB, and settled runs last 4 us on steps of up to 40 ps. This keeps the bench under
+* 20 minutes with every block extracted, where a microsecond of simulated time takes about two
+* minutes at ss_cold beside seven other runs; with 1.5 us short runs to 0.03 dB and 12 us settled
+* runs it had passed 25 minutes. The gate is carried from run to run, so the limiter starts near
+* its level and the store drifts by well under the 0.1% per us that a settled run allows. A run
+* starts no higher than 1.25 V.
 set ceiling = 1.25
-set settle_us = 12
+set settle_us = 4
 set coarse = 1
 set gate_node = xchip.gate
+set gate_start = 0.35
+set short_runs = 1
+set search_db = 0.05
 .endc
 
 .include benches/delivered.spice
