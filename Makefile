@@ -34,11 +34,15 @@ test: setup
 
 # the drawn cores, redrawn every time from their scripts
 # klayout exits 0 when a script stops early (no PCell library on KLAYOUT_PATH, for one), so
-# each GDS is removed first and must be there afterwards.
+# each GDS is removed first and must be there afterwards. The kit's PCell library writes and
+# removes a file of its own in the temporary folder, so two drawings at once (the faults of two
+# configurations in CI, each in its own copy of the tree) broke each other there: each tree
+# draws with a temporary folder of its own.
 layout:
+	@mkdir -p build/tmp
 	@for cell in $(DRAWN); do \
 		rm -f build/gds/$$cell.gds; \
-		klayout -zz -r layout/$$cell.py || exit 1; \
+		TMPDIR="$(CURDIR)/build/tmp" klayout -zz -r layout/$$cell.py || exit 1; \
 		[ -s build/gds/$$cell.gds ] || { echo "layout/$$cell.py wrote no build/gds/$$cell.gds" >&2; exit 1; }; \
 	done
 
