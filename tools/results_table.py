@@ -10,6 +10,9 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
+# the project's cells, as the harvester's configuration lists them
+CELLS = ["lmatch", "rectifier", "wells", "storage", "divider", "ota", "shunt", "pgood", "bias"]
+
 
 def limit(row):
     parts = []
@@ -42,23 +45,31 @@ def printed(spec_folder, row, corner):
 
 
 def drawn(spec_folder, row):
-    """The cores that a row's bench simulated extracted, from the cells signoff gave its runs."""
+    """The cores that a row's bench simulated extracted, and the project's cells it held as
+    netlists, from the cells signoff gave its runs."""
     bench = row["figure"].split(".")[0]
-    found = set()
+    extracted, held = set(), set()
     for cells in (spec_folder / bench).glob("*/cells.spice"):
-        found.update(re.findall(r"^\* (\w+), extracted by Magic$", cells.read_text(), re.M))
-    return sorted(found)
+        text = cells.read_text()
+        extracted.update(re.findall(r"^\* (\w+), extracted by Magic$", text, re.M))
+        held.update(name for name in re.findall(r"^\.subckt (\w+)", text, re.M) if name in CELLS)
+    return sorted(extracted), sorted(held - extracted)
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def source(netlists, cores, bench=""):
-    """What a row's figures come from: the schematic, or extracted cores among schematic blocks."""
+    """What a row's figures come from: the schematic, or extracted cores and cells held as netlists."""
     if not netlists:
         return "not built"
     if bench == "model":
         return "Verilog-A model against " + source(netlists, cores)
-    if cores:
-        named = cores[0] if len(cores) == 1 else ", ".join(cores[:-1]) + " and " + cores[-1]
-        return "extracted " + named + ", other blocks schematic"
+    extracted, held = cores if cores else ([], [])
+    if extracted:
+        text = "extracted " + listed(extracted)
+        return text + (f"; {listed(held)} as netlists" if held else "")
     return ", ".join(sorted("extracted" if name == "layout" else name for name in netlists))
 
 
@@ -96,7 +107,7 @@ def datasheet(values_path, *configs):
         low, high = (f"{min(values):.4g}", f"{max(values):.4g}") if len(values) > 1 else ("", "")
         samples = sum(len(found[(row["name"], corner)]) for corner in corners)
         where = ", ".join(corners) + (f" ({samples} samples)" if samples > len(corners) else "")
-        cores = drawn(Path(values_path).parent, row) if sources[row["name"]] else []
+        cores = drawn(Path(values_path).parent, row) if sources[row["name"]] else None
         print(
             f"| {row.get('about', row['name'])} | {row['name']} | {low} | {typ} | {high} | {row.get('unit', '')} "
             f"| {limit(row)} | {where} | {source(sources[row['name']], cores, row['figure'].split('.')[0])} |"
@@ -116,7 +127,7 @@ def main(values_path, *configs):
                 cells.append("")
             else:
                 cells.append("no figure")
-        cores = drawn(Path(values_path).parent, row) if sources[row["name"]] else []
+        cores = drawn(Path(values_path).parent, row) if sources[row["name"]] else None
         print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {source(sources[row['name']], cores, row['figure'].split('.')[0])} |")
 
 
