@@ -77,8 +77,13 @@ repeat 8
     if level < 0.5 * late | level > 2 * late
       let level = late
     end
+    * A level past the ceiling means the store was still moving fast, often with the limiter
+    * catching up, so such a run does not end the search even on target: the next one starts at
+    * the ceiling and reads the level again, which is cheaper than a settled run that misses.
+    let capped = 0
     if level > ($ceiling)
       let level = ($ceiling)
+      let capped = 1
     end
 
     * Damped step: the power's slope against amplitude on a log scale comes from the last two
@@ -117,7 +122,7 @@ repeat 8
     set last_amplitude = "$&log_amplitude"
     set last_power = "$&log_power"
     set log_slope = "$&slope"
-    if error < ($search_limit_db)
+    if error < ($search_limit_db) & capped < 0.5
       set found = 1
       set start = "$&level"
     else

@@ -27,19 +27,19 @@ module harvester(store, pg, gnd);
     parameter real vknee = 0.02 from (0:inf);
 
     // housekeeping: divider, bias, limiter's OTA and power-good
-    parameter real ghk = 0.8397e-6 from [0:inf);       // the divider and the branches' slope
-    parameter real ihk = 0.3761e-6 from [0:inf);       // bias branches, once on
-    parameter real von = 0.8;
-    parameter real vhk = 0.415 from (0:inf);
+    parameter real ghk = 0.5956e-6 from [0:inf);       // the divider and the branches' slope
+    parameter real ihk = 0.2874e-6 from [0:inf);       // bias branches, once on
+    parameter real von = 0.335;
+    parameter real vhk = 0.1 from (0:inf);
 
     // limiter
-    parameter real vclamp = 1.2296;
-    parameter real gclamp = 0.1323 from [0:inf);
-    parameter real vsoft = 1.253e-3 from (0:inf);
+    parameter real vclamp = 1.2286;
+    parameter real gclamp = 0.1758 from [0:inf);
+    parameter real vsoft = 1.128e-3 from (0:inf);
 
     // power-good
-    parameter real vrise = 1.1002;
-    parameter real vfall = 0.8990;
+    parameter real vrise = 1.1127;
+    parameter real vfall = 0.8869;
     parameter real vwidth = 0.005 from (0:inf);
     parameter real tpg = 50e-9 from (0:inf);
     parameter real rpg = 1e3 from (0:inf);

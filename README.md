@@ -21,45 +21,46 @@ harvester and how to use it in a system simulation.
 ## Results
 
 Every row of the specification and every own row of the design, from the CI run of `.ci/run` on
-a clean clone of commit 2c951c5 (8 cores, an empty HOME, `CI=true`), which ran `make check`. The
-rectifier and the shunt are simulated as extracted from their drawn layouts (capacitance only) in
-every bench that holds them, and every other block (divider, OTA, power-good, bias, storage,
-wells, match) as its schematic. The table is typed out by `tools/results_table.py` from that
-run's `build/signoff/harvester/spec/values.csv`, and its last column names the extracted cores
-that each row's bench simulated. The harvester's configuration ends `SIGNOFF OPEN`, so the design
-is not signed off: every item that is not met stands in `signoff/pending` with its reason. The
-rows below the locked ones (from shunt_end on) are the design's own.
+a clean clone of commit 5f91e99 (8 cores, an empty HOME, `CI=true`), which ran `make check`.
+Every on-chip block (rectifier, shunt, OTA, power-good, divider, bias mirror and storage) is
+simulated as extracted from its drawn layout (capacitance only) in every bench that holds it;
+the off-core match (lmatch) and the wells' junction capacitance (wells) are netlists. The table
+is typed out by `tools/results_table.py` from that run's
+`build/signoff/harvester/spec/values.csv`, and its last column names the extracted blocks and
+the netlists that each row's bench held. The harvester's configuration ends `SIGNOFF OPEN`, so
+the design is not signed off: every item that is not met stands in `signoff/pending` with its
+reason. The rows below the locked ones (from shunt_end on) are the design's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| pce | ≥ 10 % | 14.36 | 11.46 | 18.78 | extracted rectifier, other blocks schematic |
-| pce_stretch | ≥ 25 % | 14.36 |  |  | extracted rectifier, other blocks schematic |
-| band_880 | ≥ 12 % | 12.69 |  |  | extracted rectifier, other blocks schematic |
-| band_960 | ≥ 12 % | 12.83 |  |  | extracted rectifier, other blocks schematic |
-| vout_200k | ≥ 0.8 V | 1.225 | 1.226 | 1.226 | extracted rectifier and shunt, other blocks schematic |
-| clamp_store | ≤ 1.3 V | 1.293 | 1.284 | 1.291 | extracted rectifier and shunt, other blocks schematic |
-| clamp_device | ≤ 1.5 V | 1.143 | 1.187 | 1.081 | extracted rectifier and shunt, other blocks schematic |
-| leakage | ≤ 50 nA | 5.795 | 1.647 | 21.64 | extracted rectifier, other blocks schematic |
-| pg_rise | ≥ 1 and ≤ 1.2 V | 1.087 to 1.114 (30 samples) | 1.078 to 1.107 (30 samples) | 1.079 to 1.103 (30 samples) | extracted rectifier and shunt, other blocks schematic |
-| pg_hysteresis | ≥ 0.1 V | 0.1865 (worst of 30 samples) | 0.1681 (worst of 30 samples) | 0.1724 (worst of 30 samples) | extracted rectifier and shunt, other blocks schematic |
-| iq | ≤ 1.5 uA | 0.994 |  |  | extracted shunt, other blocks schematic |
-| harvest | ≤ 100 us | 10.42 | 13.19 | 8 | extracted rectifier and shunt, other blocks schematic |
-| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.11 |  |  | extracted rectifier and shunt, other blocks schematic |
-| limiter_pm | ≥ 45 deg | 63.14 | 72.25 | 56.17 | extracted shunt, other blocks schematic |
-| model_agreement | ≤ 1 | 0.6851 |  |  | Verilog-A model against extracted rectifier and shunt, other blocks schematic |
-| shunt_end | ≥ 10 uA | 135.1 | 131.3 | 140.9 | extracted rectifier and shunt, other blocks schematic |
-| harvest_0dbm | ≤ 100 us | 1.615 | 1.852 | 1.364 | extracted rectifier and shunt, other blocks schematic |
-| cold0_sag | ≤ 30 mV | 0 | 0 | 0 | extracted rectifier and shunt, other blocks schematic |
-| cold0_end | ≥ 1.2 V | 1.23 | 1.236 | 1.229 | extracted rectifier and shunt, other blocks schematic |
-| cold0_rise_shunt | ≤ 5 uA | 0.2815 | 0.1373 | 0.6475 | extracted rectifier and shunt, other blocks schematic |
-| iq_corners | ≤ 1.5 uA |  | 0.8744 | 1.308 | extracted shunt, other blocks schematic |
-| harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.108 | 1.09 | extracted rectifier and shunt, other blocks schematic |
-| well_min_pce | ≥ -0.1 V | -0.04428 | -0.04173 | -0.04187 | extracted rectifier, other blocks schematic |
-| well_min_clamp | ≥ -0.1 V | -0.2589 | -0.2972 | -0.2095 | extracted rectifier and shunt, other blocks schematic |
-| limiter_onset | ≥ 1.21 V | 1.215 (worst of 30 samples) | 1.217 (worst of 30 samples) | 1.213 (worst of 30 samples) | extracted shunt, other blocks schematic |
-| limiter_clamp100 | ≤ 1.245 V | 1.237 (worst of 30 samples) | 1.238 (worst of 30 samples) | 1.238 (worst of 30 samples) | extracted shunt, other blocks schematic |
-| limiter_clamp | ≤ 1.28 V | 1.244 (worst of 30 samples) | 1.243 (worst of 30 samples) | 1.246 (worst of 30 samples) | extracted shunt, other blocks schematic |
-| limiter_hold_onset | ≤ 1 % | 0.01261 (worst of 30 samples) | 2.546e-05 (worst of 30 samples) | 0.7196 (worst of 30 samples) | extracted shunt, other blocks schematic |
+| pce | ≥ 10 % | 14.36 | 11.46 | 18.78 | extracted rectifier and storage; lmatch and wells as netlists |
+| pce_stretch | ≥ 25 % | 14.36 |  |  | extracted rectifier and storage; lmatch and wells as netlists |
+| band_880 | ≥ 12 % | 12.69 |  |  | extracted rectifier and storage; lmatch and wells as netlists |
+| band_960 | ≥ 12 % | 12.83 |  |  | extracted rectifier and storage; lmatch and wells as netlists |
+| vout_200k | ≥ 0.8 V | 1.224 | 1.225 | 1.223 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| clamp_store | ≤ 1.3 V | 1.289 | 1.283 | 1.291 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| clamp_device | ≤ 1.5 V | 1.142 | 1.186 | 1.081 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| leakage | ≤ 50 nA | 5.795 | 1.647 | 21.64 | extracted rectifier; lmatch and wells as netlists |
+| pg_rise | ≥ 1 and ≤ 1.2 V | 1.102 to 1.129 (30 samples) | 1.089 to 1.121 (30 samples) | 1.088 to 1.109 (30 samples) | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| pg_hysteresis | ≥ 0.1 V | 0.2171 (worst of 30 samples) | 0.1911 (worst of 30 samples) | 0.1914 (worst of 30 samples) | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| iq | ≤ 1.5 uA | 0.9864 |  |  | extracted bias, divider, ota, pgood, shunt and storage |
+| harvest | ≤ 100 us | 10.94 | 13.65 | 8.24 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| harvest_release_tt | ≥ 1 and ≤ 1.2 V | 1.139 |  |  | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| limiter_pm | ≥ 45 deg | 61.58 | 70.51 | 55.33 | extracted bias, divider, ota, pgood, shunt and storage |
+| model_agreement | ≤ 1 | 0.6198 |  |  | Verilog-A model against extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| shunt_end | ≥ 10 uA | 133.8 | 129 | 140.4 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| harvest_0dbm | ≤ 100 us | 1.729 | 1.967 | 1.464 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| cold0_sag | ≤ 30 mV | 0.1531 | 0.3454 | 0 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| cold0_end | ≥ 1.2 V | 1.228 | 1.234 | 1.228 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| cold0_rise_shunt | ≤ 5 uA | 0.2709 | 0.1139 | 0.9007 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| iq_corners | ≤ 1.5 uA |  | 0.8754 | 1.276 | extracted bias, divider, ota, pgood, shunt and storage |
+| harvest_release | ≥ 1 and ≤ 1.2 V |  | 1.132 | 1.115 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| well_min_pce | ≥ -0.1 V | -0.04427 | -0.04173 | -0.04187 | extracted rectifier and storage; lmatch and wells as netlists |
+| well_min_clamp | ≥ -0.1 V | -0.259 | -0.2973 | -0.2095 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| limiter_onset | ≥ 1.21 V | 1.213 (worst of 30 samples) | 1.215 (worst of 30 samples) | 1.212 (worst of 30 samples) | extracted bias, divider, ota, shunt and storage |
+| limiter_clamp100 | ≤ 1.245 V | 1.237 (worst of 30 samples) | 1.237 (worst of 30 samples) | 1.238 (worst of 30 samples) | extracted bias, divider, ota, shunt and storage |
+| limiter_clamp | ≤ 1.28 V | 1.242 (worst of 30 samples) | 1.241 (worst of 30 samples) | 1.246 (worst of 30 samples) | extracted bias, divider, ota, shunt and storage |
+| limiter_hold_onset | ≤ 1 % | 0.01162 (worst of 30 samples) | 2.197e-05 (worst of 30 samples) | 0.6792 (worst of 30 samples) | extracted bias, divider, ota, shunt and storage |
 
 The drawn cores' own configurations both ended `SIGNOFF PASS` in the same run, with zero DRC
 errors, an LVS match and their rows met on the extracted core:
@@ -67,28 +68,46 @@ errors, an LVS match and their rows met on the extracted core:
 | Configuration | Row | tt | ss_cold | ff_hot | Area | Wiring capacitance |
 |---|---|---|---|---|---|---|
 | `signoff/rectifier.toml` | pce ≥ 10 % | 14.36 | 11.46 | 18.78 | 28,960 um2 | 301.9 fF |
-| `signoff/shunt.toml` | clamp_store ≤ 1.3 V | 1.296 | 1.286 | 1.295 | 42.0 um2 | 3.8 fF |
+| `signoff/shunt.toml` | clamp_store ≤ 1.3 V | 1.284 | 1.274 | 1.275 | 42.0 um2 | 3.8 fF |
+| `signoff/ota.toml` | limiter_onset ≥ 1.21 V | 1.215 (worst of 30) |  |  | 27,644 um2 | 401.6 fF |
+|  | limiter_pm ≥ 45 deg | 61.93 | 71.01 | 55.57 |  |  |
+| `signoff/bias.toml` | pg_ratio ≥ 2 and ≤ 2.45 x | 2.249 | 2.204 | 2.232 | 544 um2 | 26.8 fF |
+| `signoff/pgood.toml` | pg_rise ≥ 1 and ≤ 1.2 V | 1.105 | 1.109 | 1.069 | 2,482 um2 | 246.5 fF |
+| `signoff/divider.toml` | tap_lim_ratio ≥ 0.484 and ≤ 0.4938 V/V | 0.4889 | 0.4889 | 0.4889 | 1,685 um2 | 157.5 fF |
+|  | tap_pg_ratio ≥ 0.594 and ≤ 0.606 V/V | 0.6 | 0.6 | 0.6 |  |  |
+| `signoff/storage.toml` | capacitance_tt ≥ 197 and ≤ 203 pF | 201 |  |  | 148,162 um2 | 618.4 fF |
+|  | capacitance_ss_cold ≥ 216.7 and ≤ 223.3 pF |  | 221 |  |  |  |
+|  | capacitance_ff_hot ≥ 177.3 and ≤ 182.7 pF |  |  | 181.1 |  |  |
 
-The area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. In the
-shunt's configuration the rest of the harvester, the rectifier included, is schematic, which is
-why its clamp figures differ from the harvester's. In the same run the harvester's two faults
-were caught: the divider-tap fault, which moves the limiter's tap from 22 to 23 of the divider's
-45 units, by the iq row (1529 uA at tt in the patched copy), and the wells-to-ground fault,
-redrawn, by the leakage row. The rectifier's lost-strap fault was caught by its LVS.
+The area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. In each
+block's configuration only that block is extracted and the rest of its bench is schematic, which
+is why the shunt's clamp figures and the OTA's onset differ from the harvester's. The OTA's
+onset row holds 30 mismatch samples at each corner. In the same run every planted fault but one
+was caught: in the harvester the divider-tap fault (the limiter's tap moved from 22 to 23 of the
+divider's 45 units in the cell and the drawing) by the iq row, 1610 uA at tt in the patched
+copy, and the wells-to-ground fault, redrawn, by the leakage row; the divider's own tap_lim
+row caught the same tap fault; LVS caught the rectifier's lost strap, a pair of OTA input
+fingers drawn on the wrong side (ota_pair_finger), the bias mirror's nb_pg drain drawn on the
+reference (bias_finger), a cross-coupled unit of power-good drawn as a diode (pgood_load_unit)
+and a storage unit left floating (storage_unit). The divider's second fault, its tap_pg moved
+by one unit (divider_pg_tap), was not judged there: its copy's `make layout` failed in the
+kit's PCell library, whose temporary file another configuration's drawing had removed at the
+same moment. `make layout` now draws with a temporary folder of its own in each tree, and the
+fault is caught by the tap_pg_ratio row in `signoff run signoff/divider.toml`.
 
 The misses and thin margins, in short. pce_stretch is a stretch row, printed and not gating: it
 needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the kit. well_min_clamp
 is missed for about ten nanoseconds at the start of the 0 dBm cold run, before the coupling
 capacitors have charged; three attempts are in doc/notes/well-dip.md. clamp_store is met with
-7 mV to spare at tt: when a 0 dBm carrier arrives on a store at 1.18 V, the limiter's turn-on
-takes about 110 ns and the store overshoots the onset by some 70 mV. On the schematic rectifier
-at ff_hot the same start peaks 0.8 mV under the limit (doc/crossings.md); the item stands in
-`signoff/pending` as limiter_turn_on. iq at tt is 0.99 uA, over the plan's budget of 0.85 uA and
-under the 1.5 uA row. At ss_cold the operating points of five benches (clamp, load200k, loop, iq
-and 22 of the 30 pgood samples) converged only by ngspice's transient fallback, as signoff notes.
-Of these, the clamp bench's restart was read and starts at 1.1806 V with the gate at gnd, as
-meant, and in load200k only the first search run is affected, not the settled run that gives
-the figure; the others were not examined.
+9 to 17 mV to spare: when a 0 dBm carrier arrives on a store at 1.18 V, the limiter's turn-on
+takes about 110 ns and the store overshoots the onset by some 70 mV. The same start at ff_hot
+with the crossing's low supply (rfremove at ff_hot_low) peaks at 1.2937 V with every block
+extracted and at 1.2992 V on the schematic; the item stands in `signoff/pending` as
+limiter_turn_on. limiter_onset keeps 2 mV over its 1.21 V at the worst of 30 samples at tt and
+ff_hot. iq at tt is 0.99 uA, over the plan's budget of 0.85 uA and under the 1.5 uA row. At
+ss_cold the operating points of iq and of 25 of the 30 pgood samples converged only by ngspice's
+transient fallback, as signoff notes; iq reads its current after 300 us of settling and pgood
+starts from a store of zero, and their waveforms were not examined further.
 
 The housekeeping current of the iq row, block by block, from the zero-volt source in each
 block's store lead (`benches/iq.sp`, its log in the same CI run), with the store at 1.2 V:
@@ -97,16 +116,16 @@ block's store lead (`benches/iq.sp`, its log in the same CI run), with the store
 |---|---|---|---|
 | reference current (ibias) | 100.0 | 100.0 | 100.0 |
 | divider | 298.4 | 214.7 | 454.8 |
-| OTA (bias leg and tail) | 246.5 | 237.3 | 256.0 |
-| power-good (comparator and latch) | 347.6 | 322.3 | 393.3 |
-| shunt | 1.5 | 0.004 | 99.6 |
+| OTA (bias leg and tail) | 246.6 | 237.4 | 257.5 |
+| power-good (comparator and latch) | 339.9 | 323.2 | 362.0 |
+| shunt | 1.5 | 0.004 | 97.6 |
 | power-good's load (an inverter) | 0.05 | 0.001 | 4.2 |
 | storage | 0.0 | 0.05 | 0.0 |
 | bias mirror | 0 | 0 | 0 |
-| iq | 994.0 | 874.4 | 1308.1 |
+| iq | 986.4 | 875.4 | 1276.1 |
 
 The bias mirror's input is the reference current itself, so its lead carries nothing of its own.
-At ff_hot the shunt takes 99.6 nA at 1.2 V, 21 mV below the limiter's onset, where the OTA has
+At ff_hot the shunt takes 97.6 nA at 1.2 V, 21 mV below the limiter's onset, where the OTA has
 begun to lift its gate; at 1.0 V it takes its own off current, 22.9 nA.
 
 The CI run took 26 min 37 s, package installs, drawing, the Python tests and the three
@@ -154,11 +173,12 @@ The tests, which CI runs as `bash .ci/run`:
 make check
 ```
 
-`make check` draws both cores from their scripts (`make layout`), runs the Python tests and the
-own rule check (`make rules`), compiles the Verilog-A model (`make model`), and then
-`signoff run` on every configuration in `signoff/`, side by side: the whole harvester (`harvester.toml`, kind models, with both cores extracted) and the
-two drawn blocks (`rectifier.toml` and `shunt.toml`, kind analog, each with its DRC, LVS,
-extraction and its own locked row). Only a last line
+`make check` draws the seven on-chip blocks from their scripts (`make layout`), runs the Python
+tests and the own rule check (`make rules`), compiles the Verilog-A model (`make model`), and
+then `signoff run` on every configuration in `signoff/`, side by side: the whole harvester
+(`harvester.toml`, kind models, with every on-chip block extracted) and the seven drawn blocks
+(`rectifier.toml`, `shunt.toml`, `ota.toml`, `bias.toml`, `pgood.toml`, `divider.toml` and
+`storage.toml`, kind analog, each with its DRC, LVS, extraction and its own rows). Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints first. One bench at one corner runs with
 `make sim BENCH=pce953 CORNER=ss_cold`.
@@ -254,25 +274,54 @@ cold start, before the coupling capacitors have charged, the wells of M1, M3 and
 0.30 V below gnd, against a floor of -0.1 V that stands in for the kit's n-well diode
 (doc/notes/well-dip.md).
 
-### The drawn cores
+### The drawn blocks
 
-The rectifier and the shunt are drawn by short klayout.db scripts with the kit's PCells
-(`make layout`, then `make pictures` for the images below), and signoff extracts them with Magic
-for every bench. The rectifier's six stages sit in a row in pairs, under the coupling capacitor
+Every on-chip block is drawn by a short klayout.db script with the kit's PCells (`make layout`,
+then `make pictures` for the images below), and signoff extracts it with Magic for every bench. The rectifier's six stages sit in a row in pairs, under the coupling capacitor
 that drives each pair's shared node, with every second stage upside down so that neighbouring
 rows join without a crossing. The hold and loop capacitors lie below the row, and the coupling
 capacitors' lower plates join a Metal5 bar that carries rfin. The shunt is six 2 um fingers in
 a substrate-tie ring, with its drain and source metal sized for 0.78 mA at the kit's current
-density. `make rules` measures LU.b and the wide-metal spacing on both (`layout/rules.py`).
+density.
+
+The housekeeping blocks are drawn for matching. The OTA's input pair is one row of 0.4/2 um
+fingers, 20 for M1 and 22 for M2 (the designed 10% offset, exact), in a symmetric order with an
+off finger at each end, and its mirror is ABBA between two off fingers, each of those in its own
+diffusion and wholly on gnd. Its hold and turn-on sit beside the pair, away from the mirror, and
+the hold's pull-downs return through their own port, `hold`, which the top level ties to gnd
+and limstatic reads through a zero-volt source. Power-good's pair, diode loads and
+cross-coupled loads are each one common-centroid row of unit fingers with dummies at the ends,
+and the 9.5 ratio is 19 units against 2 of 0.5/0.5 um. The bias mirror is one row of 2/10 um
+fingers, off, reference, nb_pg, nb_pg, nb_ota, off. The divider's 45 rhigh units stand side by
+side with a dummy at each end, and both taps leave from unit ends. The storage is 40 cap_cmim
+units of 57.74 um square, their top plates joined on TopMetal1. Each block's netlist shows its
+units and dummies as instances of their own, and none carries an estimated wire load any more.
+`make rules` measures LU.b and the wide-metal spacing on every block (`layout/rules.py`), and
+`tests/test_layout_matching.py` checks that the OTA pair's and power-good's cross-coupled orders
+share their centroids.
 
 ![rectifier layout](doc/rectifier_layout.png)
 
 ![shunt layout](doc/shunt_layout.png)
 
+![OTA layout](doc/ota_layout.png)
+
+![power-good layout](doc/pgood_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+![divider layout](doc/divider_layout.png)
+
+![storage layout](doc/storage_layout.png)
+
 Drawing added 101 fF from rfin to gnd, most of it the coupling capacitors' lower plates over the
 substrate, so the match went from 63 to 49 nH to keep both band rows. The extracted wiring
-capacitance of every node, and the failures met while drawing, are in
-doc/notes/rectifier-layout.md and doc/notes/shunt-layout.md.
+capacitance of every node, and the failures met while drawing, are in each block's note in
+doc/notes (rectifier-layout.md, shunt-layout.md, ota-layout.md, pgood-layout.md,
+bias-layout.md, divider-layout.md and storage-layout.md). Two of those failures changed the
+cells: the OTA's mirror off fingers leaked from d1 at 85 C and lowered the onset by 3 mV until
+they got their own diffusion, and power-good's node c, which had relied on its 20 fF estimated
+load to stay low in a 0 dBm cold start, has a drawn 20 fF capacitor of its own.
 
 ### The model
 
@@ -292,8 +341,11 @@ the kit's `cparasitic` sized from the drawn well (39 fF each), not as the kit's
 once a well is forward biased past 0.255 V at tt and 0.18 V at ff and 85 C. The forward current
 that this leaves out is held negligible by the own rows `well_min_pce` and `well_min_clamp` (no
 well below -0.1 V). The reverse current is checked by `tests/test_well_junction.py` (0.023 nA at
-ff and 85 C, against 21.7 nA of leakage). The tool row stands in `signoff/pending`. The blocks that are not drawn carry estimated wire
-loads of 5 fF a node; the rectifier and the shunt are simulated extracted instead.
+ff and 85 C, against 21.7 nA of leakage). The tool row stands in `signoff/pending`. Every on-chip block is simulated extracted; the match
+is off the core and the wells cell holds only the wells' junction capacitance, so neither has a
+layout. The seven blocks' TopMetal1 covers 79.8% of their outlines, over the kit's 70% global
+density (TM1.d), a chip-level rule that is not run on a block; it stands in `signoff/pending`
+for the core's floorplan.
 
 ## Ports
 

@@ -10,23 +10,24 @@ hang any load and any external capacitor on the store.
 
 ## Features
 
-The figures below are from the CI run of commit 2c951c5 (rectifier and shunt extracted, other
-blocks schematic).
+The figures below are from the CI run of commit 5f91e99, with every on-chip block extracted from
+its drawn layout.
 
 - 11.5 to 18.8% efficiency at -10 dBm delivered into 20 kohm, 953 MHz, over process and
-  -20 to 85 C (extracted rectifier)
-- Cold start from an empty store to power-good in 8.0 to 13.2 us at -10 dBm available into
-  1 Mohm, and in 1.4 to 1.9 us at 0 dBm with no fall of the store afterwards
-- Shunt limiter with a five-transistor OTA: the store peaks at 1.284 to 1.293 V when a 0 dBm
-  carrier arrives, onset 1.213 V or more and 1 mA clamp 1.246 V or less over 30 mismatch
-  samples at each corner, and 56 deg or more of phase margin
-- Power-good with no trim: rise 1.078 to 1.114 V, hysteresis 0.168 V or more, over 30 mismatch
+  -20 to 85 C
+- Cold start from an empty store to power-good in 8.2 to 13.7 us at -10 dBm available into
+  1 Mohm, and in 1.5 to 2.0 us at 0 dBm with the store falling at most 0.4 mV afterwards
+- Shunt limiter with a five-transistor OTA: the store peaks at 1.283 to 1.291 V when a 0 dBm
+  carrier arrives, onset 1.212 V or more and 1 mA clamp 1.246 V or less over 30 mismatch
+  samples at each corner, and 55 deg or more of phase margin
+- Power-good with no trim: rise 1.088 to 1.129 V, hysteresis 0.191 V or more, over 30 mismatch
   samples at each corner
-- 0.99 uA of housekeeping current at 1.2 V and tt, at most 1.31 uA over the corners
+- 0.99 uA of housekeeping current at 1.2 V and tt, at most 1.28 uA over the corners
 - Under 22 nA of rectifier leakage from a 1.2 V store at 85 C with the RF removed
-- Drawn rectifier core 28,960 um2, shunt 42 um2
+- Drawn blocks: rectifier 28,960 um2, storage 148,162 um2 (200 pF), OTA 27,644 um2, power-good
+  2,482 um2, divider 1,685 um2, bias 544 um2, shunt 42 um2
 - Verilog-A model (OSDI) of the store's current against power, frequency and store voltage,
-  within 0.69 of its tolerance of the extracted transistors into 100 kohm
+  within 0.62 of its tolerance of the extracted transistors into 100 kohm
 
 ## Ports
 
@@ -58,51 +59,52 @@ bipolars, -20 C) and ff_hot (fast devices, best-case passives, 85 C).
 Every row of the specification and of the design's own, over the three corners and, where a row
 asks for it, 30 mismatch samples at each. Typ is the tt figure (the mean over its samples), Min
 and Max the extremes over every corner and sample. The figures come from the CI run of `.ci/run`
-on a clean clone of commit 2c951c5 (8 cores, an empty HOME), and the table is typed out from its
+on a clean clone of commit 5f91e99 (8 cores, an empty HOME), and the table is typed out from its
 values by `tools/results_table.py --datasheet`. Each row's last column says which netlists its
 figure comes from.
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | From |
 |---|---|---|---|---|---|---|---|---|
-| PCE at -10 dBm delivered, 953 MHz, 20 kohm, match loss included, extracted rectifier | pce | 11.46 | 14.36 | 18.78 | % | ≥ 10 % | tt, ss_cold, ff_hot | extracted rectifier, other blocks schematic |
-| PCE at -10 dBm delivered, 953 MHz, 20 kohm (stretch, typical) | pce_stretch |  | 14.36 |  | % | ≥ 25 % | tt | extracted rectifier, other blocks schematic |
-| PCE against available power at -10 dBm, 880 MHz, 20 kohm, same match | band_880 |  | 12.69 |  | % | ≥ 12 % | tt | extracted rectifier, other blocks schematic |
-| PCE against available power at -10 dBm, 960 MHz, 20 kohm, same match | band_960 |  | 12.83 |  | % | ≥ 12 % | tt | extracted rectifier, other blocks schematic |
-| Storage node at -12 dBm delivered into 200 kohm, limiter, comparator and bias connected | vout_200k | 1.225 | 1.225 | 1.226 | V | ≥ 0.8 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Storage node peak at 0 dBm available into 1 Mohm | clamp_store | 1.284 | 1.293 | 1.293 | V | ≤ 1.3 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Largest peak voltage across any two terminals of any rectifier device at 0 dBm available | clamp_device | 1.081 | 1.143 | 1.187 | V | ≤ 1.5 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Rectifier reverse leakage from a 1.2 V storage node, RF removed, 85 C | leakage | 1.647 | 5.795 | 21.64 | nA | ≤ 50 nA | tt, ss_cold, ff_hot | extracted rectifier, other blocks schematic |
-| Power-good rising threshold, storage node ramped from 0 V, untrimmed, with mismatch | pg_rise | 1.078 | 1.099 | 1.114 | V | ≥ 1 and ≤ 1.2 V | tt, ss_cold, ff_hot (90 samples) | extracted rectifier and shunt, other blocks schematic |
-| Power-good rising minus falling threshold, with mismatch | pg_hysteresis | 0.1681 | 0.2001 | 0.2115 | V | ≥ 0.1 V | tt, ss_cold, ff_hot (90 samples) | extracted rectifier and shunt, other blocks schematic |
-| Limiter, comparator, divider and bias current from a 1.2 V storage node | iq |  | 0.994 |  | uA | ≤ 1.5 uA | tt | extracted shunt, other blocks schematic |
-| Time from a -10 dBm available 953 MHz tone to power-good, storage from 0 V, 1 Mohm load | harvest | 8 | 10.42 | 13.19 | us | ≤ 100 us | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Storage node at the first power-good rise of that cold start | harvest_release_tt |  | 1.11 |  | V | ≥ 1 and ≤ 1.2 V | tt | extracted rectifier and shunt, other blocks schematic |
-| Phase margin of the limiter loop, worst over its shunt current range | limiter_pm | 56.17 | 63.14 | 72.25 | deg | ≥ 45 deg | tt, ss_cold, ff_hot | extracted shunt, other blocks schematic |
-| Worst model error into 100 kohm, -20 to -5 dBm available, over the larger of 10% and 30 mV | model_agreement |  | 0.6851 |  |  | ≤ 1 | tt | Verilog-A model against extracted rectifier and shunt, other blocks schematic |
-| Shunt current at the end of the 0 dBm clamp run, so that the limiter and not a weak rectifier meets the clamp rows | shunt_end | 131.3 | 135.1 | 140.9 | uA | ≥ 10 uA | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Time from a 0 dBm available tone to power-good, storage from 0 V, 1 Mohm load, counted with store at least 1.0 V at the rise | harvest_0dbm | 1.364 | 1.615 | 1.852 | us | ≤ 100 us | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Fall of the storage node below its level at the first power-good rise, over the 10 us after it, in the 0 dBm cold start | cold0_sag | 0 | 0 | 0 | mV | ≤ 30 mV | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Storage node 10 us after the first power-good rise of the 0 dBm cold start | cold0_end | 1.229 | 1.23 | 1.236 | V | ≥ 1.2 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Largest 10 ns mean of the shunt current while the storage node is below 1.0 V in the 0 dBm cold start | cold0_rise_shunt | 0.1373 | 0.2815 | 0.6475 | uA | ≤ 5 uA | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Limiter, comparator, divider and bias current from a 1.2 V storage node at the extreme corners | iq_corners | 0.8744 |  | 1.308 | uA | ≤ 1.5 uA | ss_cold, ff_hot | extracted shunt, other blocks schematic |
-| Storage node at the first power-good rise of the -10 dBm cold start | harvest_release | 1.09 |  | 1.108 | V | ≥ 1 and ≤ 1.2 V | ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Lowest rectifier well voltage at -10 dBm delivered; stands in for the kit's n-well diode, which the simulations leave out | well_min_pce | -0.04428 | -0.04428 | -0.04173 | V | ≥ -0.1 V | tt, ss_cold, ff_hot | extracted rectifier, other blocks schematic |
-| Lowest rectifier well voltage over the 0 dBm clamp run; stands in for the kit's n-well diode, which the simulations leave out | well_min_clamp | -0.2972 | -0.2589 | -0.2095 | V | ≥ -0.1 V | tt, ss_cold, ff_hot | extracted rectifier and shunt, other blocks schematic |
-| Storage level at 1 uA of shunt current, store stepped by a source, with mismatch | limiter_onset | 1.213 | 1.223 | 1.233 | V | ≥ 1.21 V | tt, ss_cold, ff_hot (90 samples) | extracted shunt, other blocks schematic |
-| Storage level at 100 uA of shunt current, with mismatch; keeps 20 mV under the 0 dBm clamp for the turn-on overshoot | limiter_clamp100 | 1.221 | 1.229 | 1.238 | V | ≤ 1.245 V | tt, ss_cold, ff_hot (90 samples) | extracted shunt, other blocks schematic |
-| Storage level at 1 mA of shunt current, with mismatch | limiter_clamp | 1.227 | 1.235 | 1.246 | V | ≤ 1.28 V | tt, ss_cold, ff_hot (90 samples) | extracted shunt, other blocks schematic |
-| Start-up hold current at the limiter's onset, as a share of the OTA's tail current, with mismatch | limiter_hold_onset | 3.918e-06 | 0.006748 | 0.7196 | % | ≤ 1 % | tt, ss_cold, ff_hot (90 samples) | extracted shunt, other blocks schematic |
+| PCE at -10 dBm delivered, 953 MHz, 20 kohm, match loss included, extracted rectifier | pce | 11.46 | 14.36 | 18.78 | % | ≥ 10 % | tt, ss_cold, ff_hot | extracted rectifier and storage; lmatch and wells as netlists |
+| PCE at -10 dBm delivered, 953 MHz, 20 kohm (stretch, typical) | pce_stretch |  | 14.36 |  | % | ≥ 25 % | tt | extracted rectifier and storage; lmatch and wells as netlists |
+| PCE against available power at -10 dBm, 880 MHz, 20 kohm, same match | band_880 |  | 12.69 |  | % | ≥ 12 % | tt | extracted rectifier and storage; lmatch and wells as netlists |
+| PCE against available power at -10 dBm, 960 MHz, 20 kohm, same match | band_960 |  | 12.83 |  | % | ≥ 12 % | tt | extracted rectifier and storage; lmatch and wells as netlists |
+| Storage node at -12 dBm delivered into 200 kohm, limiter, comparator and bias connected | vout_200k | 1.223 | 1.224 | 1.225 | V | ≥ 0.8 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Storage node peak at 0 dBm available into 1 Mohm | clamp_store | 1.283 | 1.289 | 1.291 | V | ≤ 1.3 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Largest peak voltage across any two terminals of any rectifier device at 0 dBm available | clamp_device | 1.081 | 1.142 | 1.186 | V | ≤ 1.5 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Rectifier reverse leakage from a 1.2 V storage node, RF removed, 85 C | leakage | 1.647 | 5.795 | 21.64 | nA | ≤ 50 nA | tt, ss_cold, ff_hot | extracted rectifier; lmatch and wells as netlists |
+| Power-good rising threshold, storage node ramped from 0 V, untrimmed, with mismatch | pg_rise | 1.088 | 1.115 | 1.129 | V | ≥ 1 and ≤ 1.2 V | tt, ss_cold, ff_hot (90 samples) | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Power-good rising minus falling threshold, with mismatch | pg_hysteresis | 0.1911 | 0.2341 | 0.2494 | V | ≥ 0.1 V | tt, ss_cold, ff_hot (90 samples) | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Limiter, comparator, divider and bias current from a 1.2 V storage node | iq |  | 0.9864 |  | uA | ≤ 1.5 uA | tt | extracted bias, divider, ota, pgood, shunt and storage |
+| Time from a -10 dBm available 953 MHz tone to power-good, storage from 0 V, 1 Mohm load | harvest | 8.24 | 10.94 | 13.65 | us | ≤ 100 us | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Storage node at the first power-good rise of that cold start | harvest_release_tt |  | 1.139 |  | V | ≥ 1 and ≤ 1.2 V | tt | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Phase margin of the limiter loop, worst over its shunt current range | limiter_pm | 55.33 | 61.58 | 70.51 | deg | ≥ 45 deg | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, shunt and storage |
+| Worst model error into 100 kohm, -20 to -5 dBm available, over the larger of 10% and 30 mV | model_agreement |  | 0.6198 |  |  | ≤ 1 | tt | Verilog-A model against extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Shunt current at the end of the 0 dBm clamp run, so that the limiter and not a weak rectifier meets the clamp rows | shunt_end | 129 | 133.8 | 140.4 | uA | ≥ 10 uA | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Time from a 0 dBm available tone to power-good, storage from 0 V, 1 Mohm load, counted with store at least 1.0 V at the rise | harvest_0dbm | 1.464 | 1.729 | 1.967 | us | ≤ 100 us | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Fall of the storage node below its level at the first power-good rise, over the 10 us after it, in the 0 dBm cold start | cold0_sag | 0 | 0.1531 | 0.3454 | mV | ≤ 30 mV | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Storage node 10 us after the first power-good rise of the 0 dBm cold start | cold0_end | 1.228 | 1.228 | 1.234 | V | ≥ 1.2 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Largest 10 ns mean of the shunt current while the storage node is below 1.0 V in the 0 dBm cold start | cold0_rise_shunt | 0.1139 | 0.2709 | 0.9007 | uA | ≤ 5 uA | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Limiter, comparator, divider and bias current from a 1.2 V storage node at the extreme corners | iq_corners | 0.8754 |  | 1.276 | uA | ≤ 1.5 uA | ss_cold, ff_hot | extracted bias, divider, ota, pgood, shunt and storage |
+| Storage node at the first power-good rise of the -10 dBm cold start | harvest_release | 1.115 |  | 1.132 | V | ≥ 1 and ≤ 1.2 V | ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Lowest rectifier well voltage at -10 dBm delivered; stands in for the kit's n-well diode, which the simulations leave out | well_min_pce | -0.04427 | -0.04427 | -0.04173 | V | ≥ -0.1 V | tt, ss_cold, ff_hot | extracted rectifier and storage; lmatch and wells as netlists |
+| Lowest rectifier well voltage over the 0 dBm clamp run; stands in for the kit's n-well diode, which the simulations leave out | well_min_clamp | -0.2973 | -0.259 | -0.2095 | V | ≥ -0.1 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Storage level at 1 uA of shunt current, store stepped by a source, with mismatch | limiter_onset | 1.212 | 1.223 | 1.233 | V | ≥ 1.21 V | tt, ss_cold, ff_hot (90 samples) | extracted bias, divider, ota, shunt and storage |
+| Storage level at 100 uA of shunt current, with mismatch; keeps 20 mV under the 0 dBm clamp for the turn-on overshoot | limiter_clamp100 | 1.218 | 1.228 | 1.238 | V | ≤ 1.245 V | tt, ss_cold, ff_hot (90 samples) | extracted bias, divider, ota, shunt and storage |
+| Storage level at 1 mA of shunt current, with mismatch | limiter_clamp | 1.223 | 1.234 | 1.246 | V | ≤ 1.28 V | tt, ss_cold, ff_hot (90 samples) | extracted bias, divider, ota, shunt and storage |
+| Start-up hold current at the limiter's onset, as a share of the OTA's tail current, with mismatch | limiter_hold_onset | 4.839e-06 | 0.006691 | 0.6792 | % | ≤ 1 % | tt, ss_cold, ff_hot (90 samples) | extracted bias, divider, ota, shunt and storage |
 
 pce_stretch is a stretch row and gates nothing. well_min_clamp is unmet and stands in
-`signoff/pending` with its three attempts (doc/notes/well-dip.md). clamp_store is met by 7 mV at
-tt; the same start on the schematic rectifier at ff_hot peaks 0.8 mV under the limit
-(`signoff/pending`, limiter_turn_on).
+`signoff/pending` with its three attempts (doc/notes/well-dip.md). clamp_store is met by 9 mV at
+ff_hot; the same start at ff_hot with the crossing's low supply peaks at 1.2937 V with every
+block extracted (`signoff/pending`, limiter_turn_on).
 
 ## Typical curves
 
-Each curve names its run. The RF curves and the start-up curves are transistor runs with the
-rectifier and the shunt extracted and every other block on its schematic; the charge times come
-from the model.
+Each curve names its run. The RF curves and the start-up curves are transistor runs made before
+the housekeeping blocks were drawn, with the rectifier and the shunt extracted and every other
+block on its schematic with estimated wire loads; they were not run again with every block
+extracted. The charge times come from the model as fitted then.
 
 The RF curves come from held-store runs of the whole harvester, each load's operating point
 where the harvester's current meets its load line (`make datasheet-sweeps`, configuration
@@ -189,18 +191,18 @@ storage. Power and frequency are instance parameters. Power-good is an output wi
 rise and fall. The equations are in doc/notes/model.md.
 
 The model bench (`signoff sim signoff/harvester.toml model --corner tt`, a command bench in
-every CI run) fits the parameters at tt from block runs with the rectifier and the shunt
-extracted, then compares the model with the whole extracted harvester into 100 kohm. The CI run
-of commit 2c951c5 gave:
+every CI run) fits the parameters at tt from block runs with every on-chip block extracted,
+then compares the model with the whole extracted harvester into 100 kohm. The CI run of commit
+5f91e99 gave:
 
 | Available power | Transistors (extracted cores) | Model | Tolerance (10% or 30 mV) |
 |---|---|---|---|
-| -20 dBm | 0.0695 V | 0.0620 V | 30 mV |
-| -15 dBm | 0.5126 V | 0.5477 V | 51 mV |
-| -10 dBm | 1.2257 V | 1.2268 V | 123 mV |
-| -5 dBm | 1.2281 V | 1.2282 V | 123 mV |
+| -20 dBm | 0.0695 V | 0.0639 V | 30 mV |
+| -15 dBm | 0.5124 V | 0.5441 V | 51 mV |
+| -10 dBm | 1.2250 V | 1.2261 V | 123 mV |
+| -5 dBm | 1.2261 V | 1.2272 V | 123 mV |
 
-Its worst error is 0.69 of the tolerance (row model_agreement, at most 1), at -15 dBm. The fitted values are
+Its worst error is 0.62 of the tolerance (row model_agreement, at most 1), at -15 dBm. The fitted values are
 the model's defaults, so a bare instance is the typical harvester. The fit covers -20 to -5 dBm
 and 880 to 980 MHz at tt. Above -5 dBm the model extrapolates the Dickson line, which matters
 little since the limiter holds the store there, and it knows neither the slow and fast corners,
@@ -250,21 +252,40 @@ falls toward the mirror's input (`benches/sources.spice`).
   (row well_min_clamp, unmet).
 - The match is a 49 nH inductor and 5.87 ohm (Q of 50 at 953 MHz) off the core, with no bond
   wire, pad or ESD structure at rf.
-- Extraction is capacitance only. The blocks that are not drawn (divider, OTA, power-good,
-  bias, storage) carry estimated wire loads of 5 fF a node.
+- Extraction is capacitance only, and the wiring between the blocks is not yet drawn: each
+  block is extracted on its own and joined by ideal nets.
 - No noise is simulated.
 
 ## Layout
 
-Both cores are drawn by klayout.db scripts with the kit's PCells (`make layout`, `make pictures`)
-and pass DRC and LVS in their own configurations (`signoff/rectifier.toml`,
-`signoff/shunt.toml`).
+Every on-chip block is drawn by a klayout.db script with the kit's PCells (`make layout`,
+`make pictures`) and passes DRC and LVS in its own configuration (`signoff/NAME.toml`), from
+the CI run of commit 5f91e99:
 
 ![rectifier layout](rectifier_layout.png)
 
 ![shunt layout](shunt_layout.png)
 
-| Core | Area | Wiring capacitance (extracted) |
+![OTA layout](ota_layout.png)
+
+![power-good layout](pgood_layout.png)
+
+![bias layout](bias_layout.png)
+
+![divider layout](divider_layout.png)
+
+![storage layout](storage_layout.png)
+
+| Block | Area | Wiring capacitance (extracted) |
 |---|---|---|
 | rectifier | 28,960 um2 | 301.9 fF |
 | shunt | 42.0 um2 | 3.8 fF |
+| OTA | 27,644 um2 | 401.6 fF |
+| power-good | 2,482 um2 | 246.5 fF |
+| bias mirror | 544 um2 | 26.8 fF |
+| divider | 1,685 um2 | 157.5 fF |
+| storage | 148,162 um2 | 618.4 fF |
+
+The blocks are not yet placed as one macro. Their TopMetal1 covers 79.8% of their outlines,
+above the kit's 70% global density (TM1.d), and their MIM is 95% of the kit's recommended
+174,800 um2 a chip (MIM.gR); the chip around the macro must bring TopMetal1 under 70%.

@@ -94,3 +94,30 @@ before left it (`gate_node` in `benches/delivered.spice`). Runs of
 `signoff sim signoff/harvester.toml load200k --corner CORNER --samples 0` at tt and ss_cold, two
 at once on the 8 cores, then settled in their first 12 us run, with a drift of 1.6e-6 per
 microsecond, in 13 min 35 s each, and gave vout_200k 1.2251 and 1.2264 V.
+
+## With every block extracted
+
+Drawing the OTA, power-good and bias took the harvester from about 100 transistors to about 200,
+since every finger and dummy of the matched groups is a device of its own, and the whole-circuit
+benches slowed in proportion where the housekeeping blocks set the step. In scratch runs with
+every block extracted (`signoff sim` of the harvester's configuration, `--samples 0`, five to
+nine runs at once on the 8 cores) one pgood sample took 61 s against 27 to 38 s in CI, coldstart0
+at tt 559 s against 349 s, and clamp 4.5 to 5.6 minutes against 3 to 4.5. load200k at ss_cold,
+with its 1.5 us short runs and 12 us settled runs, had run 25 minutes, still in its first
+settled run, when it was stopped; with 8 us settled runs its four short runs alone took
+13.5 minutes.
+
+Three changes bring the benches back within signoff's and CI's limits:
+
+- pgood ramps at 10 mV/us in place of 5 on trapezoidal steps of up to 50 ns in place of 20 ns.
+  At tt the nominal rise read 3.9 mV higher and the hysteresis 9.4 mV wider, in 17.7 s against
+  61 s, and 30 of 30 mismatch samples ran at each corner (rise 1.102 to 1.129 V at tt, 1.089 to
+  1.121 V at ss_cold, 1.088 to 1.109 V at ff_hot).
+- load200k starts its search where it ends at tt (0.171 V, 1.225 V) with the gate at 0.35 V,
+  its short runs last 1 us and stop within 0.05 dB, and its settled runs last 4 us. With the
+  gate carried from run to run, a 4 us settled run ended with the store drifting 3.3e-5 to
+  6.9e-5 per microsecond at ss_cold and tt. Runs of the deck at tt and ss_cold, four at once,
+  took 7 min 43 s and 10 min 53 s and gave vout_200k 1.2241 and 1.2250 V; at ff_hot the first
+  settled run started from the 1.25 V ceiling and a second one was needed.
+- The loop bench's guess for the gate at 1 uA is 0.35 V: from 0.3 V the operating point at
+  ss_cold landed on the dead-pair state in all twelve of its steps.

@@ -52,49 +52,50 @@ so what the last step would leave at that time constant bounds the estimate. A r
 is over half the tolerance starts another. The model is run into the same load at its operating
 point.
 
-The model bench at tt in the CI run of commit 2c951c5 (`signoff run signoff/harvester.toml` on
-a clean clone, rectifier and shunt extracted, other blocks schematic, the rebuilt limiter) gave
-err_ratio = 0.685 (row model_agreement):
+The model bench at tt in the CI run of commit 5f91e99 (`signoff run signoff/harvester.toml` on
+a clean clone, every on-chip block extracted) gave err_ratio = 0.620 (row model_agreement):
 
 | Available power | Transistors into 100 kohm | Model | Tolerance | Error over tolerance |
 |---|---|---|---|---|
-| -20 dBm | 0.0695 V | 0.0620 V | 30 mV | 0.25 |
-| -15 dBm | 0.5126 V | 0.5477 V | 51 mV | 0.69 |
-| -10 dBm | 1.2257 V | 1.2268 V | 123 mV | 0.01 |
-| -5 dBm | 1.2281 V | 1.2282 V | 123 mV | 0.00 |
+| -20 dBm | 0.0695 V | 0.0639 V | 30 mV | 0.19 |
+| -15 dBm | 0.5124 V | 0.5441 V | 51 mV | 0.62 |
+| -10 dBm | 1.2250 V | 1.2261 V | 123 mV | 0.01 |
+| -5 dBm | 1.2261 V | 1.2272 V | 123 mV | 0.01 |
 
-The error at -15 dBm is, as before the rebuild, the open-circuit level's misfit there, which
-through rout and the load moves the level by some 30 mV. At -10 and -5 dBm the store sits on the
-limiter, whose fitted level is 1.2296 V.
+The error at -15 dBm is, as before, the open-circuit level's misfit there, which through rout
+and the load moves the level by some 30 mV. At -10 and -5 dBm the store sits on the limiter,
+whose fitted level is 1.2286 V.
 
 The fitted parameters of that run, which are also the model's defaults:
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
-| gain | 84.15 V/sqrt(W) | ghk | 0.840 uA/V |
-| f0 | 904.4 MHz | ihk | 0.376 uA |
-| q | 3.35 | von | 0.8 V |
-| vd | 0.308 V | vhk | 0.415 V |
-| vdslope | 26.2 mV | vclamp | 1.2296 V |
-| rpump | 96.1 kohm | gclamp | 0.132 S |
-| rdiode | 82 ohm | vsoft | 1.25 mV |
-| kdiode | 1.83 | vrise, vfall | 1.100 V, 0.899 V |
+| gain | 84.15 V/sqrt(W) | ghk | 0.596 uA/V |
+| f0 | 904.4 MHz | ihk | 0.287 uA |
+| q | 3.35 | von | 0.335 V |
+| vd | 0.308 V | vhk | 0.1 V |
+| vdslope | 26.2 mV | vclamp | 1.2286 V |
+| rpump | 96.1 kohm | gclamp | 0.176 S |
+| rdiode | 82 ohm | vsoft | 1.13 mV |
+| kdiode | 1.83 | vrise, vfall | 1.113 V, 0.887 V |
 
-von sits on the end of the grid that `fit_housekeeping` searches (0 to 0.8 V): the rebuilt
-limiter's bias and OTA branches turn on later and more gradually on the ramp than the first
-cut's, and the fit would have put the onset higher. The grid was not widened; model_agreement,
-which reads the store under load, is met with it. The clamp's gclamp is 25 times lower and its
-vsoft 3.5 times wider than the first cut's fit (3.34 S and 0.35 mV); the cause was not traced.
+With the housekeeping blocks extracted the fit puts the bias branches' onset at 0.335 V, inside
+the grid that `fit_housekeeping` searches (0 to 0.8 V); with them on their schematics (the CI
+run of commit 2c951c5) it sat on the grid's end at 0.8 V. The RF parameters round to that
+run's values, since the RF fits' benches hold only the rectifier path and the storage. The clamp's
+gclamp is 19 times lower and its vsoft 3.2 times wider than the first cut's fit (3.34 S and
+0.35 mV); the cause was not traced.
 
 The light-load levels, where the rectifier's current falls to zero, are 0.41, 1.30, 3.33 and
 6.79 V at -20, -15, -10 and -5 dBm. Above about 1.23 V the limiter takes whatever the rectifier
-gives beyond the load. The model bench took 341 s at tt in that CI run.
+gives beyond the load.
 
 ## The divider-tap fault
 
 `tests/faults/divider_tap.patch` takes the limiter's tap one unit toward store (23 of the
 divider's 45 units above gnd instead of 22). signoff's [[fault]] entry judges it on the iq row
-alone. In the CI run of commit 2c951c5 the patched copy gave iq_ua = 1529 at tt, against at most
+alone. In the CI run of commit 5f91e99, the divider drawn and the patch moving its drawn tap too,
+the patched copy gave iq_ua = 1610 at tt (1529 in that of 2c951c5), against at most
 1.5 uA, since the limiter then pulls the 1.2 V supply of that bench down through its shunt. The
 model bench was not run on the patched copy with the rebuilt limiter. With the first cut's
 limiter and divider (a tap at 13 of 25 units instead of 12.2) it fitted the clamp at 1.1525 V

@@ -3,7 +3,8 @@
 `layout/ota.py` draws the limiter's amplifier with the kit's PCells. One n-well holds the input
 pair as a single row of 44 PMOS fingers of 0.4/2 um, the bias leg and the tail as one two-finger
 PMOS of 2/4 um at the pair's right end, and an n-well tap along its top that carries store. The
-mirror sits above the well as one row of six 0.5/8 um NMOS fingers under its own substrate-tie
+mirror sits above the well as a row of four 0.5/8 um NMOS fingers between two off fingers, each
+in its own diffusion, under its own substrate-tie
 rail. The hold's three NMOS (Mhn, Mh, Mg) sit under the right end of the pair with their own tie
 rail, and Rz's eight units stand upright right under them. Below the rows the capacitors stand
 with their upper edges in line: Ck's four units in a square under the pair, and Cx, Cl and Cc to
@@ -22,7 +23,8 @@ ends, so both devices have their centroid on the middle pair, and each device ha
 fingers with the drain on the left as on the right. 0.4 um units make the designed 10% between
 M2 and M1 exact. The mirror is ABBA (A for M3) in four 0.5/8 um fingers, with the drains of M3
 at both ends of the working fingers and M4's shared in the middle. Each row ends in an off
-finger on both sides: gate and outer strip on store in the pair, on gnd in the mirror. Every
+finger on both sides: in the pair it shares the end strip, with gate and outer strip on store,
+and in the mirror it stands in its own diffusion, wholly on gnd (below). Every
 finger of both rows has the same orientation. The hold and the turn-on sit on the pair's side
 away from the mirror, and the bias leg and the tail share one diffusion.
 
@@ -94,6 +96,17 @@ vref (1.7 fF). The peak fell to 1.2930 V after the wire changes and to 1.2882 V 
 **inn shorted to gnd.** After the store wire went in between inp and inn, LVS failed with "the
 ports inn and gnd are shorted". The Metal1 pads of the last inn gates, now on a lower wire,
 reached the hold's tie rail. The rail was moved 0.6 um further down.
+
+**The onset fell at ff_hot.** With every block extracted, limiter_onset at ff_hot read 1.20864 V
+at its worst of 30 samples, under its 1.21 V, and the nominal onset there was 1.2183 V against
+1.2214 V on the landed cell. The drawn schematic gave the same 1.2184 V, so the wiring was not
+the cause. The mirror's off fingers shared the outer d1 strips, with gate and source on gnd, and
+at 85 C they leaked from d1, which starves the mirror and lifts the gate. Without them the
+schematic read 1.2215 V; without the pair's off fingers, which sit on cs, it still read
+1.2184 V (`signoff sim` of limstatic at ff_hot, `--samples 0`, on scratch copies of the cell).
+Each mirror off finger now has its own diffusion, wholly on gnd, 0.5 um from the row, so LVS
+drops it as shorted. The onset at ff_hot is 1.2215 V nominal and 1.2118 V at its worst of 30
+samples (1.2129 and 1.2147 V at tt and ss_cold), every block extracted.
 
 ## The ota_pair_finger fault
 
