@@ -34,5 +34,6 @@ def test_checks_from_report(tmp_path, capsys):
     (tmp_path / "report.json").write_text(json.dumps(report))
     run_times.main([str(tmp_path)])
     printed = capsys.readouterr().out
-    assert "| ota | drc | 12.5 |" in printed
+    assert "| Configuration | drc (s) |" in printed
+    assert "| ota | 12 |" in printed or "| ota | 13 |" in printed
     assert "logic" not in printed

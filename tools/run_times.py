@@ -50,13 +50,17 @@ def shown(entry):
 
 
 def main(folders):
-    print("| Configuration | Check | Seconds |")
-    print("|---|---|---|")
-    for folder in map(Path, folders):
-        report = json.loads((folder / "report.json").read_text())
-        for name, check in report["checks"].items():
-            if check["status"] != "n/a":
-                print(f"| {report['name']} | {name} | {check['seconds']:.1f} |")
+    reports = [json.loads((Path(folder) / "report.json").read_text()) for folder in folders]
+    checks = []
+    for report in reports:
+        checks += [name for name, check in report["checks"].items() if check["status"] != "n/a" and name not in checks]
+    print("| Configuration | " + " | ".join(f"{name} (s)" for name in checks) + " |")
+    print("|---|" + "---|" * len(checks))
+    for report in reports:
+        found = report["checks"]
+        cells = [f"{found[name]['seconds']:.0f}" if name in found and found[name]["status"] != "n/a" else ""
+                 for name in checks]
+        print(f"| {report['name']} | " + " | ".join(cells) + " |")
     print()
     print("| Configuration | Bench | " + " | ".join(f"{corner} (s)" for corner in CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))

@@ -128,35 +128,46 @@ The bias mirror's input is the reference current itself, so its lead carries not
 At ff_hot the shunt takes 97.6 nA at 1.2 V, 21 mV below the limiter's onset, where the OTA has
 begun to lift its gate; at 1.0 V it takes its own off current, 22.9 nA.
 
-The CI run took 26 min 37 s, package installs, drawing, the Python tests and the three
-configurations side by side included; the harvester's spec check took 1529 s and its faults 9 s
-(report.json). A second CI run, on commit fe419c9 (the model's defaults refitted and the
-documents brought up to date), gave the same table to the last digit in 25 min 40 s. The run
-time of each bench in the run of 2c951c5, one ngspice thread a run, read from the
-run folders' file times, is:
+The CI run of 5f91e99 took 27 min 21 s, package installs, drawing, the Python tests and the eight
+configurations side by side included. Each configuration's checks took, from its report.json
+(`python3 tools/run_times.py build/signoff/*`, which also prints the table below):
 
-| Bench | tt (s) | ss_cold (s) | ff_hot (s) |
-|---|---|---|---|
-| pce953 | 648 | 630 | 636 |
-| pce953 (rectifier configuration) | 630 | 670 | 628 |
-| band880 | 435 | | |
-| band960 | 454 | | |
-| load200k | 1058 | 1106 | 963 |
-| clamp | 234 | 266 | 172 |
-| clamp (shunt configuration) | 215 | 235 | 189 |
-| leakage | under 1 | under 1 | under 1 |
-| pgood, 30 samples | 27 to 38 a sample, 942 in all | 28 to 36, 936 | 27 to 30, 840 |
-| limstatic, 30 samples | under 1 a sample | under 1 | under 1 |
-| iq | 7 | 10 | 8 |
-| coldstart | 246 | 325 | 187 |
-| coldstart0 | 349 | 353 | 344 |
-| loop | 1 | 7 | 1 |
-| model (command bench, tt) | 341 | | |
+| Configuration | lock (s) | spec (s) | faults (s) | drc (s) | lvs (s) | pex (s) |
+|---|---|---|---|---|---|---|
+| harvester | 0 | 1541 | 42 |  |  |  |
+| rectifier | 0 | 607 | 22 | 28 | 2 | 2 |
+| shunt | 0 | 450 |  | 27 | 1 | 1 |
+| ota | 0 | 32 | 42 | 27 | 2 | 2 |
+| bias | 0 | 2 | 43 | 26 | 1 | 1 |
+| pgood | 0 | 32 | 42 | 26 | 2 | 2 |
+| divider | 0 | 2 | 47 | 27 | 1 | 1 |
+| storage | 0 | 4 | 44 | 31 | 3 | 3 |
 
-No single run passed 20 minutes: load200k at ss_cold, the longest, took
-18 min 26 s. The extracted rectifier is simulated finger by finger, 60 transistors against the
-schematic's 18, which makes every RF bench two to three times slower than on the schematic
-(doc/notes/bench-runtime.md, doc/notes/rectifier-layout.md).
+The time of each bench and corner, one ngspice thread a run, from the run folders' file times
+(a bench with mismatch samples gives their sum, their count and the range of one):
+
+| Configuration | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
+|---|---|---|---|---|
+| harvester | band880 | 416 |  |  |
+| harvester | band960 | 422 |  |  |
+| harvester | clamp | 329 | 373 | 343 |
+| harvester | coldstart | 437 | 537 | 330 |
+| harvester | coldstart0 | 559 | 570 | 558 |
+| harvester | iq | 22 | 25 | 22 |
+| harvester | limstatic | 29 (30 samples, 1 to 1 each) | 29 (30 samples, 1 to 1 each) | 30 (30 samples, 1 to 1 each) |
+| harvester | load200k | 684 | 894 | 1164 |
+| harvester | loop | 3 | 3 | 3 |
+| harvester | model | 574 |  |  |
+| harvester | pce953 | 605 | 605 | 591 |
+| harvester | pgood | 420 (30 samples, 13 to 16 each) | 545 (30 samples, 14 to 25 each) | 424 (30 samples, 13 to 20 each) |
+| rectifier | pce953 | 578 | 605 | 601 |
+| shunt | clamp | 383 | 449 | 434 |
+| ota | limstatic | 156 (30 samples, 3 to 11 each) |  |  |
+| ota | loop | 12 | 11 | 11 |
+| bias | bias | 1 | 1 | 1 |
+| pgood | pgood_ramp | 29 | 29 | 29 |
+| divider | divider | 1 | 1 | 1 |
+| storage | storage | 1 | 1 | 1 |
 
 ## Running it
 
