@@ -44,6 +44,12 @@ is 0.8 mV under the 1.3 V of clamp_store, on the schematic rectifier, which is s
 extracted one that the row is judged on; it stands in `signoff/pending` (limiter_turn_on), and
 no case was added to CI.
 
+`extra/harvester.toml` now lists every drawn block with its layout, so the crossings run on the
+extracted blocks. Of the table above only rfremove at ff_hot_low was run again that way, on the
+tree of commit caa1d31 (`signoff sim extra/harvester.toml rfremove --corner ff_hot_low
+--samples 0`): the store peaks at 1.2937 V, 6.3 mV under clamp_store, with store_on_v 1.261 V,
+gate_release_v 0.221 V and pg_fall_v 0.895 V. The other crossings were not run again.
+
 ## RF removal
 
 `benches/rfremove.sp` starts the whole harvester with the store at 1.18 V (0.95 of the clamp, as
