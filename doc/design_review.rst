@@ -291,8 +291,8 @@ worked before the harvester's configuration was run in CI with every block extra
      - load200k starts its search where it ends at tt (0.171 V, 1.225 V) with the gate at 0.4 V,
        and its settled runs last 4 us, with the gate carried from run to run. pgood ramps at
        10 mV/us on 50 ns steps, a third of the time, with 30 of 30 samples run at every corner.
-     - the run times of report.json and of each bench in the README, from the CI run with every
-       block extracted
+     - the run times of report.json and of each bench in the README: the CI run of 0a0f17e took
+       28 min 1 s, its longest run load200k at ff_hot 1015 s
    * - R30
      - The divider's own row held tap_lim alone. A tap_pg slip by one unit, made in the script, the
        netlist and the drawing alike, passes LVS and scales power-good's rise by 27/26: the 1.087

@@ -21,7 +21,7 @@ harvester and how to use it in a system simulation.
 ## Results
 
 Every row of the specification and every own row of the design, from the CI run of `.ci/run` on
-a clean clone of commit 5f91e99 (8 cores, an empty HOME, `CI=true`), which ran `make check`.
+a clean clone of commit 0a0f17e (8 cores, an empty HOME, `CI=true`), which ran `make check`.
 Every on-chip block (rectifier, shunt, OTA, power-good, divider, bias mirror and storage) is
 simulated as extracted from its drawn layout (capacitance only) in every bench that holds it;
 the off-core match (lmatch) and the wells' junction capacitance (wells) are netlists. The table
@@ -37,7 +37,7 @@ reason. The rows below the locked ones (from shunt_end on) are the design's own.
 | pce_stretch | ≥ 25 % | 14.36 |  |  | extracted rectifier and storage; lmatch and wells as netlists |
 | band_880 | ≥ 12 % | 12.69 |  |  | extracted rectifier and storage; lmatch and wells as netlists |
 | band_960 | ≥ 12 % | 12.83 |  |  | extracted rectifier and storage; lmatch and wells as netlists |
-| vout_200k | ≥ 0.8 V | 1.224 | 1.225 | 1.223 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| vout_200k | ≥ 0.8 V | 1.224 | 1.225 | 1.225 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
 | clamp_store | ≤ 1.3 V | 1.289 | 1.283 | 1.291 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
 | clamp_device | ≤ 1.5 V | 1.142 | 1.186 | 1.081 | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
 | leakage | ≤ 50 nA | 5.795 | 1.647 | 21.64 | extracted rectifier; lmatch and wells as netlists |
@@ -69,7 +69,7 @@ errors, an LVS match and their rows met on the extracted core:
 |---|---|---|---|---|---|---|
 | `signoff/rectifier.toml` | pce ≥ 10 % | 14.36 | 11.46 | 18.78 | 28,960 um2 | 301.9 fF |
 | `signoff/shunt.toml` | clamp_store ≤ 1.3 V | 1.284 | 1.274 | 1.275 | 42.0 um2 | 3.8 fF |
-| `signoff/ota.toml` | limiter_onset ≥ 1.21 V | 1.215 (worst of 30) |  |  | 27,644 um2 | 401.6 fF |
+| `signoff/ota.toml` | limiter_onset ≥ 1.21 V | 1.215 (worst of 30) | 1.217 (worst of 30) | 1.214 (worst of 30) | 27,644 um2 | 401.6 fF |
 |  | limiter_pm ≥ 45 deg | 61.93 | 71.01 | 55.57 |  |  |
 | `signoff/bias.toml` | pg_ratio ≥ 2 and ≤ 2.45 x | 2.249 | 2.204 | 2.232 | 544 um2 | 26.8 fF |
 | `signoff/pgood.toml` | pg_rise ≥ 1 and ≤ 1.2 V | 1.105 | 1.109 | 1.069 | 2,482 um2 | 246.5 fF |
@@ -82,18 +82,19 @@ errors, an LVS match and their rows met on the extracted core:
 The area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. In each
 block's configuration only that block is extracted and the rest of its bench is schematic, which
 is why the shunt's clamp figures and the OTA's onset differ from the harvester's. The OTA's
-onset row holds 30 mismatch samples at each corner. In the same run every planted fault but one
-was caught: in the harvester the divider-tap fault (the limiter's tap moved from 22 to 23 of the
+onset row holds 30 mismatch samples at each corner. In the same run every planted fault was
+caught: in the harvester the divider-tap fault (the limiter's tap moved from 22 to 23 of the
 divider's 45 units in the cell and the drawing) by the iq row, 1610 uA at tt in the patched
-copy, and the wells-to-ground fault, redrawn, by the leakage row; the divider's own tap_lim
-row caught the same tap fault; LVS caught the rectifier's lost strap, a pair of OTA input
-fingers drawn on the wrong side (ota_pair_finger), the bias mirror's nb_pg drain drawn on the
-reference (bias_finger), a cross-coupled unit of power-good drawn as a diode (pgood_load_unit)
-and a storage unit left floating (storage_unit). The divider's second fault, its tap_pg moved
-by one unit (divider_pg_tap), was not judged there: its copy's `make layout` failed in the
-kit's PCell library, whose temporary file another configuration's drawing had removed at the
-same moment. `make layout` now draws with a temporary folder of its own in each tree, and the
-fault is caught by the tap_pg_ratio row in `signoff run signoff/divider.toml`.
+copy, and the wells-to-ground fault, redrawn, by the leakage row; in the divider's own
+configuration the same tap fault by its tap_lim_ratio row and a tap_pg moved by one unit
+(divider_pg_tap) by its tap_pg_ratio row; and by LVS the rectifier's lost strap, a pair of OTA
+input fingers drawn on the wrong side (ota_pair_finger), the bias mirror's nb_pg drain drawn on
+the reference (bias_finger), a cross-coupled unit of power-good drawn as a diode
+(pgood_load_unit) and a storage unit left floating (storage_unit). In the CI run before it, on
+commit 5f91e99, divider_pg_tap was not judged: its copy's `make layout` failed in the kit's PCell
+library, whose temporary file another configuration's drawing had removed at the same moment,
+and `make layout` now draws with a temporary folder of its own in each tree. That run gave the
+same table except vout_200k at ff_hot (1.223 V).
 
 The misses and thin margins, in short. pce_stretch is a stretch row, printed and not gating: it
 needs a forward drop near 0.25 V, below the threshold of any lv PMOS of the kit. well_min_clamp
@@ -128,46 +129,50 @@ The bias mirror's input is the reference current itself, so its lead carries not
 At ff_hot the shunt takes 97.6 nA at 1.2 V, 21 mV below the limiter's onset, where the OTA has
 begun to lift its gate; at 1.0 V it takes its own off current, 22.9 nA.
 
-The CI run of 5f91e99 took 27 min 21 s, package installs, drawing, the Python tests and the eight
+The CI run of 0a0f17e took 28 min 1 s, package installs, drawing, the Python tests and the eight
 configurations side by side included. Each configuration's checks took, from its report.json
 (`python3 tools/run_times.py build/signoff/*`, which also prints the table below):
 
 | Configuration | lock (s) | spec (s) | faults (s) | drc (s) | lvs (s) | pex (s) |
 |---|---|---|---|---|---|---|
-| harvester | 0 | 1541 | 42 |  |  |  |
-| rectifier | 0 | 607 | 22 | 28 | 2 | 2 |
-| shunt | 0 | 450 |  | 27 | 1 | 1 |
-| ota | 0 | 32 | 42 | 27 | 2 | 2 |
-| bias | 0 | 2 | 43 | 26 | 1 | 1 |
-| pgood | 0 | 32 | 42 | 26 | 2 | 2 |
-| divider | 0 | 2 | 47 | 27 | 1 | 1 |
-| storage | 0 | 4 | 44 | 31 | 3 | 3 |
+| harvester | 0 | 1581 | 43 |  |  |  |
+| rectifier | 0 | 652 | 26 | 32 | 2 | 2 |
+| shunt | 0 | 472 |  | 30 | 1 | 1 |
+| ota | 0 | 55 | 37 | 31 | 1 | 1 |
+| bias | 0 | 2 | 48 | 31 | 1 | 1 |
+| pgood | 0 | 36 | 48 | 30 | 1 | 1 |
+| divider | 0 | 2 | 51 | 32 | 1 | 1 |
+| storage | 0 | 4 | 50 | 37 | 3 | 3 |
 
 The time of each bench and corner, one ngspice thread a run, from the run folders' file times
 (a bench with mismatch samples gives their sum, their count and the range of one):
 
 | Configuration | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|---|
-| harvester | band880 | 416 |  |  |
-| harvester | band960 | 422 |  |  |
-| harvester | clamp | 329 | 373 | 343 |
-| harvester | coldstart | 437 | 537 | 330 |
-| harvester | coldstart0 | 559 | 570 | 558 |
-| harvester | iq | 22 | 25 | 22 |
-| harvester | limstatic | 29 (30 samples, 1 to 1 each) | 29 (30 samples, 1 to 1 each) | 30 (30 samples, 1 to 1 each) |
-| harvester | load200k | 684 | 894 | 1164 |
-| harvester | loop | 3 | 3 | 3 |
-| harvester | model | 574 |  |  |
-| harvester | pce953 | 605 | 605 | 591 |
-| harvester | pgood | 420 (30 samples, 13 to 16 each) | 545 (30 samples, 14 to 25 each) | 424 (30 samples, 13 to 20 each) |
-| rectifier | pce953 | 578 | 605 | 601 |
-| shunt | clamp | 383 | 449 | 434 |
-| ota | limstatic | 156 (30 samples, 3 to 11 each) |  |  |
-| ota | loop | 12 | 11 | 11 |
+| harvester | band880 | 437 |  |  |
+| harvester | band960 | 434 |  |  |
+| harvester | clamp | 375 | 398 | 358 |
+| harvester | coldstart | 441 | 543 | 337 |
+| harvester | coldstart0 | 564 | 570 | 553 |
+| harvester | iq | 23 | 28 | 25 |
+| harvester | limstatic | 32 (30 samples, 1 to 1 each) | 31 (30 samples, 1 to 1 each) | 30 (30 samples, 1 to 1 each) |
+| harvester | load200k | 735 | 949 | 1015 |
+| harvester | loop | 3 | 4 | 4 |
+| harvester | model | 521 |  |  |
+| harvester | pce953 | 620 | 615 | 624 |
+| harvester | pgood | 455 (30 samples, 14 to 19 each) | 521 (30 samples, 14 to 20 each) | 422 (30 samples, 13 to 16 each) |
+| rectifier | pce953 | 650 | 617 | 618 |
+| shunt | clamp | 394 | 472 | 451 |
+| ota | limstatic | 168 (30 samples, 3 to 14 each) | 98 (30 samples, 2 to 5 each) | 79 (30 samples, 2 to 3 each) |
+| ota | loop | 10 | 9 | 10 |
 | bias | bias | 1 | 1 | 1 |
-| pgood | pgood_ramp | 29 | 29 | 29 |
+| pgood | pgood_ramp | 33 | 33 | 32 |
 | divider | divider | 1 | 1 | 1 |
 | storage | storage | 1 | 1 | 1 |
+
+No single run passed 20 minutes: load200k at ff_hot, the longest, took 1015 s. The run times
+with every block extracted, and what was changed in the benches to keep them, are in
+doc/notes/bench-runtime.md.
 
 ## Running it
 

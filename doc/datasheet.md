@@ -10,7 +10,7 @@ hang any load and any external capacitor on the store.
 
 ## Features
 
-The figures below are from the CI run of commit 5f91e99, with every on-chip block extracted from
+The figures below are from the CI run of commit 0a0f17e, with every on-chip block extracted from
 its drawn layout.
 
 - 11.5 to 18.8% efficiency at -10 dBm delivered into 20 kohm, 953 MHz, over process and
@@ -59,7 +59,7 @@ bipolars, -20 C) and ff_hot (fast devices, best-case passives, 85 C).
 Every row of the specification and of the design's own, over the three corners and, where a row
 asks for it, 30 mismatch samples at each. Typ is the tt figure (the mean over its samples), Min
 and Max the extremes over every corner and sample. The figures come from the CI run of `.ci/run`
-on a clean clone of commit 5f91e99 (8 cores, an empty HOME), and the table is typed out from its
+on a clean clone of commit 0a0f17e (8 cores, an empty HOME), and the table is typed out from its
 values by `tools/results_table.py --datasheet`. Each row's last column says which netlists its
 figure comes from.
 
@@ -69,7 +69,7 @@ figure comes from.
 | PCE at -10 dBm delivered, 953 MHz, 20 kohm (stretch, typical) | pce_stretch |  | 14.36 |  | % | ≥ 25 % | tt | extracted rectifier and storage; lmatch and wells as netlists |
 | PCE against available power at -10 dBm, 880 MHz, 20 kohm, same match | band_880 |  | 12.69 |  | % | ≥ 12 % | tt | extracted rectifier and storage; lmatch and wells as netlists |
 | PCE against available power at -10 dBm, 960 MHz, 20 kohm, same match | band_960 |  | 12.83 |  | % | ≥ 12 % | tt | extracted rectifier and storage; lmatch and wells as netlists |
-| Storage node at -12 dBm delivered into 200 kohm, limiter, comparator and bias connected | vout_200k | 1.223 | 1.224 | 1.225 | V | ≥ 0.8 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
+| Storage node at -12 dBm delivered into 200 kohm, limiter, comparator and bias connected | vout_200k | 1.224 | 1.224 | 1.225 | V | ≥ 0.8 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
 | Storage node peak at 0 dBm available into 1 Mohm | clamp_store | 1.283 | 1.289 | 1.291 | V | ≤ 1.3 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
 | Largest peak voltage across any two terminals of any rectifier device at 0 dBm available | clamp_device | 1.081 | 1.142 | 1.186 | V | ≤ 1.5 V | tt, ss_cold, ff_hot | extracted bias, divider, ota, pgood, rectifier, shunt and storage; lmatch and wells as netlists |
 | Rectifier reverse leakage from a 1.2 V storage node, RF removed, 85 C | leakage | 1.647 | 5.795 | 21.64 | nA | ≤ 50 nA | tt, ss_cold, ff_hot | extracted rectifier; lmatch and wells as netlists |
@@ -193,7 +193,7 @@ rise and fall. The equations are in doc/notes/model.md.
 The model bench (`signoff sim signoff/harvester.toml model --corner tt`, a command bench in
 every CI run) fits the parameters at tt from block runs with every on-chip block extracted,
 then compares the model with the whole extracted harvester into 100 kohm. The CI run of commit
-5f91e99 gave:
+0a0f17e gave:
 
 | Available power | Transistors (extracted cores) | Model | Tolerance (10% or 30 mV) |
 |---|---|---|---|
@@ -260,7 +260,7 @@ falls toward the mirror's input (`benches/sources.spice`).
 
 Every on-chip block is drawn by a klayout.db script with the kit's PCells (`make layout`,
 `make pictures`) and passes DRC and LVS in its own configuration (`signoff/NAME.toml`), from
-the CI run of commit 5f91e99:
+the CI run of commit 0a0f17e:
 
 ![rectifier layout](rectifier_layout.png)
 

@@ -52,8 +52,8 @@ so what the last step would leave at that time constant bounds the estimate. A r
 is over half the tolerance starts another. The model is run into the same load at its operating
 point.
 
-The model bench at tt in the CI run of commit 5f91e99 (`signoff run signoff/harvester.toml` on
-a clean clone, every on-chip block extracted) gave err_ratio = 0.620 (row model_agreement):
+The model bench at tt in the CI runs of commits 5f91e99 and 0a0f17e (`signoff run
+signoff/harvester.toml` on a clean clone, every on-chip block extracted) gave, alike in both, err_ratio = 0.620 (row model_agreement):
 
 | Available power | Transistors into 100 kohm | Model | Tolerance | Error over tolerance |
 |---|---|---|---|---|
