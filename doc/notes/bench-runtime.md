@@ -117,7 +117,13 @@ Three changes bring the benches back within signoff's and CI's limits:
   its short runs last 1 us and stop within 0.05 dB, and its settled runs last 4 us. With the
   gate carried from run to run, a 4 us settled run ended with the store drifting 3.3e-5 to
   6.9e-5 per microsecond at ss_cold and tt. Runs of the deck at tt and ss_cold, four at once,
-  took 7 min 43 s and 10 min 53 s and gave vout_200k 1.2241 and 1.2250 V; at ff_hot the first
-  settled run started from the 1.25 V ceiling and a second one was needed.
+  took 7 min 43 s and 10 min 53 s and gave vout_200k 1.2241 and 1.2250 V. At ff_hot the first
+  settled run started from the 1.25 V ceiling and a second one was needed, so a short run whose
+  level meets the ceiling no longer ends the search, and ff_hot takes a fourth short run of 1 us
+  in place of a second settled run of 4 us (12 min 31 s alone, vout_200k 1.2248 V).
 - The loop bench's guess for the gate at 1 uA is 0.35 V: from 0.3 V the operating point at
   ss_cold landed on the dead-pair state in all twelve of its steps.
+
+In the CI run of commit 0a0f17e, the first green one with every block extracted, load200k took
+735, 949 and 1015 s at tt, ss_cold and ff_hot (ff_hot with four short runs, since two of its
+levels met the ceiling), pgood 422 to 521 s for 30 samples, and the whole of CI 28 min 1 s.

@@ -119,12 +119,15 @@ plants it and reports it caught by LVS.
 
 ## Results
 
-`signoff run signoff/ota.toml` ends SIGNOFF PASS: no DRC violation, LVS matched (70 devices and
-7 ports), and limiter_onset met with the OTA extracted and every other block schematic.
+`signoff run signoff/ota.toml` ends SIGNOFF PASS in the CI run of 0a0f17e: no DRC violation,
+LVS matched (the mirror's two off fingers, wholly on gnd, dropped as shorted), limiter_onset met
+over 30 mismatch samples at each corner and limiter_pm from the loop bench, with the OTA
+extracted and every other block schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| limstatic.onset_v (row, at least 1.21 V) | 1.2228 | 1.2246 | 1.2183 |
+| limstatic.onset_v, worst of 30 samples (row, at least 1.21 V) | 1.215 | 1.217 | 1.214 |
+| loop.pm_deg (row, at least 45 deg) | 61.9 | 71.0 | 55.6 |
 
 | Layout figure | Value |
 |---|---|
