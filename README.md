@@ -110,6 +110,12 @@ ss_cold the operating points of iq and of 25 of the 30 pgood samples converged o
 transient fallback, as signoff notes; iq reads its current after 300 us of settling and pgood
 starts from a store of zero, and their waveforms were not examined further.
 
+The waveforms of the CI run of e77b29a were read for the rows whose figures moved when the
+blocks were drawn. In the clamp bench's restart the store peaks at 1.283 to 1.291 V about 0.2 us
+after the carrier arrives and ends at 1.259 to 1.274 V with the shunt carrying 129 to 140 uA of
+excess at the three corners. In the 0 dBm cold start pg stays under 45 mV while the store is
+below 1.0 V, and rises at 1.111 to 1.163 V of store.
+
 The housekeeping current of the iq row, block by block, from the zero-volt source in each
 block's store lead (`benches/iq.sp`, its log in the same CI run), with the store at 1.2 V:
 
