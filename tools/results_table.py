@@ -10,8 +10,9 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
-# the project's cells, as the harvester's configuration lists them
-CELLS = ["lmatch", "rectifier", "wells", "storage", "divider", "ota", "shunt", "pgood", "bias"]
+# the project's cells, from the harvester's configuration
+HARVESTER = Path(__file__).resolve().parent.parent / "signoff" / "harvester.toml"
+CELLS = tomllib.loads(HARVESTER.read_text())["library"]["cells"]
 
 
 def limit(row):
