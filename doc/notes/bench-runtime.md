@@ -127,3 +127,9 @@ Three changes bring the benches back within signoff's and CI's limits:
 In the CI run of commit 0a0f17e, the first green one with every block extracted, load200k took
 735, 949 and 1015 s at tt, ss_cold and ff_hot (ff_hot with four short runs, since two of its
 levels met the ceiling), pgood 422 to 521 s for 30 samples, and the whole of CI 28 min 1 s.
+
+The last CI run, on commit be43625, was green but slower throughout: coldstart0 took 764 to
+790 s, load200k 983, 1263 and 1395 s at tt, ss_cold and ff_hot, and the whole of CI 37 min 26 s.
+load200k then passed the 20 minutes that no single run may take, so it stands in
+`signoff/pending` (load200k_run_time) until the bench has margin, for example with the search's
+first amplitude and gate taken from the corner.
