@@ -369,3 +369,9 @@ worked before the harvester's configuration was run in CI with every block extra
        finger counts and that both sides share a centroid. The mirror's and the bias row's orders
        are written as wiring loops and have no such test.
      - ``tests/test_layout_matching.py``
+   * - R38
+     - Documents claimed more than the benches hold: a high-impedance vref (1 Mohm fails
+       clamp_store), the model's error between its four powers, pg's fall on a fast-falling store.
+     - minor
+     - Datasheet and README name each condition.
+     - no bench runs these cases

@@ -27,7 +27,9 @@ its drawn layout.
 - Drawn blocks: rectifier 28,960 um2, storage 148,162 um2 (200 pF), OTA 27,644 um2, power-good
   2,482 um2, divider 1,685 um2, bias 544 um2, shunt 42 um2
 - Verilog-A model (OSDI) of the store's current against power, frequency and store voltage,
-  within 0.62 of its tolerance of the extracted transistors into 100 kohm
+  within 0.62 of its tolerance of the extracted transistors into 100 kohm at the four compared
+  powers (-20, -15, -10 and -5 dBm); the error is larger between -15 and -10 dBm, where the
+  store reaches the clamp, which the comparison does not sample
 
 ## Ports
 
@@ -202,11 +204,13 @@ then compares the model with the whole extracted harvester into 100 kohm. The CI
 | -10 dBm | 1.2250 V | 1.2261 V | 123 mV |
 | -5 dBm | 1.2261 V | 1.2272 V | 123 mV |
 
-Its worst error is 0.62 of the tolerance (row model_agreement, at most 1), at -15 dBm. The fitted values are
-the model's defaults, so a bare instance is the typical harvester. The fit covers -20 to -5 dBm
-and 880 to 980 MHz at tt. Above -5 dBm the model extrapolates the Dickson line, which matters
-little since the limiter holds the store there, and it knows neither the slow and fast corners,
-nor the temperature, nor the ripple and the rectifier's own start-up of about a microsecond.
+Its worst error at these four compared powers is 0.62 of the tolerance (row model_agreement, at
+most 1), at -15 dBm. The error is larger between -15 and -10 dBm, where the store reaches the
+clamp, which the comparison does not sample. The fitted values are the model's defaults, so a
+bare instance is the typical harvester. The fit covers -20 to -5 dBm and 880 to 980 MHz at tt.
+Above -5 dBm the model extrapolates the Dickson line, which matters little since the limiter
+holds the store there, and it knows neither the slow and fast corners, nor the temperature, nor
+the ripple and the rectifier's own start-up of about a microsecond.
 
 ## Integration
 
@@ -236,13 +240,16 @@ last run is `build/signoff/harvester.sim.model/spec/model/tt/model_card.spice`.
 ### Bias and reference
 
 The IP needs a 0.6 V reference at vref and a 100 nA current at ibias, both made elsewhere on the
-same store. vref drives only gates (the limiter's OTA and power-good's comparator), so a
-high-impedance reference serves, but the clamp and power-good levels scale with it. ibias is
-drawn from store into a 2/10 um NMOS diode at 0.15 to 0.28 V, which the bias mirror copies into
-the OTA (100 nA) and the comparator (200 nA). The reference must hold its current from a store
-of about 0.3 V so that power-good is defined during a cold start. In the benches vref is an
-ideal 0.6 V source and ibias a current from store whose compliance takes it to zero as store
-falls toward the mirror's input (`benches/sources.spice`).
+same store. vref drives only gates (the limiter's OTA and power-good's comparator), and the
+clamp and power-good levels scale with it. vref must come from a low source impedance: in the
+benches it is a 0.6 V source, through 10 kohm in those of the clamp, the cold starts and the
+limiter, and direct in the others. In the clamp bench's restart with vref through 1 Mohm, the
+store's rise coupled into vref, and a 0 dBm carrier arriving on a charged store took the store
+above the 1.3 V of clamp_store. ibias is drawn from store into a 2/10 um NMOS diode at 0.15 to
+0.28 V, which the bias mirror copies into the OTA (100 nA) and the comparator (200 nA). The
+reference must hold its current from a store of about 0.3 V so that power-good is defined during
+a cold start. In the benches ibias is a current from store whose compliance takes it to zero as
+store falls toward the mirror's input (`benches/sources.spice`).
 
 ### What the schematics leave out
 
