@@ -243,8 +243,10 @@ When a 0 dBm carrier arrives on a store at 1.18 V, the gate reaches 90% of its l
 after the tap passes the reference (rfremove bench, schematic, ff_hot), and the store peaks
 61 to 78 mV above the onset (doc/crossings.md, doc/notes/limiter.md). Power-good compares the
 upper tap with the same reference through a latch with cross-coupled loads, so it rises near
-1.10 V and falls near 0.91 V when the store falls slowly, as on the power-good bench's ramp; a
-store that falls fast, as under a large load on the 200 pF alone, takes pg low at a lower level.
+1.10 V and falls near 0.89 V when the store falls slowly, as on the power-good bench's 10 mV/us
+ramp (1.088 to 1.129 V and 0.873 to 0.902 V over 30 samples at each corner, every block
+extracted, CI run of 14319cd); a store that falls fast, as under a large load on the 200 pF
+alone, takes pg low at a lower level.
 A capacitor from the store carries its output up with a fast rise, so pg stays low while the
 store climbs, and a boost that is on only while the latch flips releases pg within tens of ns.
 A mirror copies the 100 nA reference into the OTA and the comparator.
@@ -377,7 +379,7 @@ for the core's floorplan.
 |---|---|---|
 | rf | input | 50 ohm antenna port, through the off-core series L |
 | store | supply | storage node, 0 to 1.3 V, the chip's only supply |
-| pg | output | power-good, high from about 1.10 V of store until it falls to about 0.91 V on a slowly falling store, lower on a fast fall |
+| pg | output | power-good, high from about 1.10 V of store until it falls to about 0.89 V on a slowly falling store, lower on a fast fall |
 | vref | input | 0.6 V reference |
 | ibias | input | 100 nA reference current, drawn from store |
 | gnd | supply | ground and substrate |

@@ -243,13 +243,14 @@ The IP needs a 0.6 V reference at vref and a 100 nA current at ibias, both made 
 same store. vref drives only gates (the limiter's OTA and power-good's comparator), and the
 clamp and power-good levels scale with it. vref must come from a low source impedance: in the
 benches it is a 0.6 V source, through 10 kohm in those of the clamp, the cold starts and the
-limiter, and direct in the others. In the clamp bench's restart with vref through 1 Mohm, the
-store's rise coupled into vref, and a 0 dBm carrier arriving on a charged store took the store
-above the 1.3 V of clamp_store. ibias is drawn from store into a 2/10 um NMOS diode at 0.15 to
-0.28 V, which the bias mirror copies into the OTA (100 nA) and the comparator (200 nA). The
-reference must hold its current from a store of about 0.3 V so that power-good is defined during
-a cold start. In the benches ibias is a current from store whose compliance takes it to zero as
-store falls toward the mirror's input (`benches/sources.spice`).
+limiter, and direct in the others. In the clamp bench's restart with vref through 1 Mohm (every
+block extracted, a run outside CI), the store's rise coupled into vref, and a 0 dBm carrier
+arriving on a charged store took the store above the 1.3 V of clamp_store. ibias is drawn from
+store into a 2/10 um NMOS diode at 0.15 to 0.28 V, which the bias mirror copies into the OTA
+(100 nA) and the comparator (200 nA). The reference must hold its current from a store of about
+0.3 V so that power-good is defined during a cold start. In the benches ibias is a current from
+store whose compliance takes it to zero as store falls toward the mirror's input
+(`benches/sources.spice`).
 
 ### What the schematics leave out
 
