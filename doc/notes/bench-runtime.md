@@ -128,8 +128,11 @@ In the CI run of commit 0a0f17e, the first green one with every block extracted,
 735, 949 and 1015 s at tt, ss_cold and ff_hot (ff_hot with four short runs, since two of its
 levels met the ceiling), pgood 422 to 521 s for 30 samples, and the whole of CI 28 min 1 s.
 
-The last CI run, on commit be43625, was green but slower throughout: coldstart0 took 764 to
+The CI run of commit be43625 was green but slower throughout: coldstart0 took 764 to
 790 s, load200k 983, 1263 and 1395 s at tt, ss_cold and ff_hot, and the whole of CI 37 min 26 s.
 load200k then passed the 20 minutes that no single run may take, so it stands in
 `signoff/pending` (load200k_run_time) until the bench has margin, for example with the search's
 first amplitude and gate taken from the corner.
+
+The CI run of commit 14319cd, a change to the documents alone, was green in 35 min 44 s with
+load200k at 958, 1228 and 1354 s at tt, ss_cold and ff_hot, still over the 20 minutes.
